@@ -1,0 +1,83 @@
+"""Input P1dB from the power ramp, and the Ron-modulation estimate beside it"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+STATES = (0, 16, 8)
+CARRIER_HZ = 28e9
+TONES_HZ = (27.5e9, 28.5e9)
+PRODUCTS_HZ = (26.5e9, 29.5e9)
+TONE_DBM = 0.0
+SKIP_SECONDS = 0.2e-9
+
+
+def read_run(path):
+    data = measure.read_columns(path, 6)
+    if not (np.array_equal(data[:, 0], data[:, 2]) and np.array_equal(data[:, 0], data[:, 4])):
+        raise measure.MeasureError(f"{path}: the time columns disagree")
+    return data[:, 0], data[:, 1], data[:, 3] - data[:, 5]
+
+
+def available_dbm(drive_volts):
+    """Available power of a 100 ohm differential source of this open-circuit peak voltage."""
+    return 10 * np.log10(np.abs(drive_volts) ** 2 / (8 * measure.SOURCE_OHMS) / 1e-3)
+
+
+def output_dbm(volts):
+    return 10 * np.log10(np.abs(volts) ** 2 / (2 * measure.SOURCE_OHMS) / 1e-3)
+
+
+def sweep(time, drive, output, periods=2):
+    """Available input and output power, period by period, over the ramp."""
+    length = periods / CARRIER_HZ
+    starts = np.arange(SKIP_SECONDS, time[-1] - length, 1 / CARRIER_HZ)
+    if starts.size < 10:
+        raise measure.MeasureError("the ramp holds too few periods")
+    pin = np.array([available_dbm(measure.phasor(time, drive, CARRIER_HZ, start, start + length)) for start in starts])
+    pout = np.array([output_dbm(measure.phasor(time, output, CARRIER_HZ, start, start + length)) for start in starts])
+    return pin, pout
+
+
+def im3_dbc(time, output, window=2e-9, settle=0.3e-9):
+    """Third-order products against the tones, over the last 2 ns, which hold whole periods of all four."""
+    stop = time[-1]
+    start = stop - window
+    if start < time[0] + settle:
+        raise measure.MeasureError("the two-tone run is shorter than its settling time and window")
+    tones = np.mean([abs(measure.phasor(time, output, tone, start, stop)) for tone in TONES_HZ])
+    products = np.mean([abs(measure.phasor(time, output, product, start, stop)) for product in PRODUCTS_HZ])
+    return float(20 * np.log10(products / tones))
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    print(f"p1db: reading {folder}", file=sys.stderr)
+    try:
+        points = {}
+        for state in STATES:
+            pin, pout = sweep(*read_run(folder / f"p1db_{state}.txt"))
+            point = measure.compression_point(pin, pout)
+            if point is None:
+                print(f"p1db: state {state} is not compressed by 1 dB at {pin[-1]:.1f} dBm, the top of the sweep, "
+                      "which stands as its figure", file=sys.stderr)
+                point = float(pin[-1])
+            print(f"p1db: state {state} input P1dB {point:.2f} dBm", file=sys.stderr)
+            points[state] = point
+        time, _, output = read_run(folder / "twotone.txt")
+        im3 = im3_dbc(time, output)
+    except measure.MeasureError as error:
+        sys.exit(f"p1db: {error}")
+    worst = min(points, key=points.get)
+    print(f"ip1db_dbm = {points[worst]:.4g}")
+    print(f"worst_state = {worst}")
+    print(f"im3_dbc = {im3:.4g}")
+    print(f"ip1db_ron_model_dbm = {measure.ron_model_ip1db(TONE_DBM, im3):.4g}")
+
+
+if __name__ == "__main__":
+    main()

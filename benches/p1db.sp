@@ -1,0 +1,50 @@
+phovec input compression at 28 GHz
+.include ../spice/phovec_core.spice
+.include enables.spice
+.include ../build/table/enables.spice
+
+* Available power rises from -10 to +25 dBm over 5 ns (0.2 dB a carrier period), an exponential ramp,
+* so the network's delay only shifts the gain by a constant.
+.param ramp_start_volts=0.2828 ramp_decades=1.75 ramp_seconds=5n tone_volts=0.8944
+vramp_on ramp_on 0 dc 1
+vtone_on tone_on 0 dc 0
+bdrive drive 0 v = v(ramp_on) * ramp_start_volts * pwr(10, ramp_decades * time / ramp_seconds) * sin(2 * pi * 28e9 * time)
++ + v(tone_on) * tone_volts * (sin(2 * pi * 27.5e9 * time) + sin(2 * pi * 28.5e9 * time))
+bcarrier_p carrier_p 0 v = 0.5 * v(drive)
+bcarrier_n carrier_n 0 v = -0.5 * v(drive)
+rsource_p carrier_p rf_a_p 50
+rsource_n carrier_n rf_a_n 50
+rload_p rf_b_p 0 50
+rload_n rf_b_n 0 50
+
+vsup vdd 0 {vdd}
+xdut rf_a_p rf_a_n rf_b_p rf_b_n
++ i_straight_n_5 i_straight_n_4 i_straight_n_3 i_straight_n_2 i_straight_n_1 i_straight_n_0 i_cross_n_5 i_cross_n_4 i_cross_n_3 i_cross_n_2 i_cross_n_1 i_cross_n_0 q_straight_n_5 q_straight_n_4 q_straight_n_3 q_straight_n_2 q_straight_n_1 q_straight_n_0 q_cross_n_5 q_cross_n_4 q_cross_n_3 q_cross_n_2 q_cross_n_1 q_cross_n_0
++ vdd 0 phovec_core
+
+.control
+shell rm -f p1db_*.txt twotone.txt
+let vsupply = @vsup[dc]
+save drive rf_b_p rf_b_n
+
+* full-scale I, full-scale Q and a diagonal state
+foreach state 0 16 8
+  foreach enable $table_enables
+    let level = table_{$enable}[$state] * vsupply
+    alter ve_{$enable} dc = level
+  end
+  tran 0.5p 5.2n 0 1p
+  wrdata p1db_{$state}.txt v(drive) v(rf_b_p) v(rf_b_n)
+end
+
+* two tones of 0 dBm each, full-scale I, for the Ron-modulation estimate
+alter vramp_on dc = 0
+alter vtone_on dc = 1
+foreach enable $table_enables
+  let level = table_{$enable}[0] * vsupply
+  alter ve_{$enable} dc = level
+end
+tran 0.5p 2.5n 0 1p
+wrdata twotone.txt v(drive) v(rf_b_p) v(rf_b_n)
+.endc
+.end

@@ -1,0 +1,37 @@
+"""S-parameter figures of the 64 states"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+STATES = 64
+POINTS = 13
+
+
+def load_states(path, states=STATES, points=POINTS):
+    """Frequencies, single-ended S (state, frequency, 4, 4) and differential S (state, frequency, 2, 2)."""
+    frequency, single = measure.read_sparameters(path, states)
+    if len(frequency) != points:
+        raise measure.MeasureError(f"{path}: {len(frequency)} frequencies a state, not {points}")
+    differential = np.array([measure.mixed_mode(each) for each in single])
+    return frequency, single, differential
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    print(f"sparam: reading {folder / 'sparam.txt'}", file=sys.stderr)
+    try:
+        frequency, _, differential = load_states(folder / "sparam.txt")
+        figures = measure.shifter_figures(frequency, differential, np.arange(STATES))
+    except measure.MeasureError as error:
+        sys.exit(f"sparam: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

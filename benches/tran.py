@@ -1,0 +1,85 @@
+"""Phase of eight words loaded through the decoder"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import codetable
+import measure
+
+WORDS = (0, 11, 22, 29, 39, 44, 49, 58)
+FIRST_CLOCK_NS = 0.6
+WORD_NS = 1.05
+SETTLE_NS = 0.7
+CARRIER_HZ = 28e9
+PERIODS = 8
+LOGIC_SHARE = 0.1
+
+
+def windows():
+    """Measurement window of each word: from 0.7 ns after its clock edge, eight carrier periods."""
+    for index, word in enumerate(WORDS):
+        start = (FIRST_CLOCK_NS + index * WORD_NS + SETTLE_NS) * 1e-9
+        yield word, start, start + PERIODS / CARRIER_HZ
+
+
+def read_waveforms(path):
+    """Time and the columns carrier_p carrier_n rf_b_p rf_b_n and the 24 enables."""
+    data = measure.read_columns(path, 2 * 28)
+    time = data[:, 0]
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, column], time):
+            raise measure.MeasureError(f"{path}: the time columns disagree")
+    return time, data[:, 1::2]
+
+
+def enable_misses(time, enables, codes, vdd):
+    """Every enable whose level anywhere in a window is not the table's logic level."""
+    misses = []
+    names = codetable.enable_names()
+    for word, start, stop in windows():
+        inside = (time >= start) & (time <= stop)
+        if not inside.any():
+            raise measure.MeasureError(f"no samples in the window of word {word}")
+        for name, wanted, levels in zip(names, codetable.enable_vector(codes[word]), enables[inside].T):
+            low, high = levels.min(), levels.max()
+            ok = low >= (1 - LOGIC_SHARE) * vdd if wanted else high <= LOGIC_SHARE * vdd
+            if not ok:
+                misses.append(f"word {word} {name} wants {wanted}, reads {low:.3f} to {high:.3f} V")
+    return misses
+
+
+def phase_errors(time, signals):
+    source = signals[:, 0] - signals[:, 1]
+    output = signals[:, 2] - signals[:, 3]
+    transfer = [measure.phasor(time, output, CARRIER_HZ, start, stop) / measure.phasor(time, source, CARRIER_HZ, start, stop)
+                for _, start, stop in windows()]
+    return measure.phase_errors_deg(np.array(transfer), np.array(WORDS)), np.array(transfer)
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    root = Path(__file__).resolve().parents[1]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    print(f"tran: reading {folder / 'tran.txt'} at vdd {vdd} V", file=sys.stderr)
+    try:
+        codes = codetable.read(root / "rtl" / "code_table.mem")
+        time, columns = read_waveforms(folder / "tran.txt")
+        misses = enable_misses(time, columns[:, 4:], codes, vdd)
+        errors, transfer = phase_errors(time, columns[:, :4])
+    except (measure.MeasureError, codetable.TableError) as error:
+        sys.exit(f"tran: {error}")
+    for word, error, value in zip(WORDS, errors, transfer):
+        print(f"tran: word {word:2d} gain {measure.db(value):6.2f} dB, phase error {error:+6.2f} deg", file=sys.stderr)
+    if misses:
+        print(f"tran: {len(misses)} settled enables differ from the code table, so no phase figure is given")
+        for line in misses[:20]:
+            print(f"tran: {line}")
+        return
+    print(f"phase_error_max_deg = {np.max(np.abs(errors)):.6g}")
+
+
+if __name__ == "__main__":
+    main()

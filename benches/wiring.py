@@ -1,0 +1,59 @@
+"""Enables at the core's pins for all 64 words"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import codetable
+import measure
+
+FIRST_SAMPLE_NS = 1.5
+WORD_NS = 1.0
+LOGIC_SHARE = 0.1
+
+
+def read_enables(path):
+    data = measure.read_columns(path, 2 * 24)
+    time = data[:, 0]
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, column], time):
+            raise measure.MeasureError(f"{path}: the time columns disagree")
+    return time, data[:, 1::2]
+
+
+def misses(time, enables, codes, vdd):
+    """(word, enable, wanted, volts) of every enable not at the table's level 0.5 ns after its word's clock edge."""
+    found = []
+    names = codetable.enable_names()
+    if time[-1] < (FIRST_SAMPLE_NS + (codetable.STATES - 1) * WORD_NS) * 1e-9:
+        raise measure.MeasureError(f"the run ends at {time[-1] * 1e9:.2f} ns, before the last word")
+    for word in range(codetable.STATES):
+        moment = (FIRST_SAMPLE_NS + word * WORD_NS) * 1e-9
+        levels = [np.interp(moment, time, column) for column in enables.T]
+        for name, wanted, volts in zip(names, codetable.enable_vector(codes[word]), levels):
+            if (volts < (1 - LOGIC_SHARE) * vdd) if wanted else (volts > LOGIC_SHARE * vdd):
+                found.append((word, name, wanted, volts))
+    return found
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    root = Path(__file__).resolve().parents[1]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    print(f"wiring: reading {folder / 'wiring.txt'} at vdd {vdd} V", file=sys.stderr)
+    try:
+        codes = codetable.read(root / "rtl" / "code_table.mem")
+        time, enables = read_enables(folder / "wiring.txt")
+        found = misses(time, enables, codes, vdd)
+    except (measure.MeasureError, codetable.TableError) as error:
+        sys.exit(f"wiring: {error}")
+    for word, name, wanted, volts in found[:20]:
+        print(f"wiring: word {word} {name} wants {wanted}, reads {volts:.3f} V", file=sys.stderr)
+    print(f"enable_mismatches = {len(found)}")
+    print(f"words_loaded = {codetable.STATES}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,174 @@
+"""Bench post scripts on synthetic waveforms"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import codetable  # noqa: E402
+import im3  # noqa: E402
+import measure  # noqa: E402
+import p1db  # noqa: E402
+import tran  # noqa: E402
+import wiring  # noqa: E402
+
+VDD = 1.2
+CODES = [(state // 32, state % 64, (state // 16) % 2, 63 - state) for state in range(64)]
+
+
+def write_columns(path, time, columns):
+    """wrdata layout: a time column before every value column."""
+    data = np.column_stack([part for column in columns for part in (time, column)])
+    np.savetxt(path, data)
+
+
+# tran
+
+def tran_waveforms(phase_error=None, wrong_enable=None):
+    time = np.arange(0, 9e-9, 0.5e-12)
+    source = 0.14 * np.sin(2 * np.pi * 28e9 * time)
+    output = np.zeros_like(time)
+    enables = np.zeros((len(time), 24))
+    for index, word in enumerate(tran.WORDS):
+        start = (tran.FIRST_CLOCK_NS + index * tran.WORD_NS) * 1e-9
+        inside = time >= start
+        shift = np.deg2rad(word * 5.625 + (phase_error or {}).get(word, 0.0) - 30)
+        output[inside] = 0.02 * np.sin(2 * np.pi * 28e9 * time[inside] + shift)
+        enables[inside] = np.array(codetable.enable_vector(CODES[word])) * VDD
+    if wrong_enable:
+        word, column = wrong_enable
+        index = tran.WORDS.index(word)
+        start = (tran.FIRST_CLOCK_NS + index * tran.WORD_NS) * 1e-9
+        inside = (time >= start) & (time < start + tran.WORD_NS * 1e-9)
+        enables[inside, column] = VDD - enables[inside, column]
+    return time, np.column_stack([source / 2, -source / 2, output / 2, -output / 2, enables])
+
+
+def test_tran_phase_error_of_one_word():
+    time, columns = tran_waveforms({22: 3.0})
+    errors, _ = tran.phase_errors(time, columns[:, :4])
+    assert errors[tran.WORDS.index(22)] == pytest.approx(3.0 * 7 / 8, abs=0.05)
+    assert np.max(np.abs(errors)) == pytest.approx(3.0 * 7 / 8, abs=0.05)
+
+
+def test_tran_swapped_output_polarity_is_not_an_offset():
+    time, columns = tran_waveforms()
+    errors, _ = tran.phase_errors(time, columns[:, :4])
+    assert np.max(np.abs(errors)) < 0.05
+    columns[:, 2:4] = columns[:, [3, 2]]
+    inverted, _ = tran.phase_errors(time, columns[:, :4])
+    assert np.max(np.abs(inverted)) < 0.05
+
+
+def test_tran_enables_checked_against_table():
+    time, columns = tran_waveforms()
+    assert tran.enable_misses(time, columns[:, 4:], CODES, VDD) == []
+    time, columns = tran_waveforms(wrong_enable=(29, 7))
+    misses = tran.enable_misses(time, columns[:, 4:], CODES, VDD)
+    assert len(misses) == 1 and "word 29 i_cross_n[4]" in misses[0]
+
+
+def test_tran_garbled_file(tmp_path):
+    path = tmp_path / "tran.txt"
+    path.write_text("0 1 2\n")
+    with pytest.raises(measure.MeasureError):
+        tran.read_waveforms(path)
+
+
+# wiring
+
+def wiring_waveforms(codes):
+    time = np.arange(0, 64.6e-9, 20e-12)
+    enables = np.zeros((len(time), 24))
+    for word in range(64):
+        inside = time >= (1.0 + word) * 1e-9 + 0.1e-9
+        enables[inside] = np.array(codetable.enable_vector(codes[word])) * VDD
+    return time, enables
+
+
+def test_wiring_clean_and_swapped_bits():
+    time, enables = wiring_waveforms(CODES)
+    assert wiring.misses(time, enables, CODES, VDD) == []
+    swapped = [CODES[((word & 7) << 3) | (word >> 3)] for word in range(64)]
+    time, enables = wiring_waveforms(swapped)
+    found = wiring.misses(time, enables, CODES, VDD)
+    assert {word for word, *_ in found} == {word for word in range(64) if CODES[word] != swapped[word]}
+
+
+def test_wiring_short_run():
+    time, enables = wiring_waveforms(CODES)
+    keep = time < 30e-9
+    with pytest.raises(measure.MeasureError, match="before the last word"):
+        wiring.misses(time[keep], enables[keep], CODES, VDD)
+
+
+def test_wiring_round_trip_file(tmp_path):
+    time, enables = wiring_waveforms(CODES)
+    write_columns(tmp_path / "wiring.txt", time, enables.T)
+    read_time, read_enables = wiring.read_enables(tmp_path / "wiring.txt")
+    assert np.allclose(read_enables, enables)
+
+
+# p1db
+
+def compressing_run(p1db_dbm, gain_db=-18.0):
+    """Ramp through a soft limiter whose input 1 dB compression point is known."""
+    time = np.arange(0, 5.2e-9, 0.5e-12)
+    start_dbm = -10.0
+    level_dbm = start_dbm + 35.0 * time / 5e-9
+    drive = np.sqrt(8 * 100 * 1e-3 * 10 ** (level_dbm / 10))
+    # Output amplitude = a x / (1 + (x/x1)^2)^(1/2): 1 dB down where (x/x1)^2 = 10^0.1 - 1.
+    knee = np.sqrt(8 * 100 * 1e-3 * 10 ** (p1db_dbm / 10)) / np.sqrt(10 ** 0.1 - 1)
+    linear = 10 ** (gain_db / 20) * 2 * drive / 2
+    output = linear / np.sqrt(1 + (drive / knee) ** 2)
+    return time, drive * np.sin(2 * np.pi * 28e9 * time), output * np.sin(2 * np.pi * 28e9 * time)
+
+
+@pytest.mark.parametrize("expected", [6.0, 12.0])
+def test_p1db_of_known_limiter(expected):
+    pin, pout = p1db.sweep(*compressing_run(expected))
+    assert measure.compression_point(pin, pout) == pytest.approx(expected, abs=0.3)
+
+
+def test_im3_of_known_cubic():
+    time = np.arange(0, 2.5e-9, 0.5e-12)
+    tones = np.sin(2 * np.pi * 27.5e9 * time) + np.sin(2 * np.pi * 28.5e9 * time)
+    products = 0.01 * (np.sin(2 * np.pi * 26.5e9 * time) + np.sin(2 * np.pi * 29.5e9 * time))
+    assert p1db.im3_dbc(time, tones + products) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_p1db_file_with_wrong_columns(tmp_path):
+    path = tmp_path / "p1db_0.txt"
+    np.savetxt(path, np.ones((20, 4)))
+    with pytest.raises(measure.MeasureError, match="columns"):
+        p1db.read_run(path)
+
+
+# im3 slopes
+
+def test_im3_slopes_of_the_model_give_one():
+    vdd, vth = 1.2, 0.4
+    amplitude = {level: -50 + 2 * level for level in (0, 4, 8)}
+    overdrive = {share: -42 - 3 * 20 * np.log10((share * vdd - vth) / (vdd - vth)) for share in (0.8, 0.9, 1.0)}
+    assert im3.slopes(amplitude, overdrive, vdd, vth) == pytest.approx((1.0, 1.0))
+
+
+def test_im3_slopes_catch_doubling_and_sign():
+    vdd, vth = 1.2, 0.4
+    amplitude = {level: -50 + 4 * level for level in (8, 0, 4)}
+    overdrive = {share: -42 + 3 * 20 * np.log10(share * vdd - vth) for share in (1.0, 0.8, 0.9)}
+    assert im3.slopes(amplitude, overdrive, vdd, vth) == pytest.approx((2.0, -1.0))
+
+
+def test_im3_threshold_line(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("vth                 =  4.123e-01\n")
+    assert im3.threshold(log) == pytest.approx(0.4123)
+    log.write_text("no threshold here\n")
+    with pytest.raises(measure.MeasureError):
+        im3.threshold(log)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        im3.threshold(tmp_path / "absent.log")
