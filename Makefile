@@ -14,7 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON := build/venv/bin/python
 
-.PHONY: all venv netlists decoder table test unit signoff characterise code-table clean
+.PHONY: all venv netlists decoder table test unit signoff characterise plots code-table clean
 
 all: venv netlists decoder table
 
@@ -61,6 +61,11 @@ test: unit signoff
 characterise: all
 	signoff sim signoff/phovec.toml sparam --corner tt
 	$(PYTHON) benches/characterise.py build/signoff/phovec.sim.sparam/spec/sparam/tt build/characterise
+
+# Datasheet plots from the last whole signoff run
+plots: build/venv/.done
+	$(PYTHON) benches/characterise.py build/signoff/phovec/spec/sparam/tt doc/plots \
+		--tran build/signoff/phovec/spec/tran/tt --plots-only
 
 # Code table from simulations of the core
 code-table: all

@@ -109,6 +109,7 @@ def main():
     parser.add_argument("run_folder", help="folder of one sparam run, holding sparam.txt")
     parser.add_argument("output", help="folder to write")
     parser.add_argument("--tran", help="folder of one tran run, holding gates.txt, for the word-change plot")
+    parser.add_argument("--plots-only", action="store_true", help="write no Touchstone files")
     args = parser.parse_args()
     run, output = Path(args.run_folder), Path(args.output)
     print(f"characterise: reading {run / 'sparam.txt'}")
@@ -117,8 +118,9 @@ def main():
         figures = measure.shifter_figures(frequency, differential, STATES)
     except measure.MeasureError as error:
         sys.exit(f"characterise: {error}")
-    touchstone(output / "touchstone", frequency, single)
-    print(f"characterise: wrote 64 Touchstone files to {output / 'touchstone'}")
+    if not args.plots_only:
+        touchstone(output / "touchstone", frequency, single)
+        print(f"characterise: wrote 64 Touchstone files to {output / 'touchstone'}")
     plots(output, frequency, differential)
     print(f"characterise: wrote states.png, errors.png and match.png to {output}")
     if args.tran:

@@ -3,11 +3,11 @@ phovec static supply current
 
 * Reset at time zero so that no flip-flop starts undetermined, load word 22, then stop the clock.
 vsup vdd 0 {vdd}
-vrst srst_n 0 pwl(0 0 0.30n 0 0.33n {vdd})
+vrst srst_n 0 pwl(0 0 0.10n 0 0.13n {vdd})
 rrst srst_n rst_n 200
-vload sload 0 pwl(0 0 0.30n 0 0.33n {vdd} 1.5n {vdd} 1.53n 0)
+vload sload 0 pwl(0 0 0.10n 0 0.13n {vdd} 2.5n {vdd} 2.53n 0)
 rload sload load 200
-vclk sclk 0 pwl(0 0 1.0n 0 1.02n {vdd} 1.3n {vdd} 1.32n 0)
+vclk sclk 0 pwl(0 0 2.0n 0 2.02n {vdd} 2.3n {vdd} 2.32n 0)
 rclk sclk clk 200
 vphase_5 phase_5 0 0
 vphase_4 sphase_4 0 {vdd}

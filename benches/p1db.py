@@ -54,6 +54,13 @@ def im3_dbc(time, output, window=2e-9, settle=0.3e-9):
     return float(20 * np.log10(products / tones))
 
 
+def worst_state(points):
+    """The state of lowest input P1dB."""
+    if not points:
+        raise measure.MeasureError("no compression points")
+    return min(points, key=points.get)
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     print(f"p1db: reading {folder}", file=sys.stderr)
@@ -72,7 +79,7 @@ def main():
         im3 = im3_dbc(time, output)
     except measure.MeasureError as error:
         sys.exit(f"p1db: {error}")
-    worst = min(points, key=points.get)
+    worst = worst_state(points)
     print(f"ip1db_dbm = {points[worst]:.4g}")
     print(f"worst_state = {worst}")
     print(f"im3_dbc = {im3:.4g}")

@@ -10,16 +10,16 @@ import codetable
 import measure
 
 WORDS = (0, 11, 22, 29, 39, 44, 49, 58)
-FIRST_CLOCK_NS = 0.6
-WORD_NS = 1.05
+FIRST_CLOCK_NS = 1.6
+WORD_NS = 1.6
 SETTLE_NS = 0.7
 CARRIER_HZ = 28e9
-PERIODS = 8
+PERIODS = 4
 LOGIC_SHARE = 0.1
 
 
 def windows():
-    """Measurement window of each word: from 0.7 ns after its clock edge, eight carrier periods."""
+    """Measurement window of each word: from 0.7 ns after its clock edge, four carrier periods."""
     for index, word in enumerate(WORDS):
         start = (FIRST_CLOCK_NS + index * WORD_NS + SETTLE_NS) * 1e-9
         yield word, start, start + PERIODS / CARRIER_HZ
@@ -59,6 +59,14 @@ def phase_errors(time, signals):
     return measure.phase_errors_deg(np.array(transfer), np.array(WORDS)), np.array(transfer)
 
 
+def worst_error(errors):
+    """The phase error of largest magnitude, either sign."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise measure.MeasureError("no phase errors")
+    return float(np.max(np.abs(errors)))
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     root = Path(__file__).resolve().parents[1]
@@ -78,7 +86,7 @@ def main():
         for line in misses[:20]:
             print(f"tran: {line}")
         return
-    print(f"phase_error_max_deg = {np.max(np.abs(errors)):.6g}")
+    print(f"phase_error_max_deg = {worst_error(errors):.6g}")
 
 
 if __name__ == "__main__":

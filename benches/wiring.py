@@ -9,8 +9,8 @@ import numpy as np
 import codetable
 import measure
 
-FIRST_SAMPLE_NS = 1.5
-WORD_NS = 1.0
+FIRST_SAMPLE_NS = 2.1
+WORD_NS = 1.25
 LOGIC_SHARE = 0.1
 
 

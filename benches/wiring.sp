@@ -1,28 +1,29 @@
 phovec decoder to core wiring, all 64 words
 .include ../spice/phovec.spice
 
-* Word k is set at k + 0.1 ns, just after the edge that loads word k - 1, and clocked at k + 1 ns, which
-* leaves the decoder's logic 0.9 ns of setup. The phase bits count up as square waves.
+* Word k is clocked at 1.6 + 1.25 k ns and set 0.1 ns after the edge that loads word k - 1, which
+* leaves the decoder's logic 1.15 ns of setup (0.88 ns needed at the typical Liberty corner).
+* The phase bits count up as square waves.
 * The carrier stays off, and the post compares every enable at the core's pins with the code table.
 vsup vdd 0 {vdd}
-vrst srst_n 0 pwl(0 0 0.30n 0 0.33n {vdd})
+vrst srst_n 0 pwl(0 0 0.10n 0 0.13n {vdd})
 rrst srst_n rst_n 200
-vload sload 0 pwl(0 0 0.30n 0 0.33n {vdd})
+vload sload 0 pwl(0 0 0.10n 0 0.13n {vdd})
 rload sload load 200
-vclk sclk 0 pulse(0 {vdd} 1.0n 20p 20p 0.4n 1n)
+vclk sclk 0 pulse(0 {vdd} 1.6n 20p 20p 0.4n 1.25n)
 rclk sclk clk 200
 
-vphase_5 sphase_5 0 pulse(0 {vdd} 32.1n 20p 20p 31.98n 64n)
+vphase_5 sphase_5 0 pulse(0 {vdd} 40.45n 20p 20p 39.98n 80n)
 rphase_5 sphase_5 phase_5 200
-vphase_4 sphase_4 0 pulse(0 {vdd} 16.1n 20p 20p 15.98n 32n)
+vphase_4 sphase_4 0 pulse(0 {vdd} 20.45n 20p 20p 19.98n 40n)
 rphase_4 sphase_4 phase_4 200
-vphase_3 sphase_3 0 pulse(0 {vdd} 8.1n 20p 20p 7.98n 16n)
+vphase_3 sphase_3 0 pulse(0 {vdd} 10.45n 20p 20p 9.98n 20n)
 rphase_3 sphase_3 phase_3 200
-vphase_2 sphase_2 0 pulse(0 {vdd} 4.1n 20p 20p 3.98n 8n)
+vphase_2 sphase_2 0 pulse(0 {vdd} 5.45n 20p 20p 4.98n 10n)
 rphase_2 sphase_2 phase_2 200
-vphase_1 sphase_1 0 pulse(0 {vdd} 2.1n 20p 20p 1.98n 4n)
+vphase_1 sphase_1 0 pulse(0 {vdd} 2.95n 20p 20p 2.48n 5n)
 rphase_1 sphase_1 phase_1 200
-vphase_0 sphase_0 0 pulse(0 {vdd} 1.1n 20p 20p 0.98n 2n)
+vphase_0 sphase_0 0 pulse(0 {vdd} 1.7n 20p 20p 1.23n 2.5n)
 rphase_0 sphase_0 phase_0 200
 
 rterm_a_p rf_a_p 0 50
@@ -37,7 +38,7 @@ xdut rf_a_p rf_a_n rf_b_p rf_b_n clk rst_n load phase_5 phase_4 phase_3 phase_2 
 
 .control
 save xdut.i_straight_n_5 xdut.i_straight_n_4 xdut.i_straight_n_3 xdut.i_straight_n_2 xdut.i_straight_n_1 xdut.i_straight_n_0 xdut.i_cross_n_5 xdut.i_cross_n_4 xdut.i_cross_n_3 xdut.i_cross_n_2 xdut.i_cross_n_1 xdut.i_cross_n_0 xdut.q_straight_n_5 xdut.q_straight_n_4 xdut.q_straight_n_3 xdut.q_straight_n_2 xdut.q_straight_n_1 xdut.q_straight_n_0 xdut.q_cross_n_5 xdut.q_cross_n_4 xdut.q_cross_n_3 xdut.q_cross_n_2 xdut.q_cross_n_1 xdut.q_cross_n_0
-tran 20p 64.6n 0 100p
+tran 20p 80.95n 0 100p
 wrdata wiring.txt v(xdut.i_straight_n_5) v(xdut.i_straight_n_4) v(xdut.i_straight_n_3) v(xdut.i_straight_n_2) v(xdut.i_straight_n_1) v(xdut.i_straight_n_0) v(xdut.i_cross_n_5) v(xdut.i_cross_n_4) v(xdut.i_cross_n_3) v(xdut.i_cross_n_2) v(xdut.i_cross_n_1) v(xdut.i_cross_n_0) v(xdut.q_straight_n_5) v(xdut.q_straight_n_4) v(xdut.q_straight_n_3) v(xdut.q_straight_n_2) v(xdut.q_straight_n_1) v(xdut.q_straight_n_0) v(xdut.q_cross_n_5) v(xdut.q_cross_n_4) v(xdut.q_cross_n_3) v(xdut.q_cross_n_2) v(xdut.q_cross_n_1) v(xdut.q_cross_n_0)
 .endc
 .end

@@ -28,7 +28,7 @@ def write_columns(path, time, columns):
 # tran
 
 def tran_waveforms(phase_error=None, wrong_enable=None):
-    time = np.arange(0, 9e-9, 0.5e-12)
+    time = np.arange(0, 13.75e-9, 0.5e-12)
     source = 0.14 * np.sin(2 * np.pi * 28e9 * time)
     output = np.zeros_like(time)
     enables = np.zeros((len(time), 24))
@@ -71,6 +71,12 @@ def test_tran_enables_checked_against_table():
     assert len(misses) == 1 and "word 29 i_cross_n[4]" in misses[0]
 
 
+def test_tran_worst_error_in_either_order():
+    assert tran.worst_error([0.5, -3.0, 1.0]) == 3.0
+    assert tran.worst_error([-1.0, 3.0, -0.5]) == 3.0
+    assert tran.worst_error([2.0, -1.0]) == tran.worst_error([-1.0, 2.0]) == 2.0
+
+
 def test_tran_garbled_file(tmp_path):
     path = tmp_path / "tran.txt"
     path.write_text("0 1 2\n")
@@ -81,10 +87,10 @@ def test_tran_garbled_file(tmp_path):
 # wiring
 
 def wiring_waveforms(codes):
-    time = np.arange(0, 64.6e-9, 20e-12)
+    time = np.arange(0, 80.95e-9, 20e-12)
     enables = np.zeros((len(time), 24))
     for word in range(64):
-        inside = time >= (1.0 + word) * 1e-9 + 0.1e-9
+        inside = time >= (1.6 + 1.25 * word) * 1e-9 + 0.2e-9
         enables[inside] = np.array(codetable.enable_vector(codes[word])) * VDD
     return time, enables
 
@@ -100,7 +106,7 @@ def test_wiring_clean_and_swapped_bits():
 
 def test_wiring_short_run():
     time, enables = wiring_waveforms(CODES)
-    keep = time < 30e-9
+    keep = time < 40e-9
     with pytest.raises(measure.MeasureError, match="before the last word"):
         wiring.misses(time[keep], enables[keep], CODES, VDD)
 
@@ -131,6 +137,13 @@ def compressing_run(p1db_dbm, gain_db=-18.0):
 def test_p1db_of_known_limiter(expected):
     pin, pout = p1db.sweep(*compressing_run(expected))
     assert measure.compression_point(pin, pout) == pytest.approx(expected, abs=0.3)
+
+
+def test_p1db_worst_state_in_either_order():
+    assert p1db.worst_state({0: 11.7, 16: 9.2, 8: 12.5}) == 16
+    assert p1db.worst_state({8: 12.5, 16: 13.0, 0: 9.2}) == 0
+    with pytest.raises(measure.MeasureError):
+        p1db.worst_state({})
 
 
 def test_im3_of_known_cubic():
