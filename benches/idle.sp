@@ -26,6 +26,9 @@ rterm_b_n rf_b_n 0 50
 
 xdut rf_a_p rf_a_n rf_b_p rf_b_n clk rst_n load phase_5 phase_4 phase_3 phase_2 phase_1 phase_0 vdd 0 phovec
 
+* KLU, because the default sparse solver spends most of a run refactoring the decoder's matrix at
+* low temperature.
+.option klu
 .tran 0.1n 40n
 .meas tran supply_amps avg i(vsup) from=30n to=40n
 .meas tran idd_na param='-supply_amps * 1e9'

@@ -11,15 +11,15 @@ import measure
 
 WORDS = (0, 11, 22, 29, 39, 44, 49, 58)
 FIRST_CLOCK_NS = 1.6
-WORD_NS = 1.6
-SETTLE_NS = 0.7
+WORD_NS = 2.0
+SETTLE_NS = 1.7
 CARRIER_HZ = 28e9
 PERIODS = 4
 LOGIC_SHARE = 0.1
 
 
 def windows():
-    """Measurement window of each word: from 0.7 ns after its clock edge, four carrier periods."""
+    """Measurement window of each word: from 1.7 ns after its clock edge, four carrier periods."""
     for index, word in enumerate(WORDS):
         start = (FIRST_CLOCK_NS + index * WORD_NS + SETTLE_NS) * 1e-9
         yield word, start, start + PERIODS / CARRIER_HZ

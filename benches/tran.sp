@@ -1,9 +1,10 @@
 phovec transient function, eight words through the decoder
 .include ../spice/phovec.spice
 
-* Words 0 11 22 29 39 44 49 58, clocked every 1.6 ns from 1.6 ns. Each word is set 0.1 ns after
-* the edge before its own, which leaves the decoder's logic 1.5 ns of setup (1.38 ns needed at the
-* slow Liberty corner).
+* Words 0 11 22 29 39 44 49 58, clocked every 2 ns from 1.6 ns. Each word is set 0.1 ns after the
+* edge before its own, which leaves the decoder's logic 1.9 ns of setup (1.38 ns needed at the slow
+* Liberty corner). The vm gates settle within 1% of their rails 1.6 ns after an edge at ss_cold, so
+* each window starts 1.7 ns after its edge.
 * They differ in their low and high phase bits, so a swapped phase or enable wire changes a state.
 
 vsup vdd 0 {vdd}
@@ -13,16 +14,16 @@ vrst srst_n 0 pwl(0 0 0.10n 0 0.13n {vdd})
 rrst srst_n rst_n 200
 vload sload 0 pwl(0 0 0.10n 0 0.13n {vdd})
 rload sload load 200
-vclk sclk 0 pulse(0 {vdd} 1.6n 20p 20p 0.3n 1.6n)
+vclk sclk 0 pulse(0 {vdd} 1.6n 20p 20p 0.3n 2n)
 rclk sclk clk 200
 
 * phase word
-vphase_5 sphase_5 0 pwl(0 0 6.50n 0 6.53n {vdd})
-vphase_4 sphase_4 0 pwl(0 0 3.30n 0 3.33n {vdd} 6.50n {vdd} 6.53n 0 9.70n 0 9.73n {vdd})
-vphase_3 sphase_3 0 pwl(0 0 1.70n 0 1.73n {vdd} 3.30n {vdd} 3.33n 0 4.90n 0 4.93n {vdd} 6.50n {vdd} 6.53n 0 8.10n 0 8.13n {vdd} 9.70n {vdd} 9.73n 0 11.30n 0 11.33n {vdd})
-vphase_2 sphase_2 0 pwl(0 0 3.30n 0 3.33n {vdd} 9.70n {vdd} 9.73n 0)
-vphase_1 sphase_1 0 pwl(0 0 1.70n 0 1.73n {vdd} 4.90n {vdd} 4.93n 0 6.50n 0 6.53n {vdd} 8.10n {vdd} 8.13n 0 11.30n 0 11.33n {vdd})
-vphase_0 sphase_0 0 pwl(0 0 1.70n 0 1.73n {vdd} 3.30n {vdd} 3.33n 0 4.90n 0 4.93n {vdd} 8.10n {vdd} 8.13n 0 9.70n 0 9.73n {vdd} 11.30n {vdd} 11.33n 0)
+vphase_5 sphase_5 0 pwl(0 0 7.70n 0 7.73n {vdd})
+vphase_4 sphase_4 0 pwl(0 0 3.70n 0 3.73n {vdd} 7.70n {vdd} 7.73n 0 11.70n 0 11.73n {vdd})
+vphase_3 sphase_3 0 pwl(0 0 1.70n 0 1.73n {vdd} 3.70n {vdd} 3.73n 0 5.70n 0 5.73n {vdd} 7.70n {vdd} 7.73n 0 9.70n 0 9.73n {vdd} 11.70n {vdd} 11.73n 0 13.70n 0 13.73n {vdd})
+vphase_2 sphase_2 0 pwl(0 0 3.70n 0 3.73n {vdd} 11.70n {vdd} 11.73n 0)
+vphase_1 sphase_1 0 pwl(0 0 1.70n 0 1.73n {vdd} 5.70n {vdd} 5.73n 0 7.70n 0 7.73n {vdd} 9.70n {vdd} 9.73n 0 13.70n 0 13.73n {vdd})
+vphase_0 sphase_0 0 pwl(0 0 1.70n 0 1.73n {vdd} 3.70n {vdd} 3.73n 0 5.70n 0 5.73n {vdd} 9.70n {vdd} 9.73n 0 11.70n 0 11.73n {vdd} 13.70n {vdd} 13.73n 0)
 rphase_5 sphase_5 phase_5 200
 rphase_4 sphase_4 phase_4 200
 rphase_3 sphase_3 phase_3 200
@@ -30,9 +31,9 @@ rphase_2 sphase_2 phase_2 200
 rphase_1 sphase_1 phase_1 200
 rphase_0 sphase_0 phase_0 200
 
-* carrier, on from 0.5 to 0.9 ns after each clock edge
+* carrier, on from 1.5 to 1.9 ns after each clock edge
 .param carrier_volts=0.14
-venvelope envelope 0 pwl(0 0 2.10n 0 2.18n 1 2.46n 1 2.50n 0 3.70n 0 3.78n 1 4.06n 1 4.10n 0 5.30n 0 5.38n 1 5.66n 1 5.70n 0 6.90n 0 6.98n 1 7.26n 1 7.30n 0 8.50n 0 8.58n 1 8.86n 1 8.90n 0 10.10n 0 10.18n 1 10.46n 1 10.50n 0 11.70n 0 11.78n 1 12.06n 1 12.10n 0 13.30n 0 13.38n 1 13.66n 1 13.70n 0)
+venvelope envelope 0 pwl(0 0 3.10n 0 3.18n 1 3.46n 1 3.50n 0 5.10n 0 5.18n 1 5.46n 1 5.50n 0 7.10n 0 7.18n 1 7.46n 1 7.50n 0 9.10n 0 9.18n 1 9.46n 1 9.50n 0 11.10n 0 11.18n 1 11.46n 1 11.50n 0 13.10n 0 13.18n 1 13.46n 1 13.50n 0 15.10n 0 15.18n 1 15.46n 1 15.50n 0 17.10n 0 17.18n 1 17.46n 1 17.50n 0)
 bcarrier_p carrier_p 0 v = carrier_volts * v(envelope) * sin(2 * pi * 28e9 * time)
 bcarrier_n carrier_n 0 v = -carrier_volts * v(envelope) * sin(2 * pi * 28e9 * time)
 rsource_p carrier_p rf_a_p 50
@@ -47,9 +48,12 @@ xdut rf_a_p rf_a_n rf_b_p rf_b_n clk rst_n load phase_5 phase_4 phase_3 phase_2 
 * 1 ps gear steps were 0.4 degrees off through their numerical damping.
 .option method=trap
 
+* KLU, because the default sparse solver spent over 70% of a run refactoring the matrix at ss_cold.
+.option klu
+
 .control
 save carrier_p carrier_n rf_b_p rf_b_n  xdut.i_straight_n_5 xdut.i_straight_n_4 xdut.i_straight_n_3 xdut.i_straight_n_2 xdut.i_straight_n_1 xdut.i_straight_n_0  xdut.i_cross_n_5 xdut.i_cross_n_4 xdut.i_cross_n_3 xdut.i_cross_n_2 xdut.i_cross_n_1 xdut.i_cross_n_0  xdut.q_straight_n_5 xdut.q_straight_n_4 xdut.q_straight_n_3 xdut.q_straight_n_2 xdut.q_straight_n_1 xdut.q_straight_n_0  xdut.q_cross_n_5 xdut.q_cross_n_4 xdut.q_cross_n_3 xdut.q_cross_n_2 xdut.q_cross_n_1 xdut.q_cross_n_0 xdut.xcore.xvm_i.straight_gate_p5 xdut.xcore.xvm_i.straight_gate_p4 xdut.xcore.xvm_i.straight_gate_p3 xdut.xcore.xvm_i.straight_gate_p2 xdut.xcore.xvm_i.straight_gate_p1 xdut.xcore.xvm_i.straight_gate_p0 xdut.xcore.xvm_i.cross_gate_p5 xdut.xcore.xvm_i.cross_gate_p4 xdut.xcore.xvm_i.cross_gate_p3 xdut.xcore.xvm_i.cross_gate_p2 xdut.xcore.xvm_i.cross_gate_p1 xdut.xcore.xvm_i.cross_gate_p0
-tran 1p 13.75n 0 20p
+tran 1p 17.55n 0 20p
 wrdata tran.txt v(carrier_p) v(carrier_n) v(rf_b_p) v(rf_b_n) v(xdut.i_straight_n_5) v(xdut.i_straight_n_4) v(xdut.i_straight_n_3) v(xdut.i_straight_n_2) v(xdut.i_straight_n_1) v(xdut.i_straight_n_0) v(xdut.i_cross_n_5) v(xdut.i_cross_n_4) v(xdut.i_cross_n_3) v(xdut.i_cross_n_2) v(xdut.i_cross_n_1) v(xdut.i_cross_n_0) v(xdut.q_straight_n_5) v(xdut.q_straight_n_4) v(xdut.q_straight_n_3) v(xdut.q_straight_n_2) v(xdut.q_straight_n_1) v(xdut.q_straight_n_0) v(xdut.q_cross_n_5) v(xdut.q_cross_n_4) v(xdut.q_cross_n_3) v(xdut.q_cross_n_2) v(xdut.q_cross_n_1) v(xdut.q_cross_n_0)
 wrdata gates.txt v(xdut.xcore.xvm_i.straight_gate_p5) v(xdut.xcore.xvm_i.straight_gate_p4) v(xdut.xcore.xvm_i.straight_gate_p3) v(xdut.xcore.xvm_i.straight_gate_p2) v(xdut.xcore.xvm_i.straight_gate_p1) v(xdut.xcore.xvm_i.straight_gate_p0) v(xdut.xcore.xvm_i.cross_gate_p5) v(xdut.xcore.xvm_i.cross_gate_p4) v(xdut.xcore.xvm_i.cross_gate_p3) v(xdut.xcore.xvm_i.cross_gate_p2) v(xdut.xcore.xvm_i.cross_gate_p1) v(xdut.xcore.xvm_i.cross_gate_p0)
 .endc

@@ -33,8 +33,9 @@ rterm_b_n rf_b_n 0 50
 
 xdut rf_a_p rf_a_n rf_b_p rf_b_n clk rst_n load phase_5 phase_4 phase_3 phase_2 phase_1 phase_0 vdd 0 phovec
 
-* Only logic levels are read here, so the looser default tolerance is enough.
-.option reltol=1e-3
+* Only logic levels are read here, so the looser default tolerance is enough. KLU, because the
+* default sparse solver spends most of a run refactoring the matrix of the decoder at low temperature.
+.option reltol=1e-3 klu
 
 .control
 save xdut.i_straight_n_5 xdut.i_straight_n_4 xdut.i_straight_n_3 xdut.i_straight_n_2 xdut.i_straight_n_1 xdut.i_straight_n_0 xdut.i_cross_n_5 xdut.i_cross_n_4 xdut.i_cross_n_3 xdut.i_cross_n_2 xdut.i_cross_n_1 xdut.i_cross_n_0 xdut.q_straight_n_5 xdut.q_straight_n_4 xdut.q_straight_n_3 xdut.q_straight_n_2 xdut.q_straight_n_1 xdut.q_straight_n_0 xdut.q_cross_n_5 xdut.q_cross_n_4 xdut.q_cross_n_3 xdut.q_cross_n_2 xdut.q_cross_n_1 xdut.q_cross_n_0

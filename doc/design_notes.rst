@@ -73,14 +73,36 @@ Benches
 
 **Setup time of the decoder.** The transient bench first set each word 0.15 ns before its clock edge. The
 decoder's table logic takes longer than that from phase to D, so a trial run kept word 0 through the next load
-and gave the same phase in both windows. The wiring bench, which set each word 0.5 ns ahead, still found 98
-enables at the old value. Both benches now set a word just after the edge that loads the word before it,
-which leaves 0.9 ns or more of setup.
+and gave the same phase in both windows. Words set just after the previous edge, in 1.05 ns slots, then worked at
+tt, but at ss_hot six enables were still moving in the windows (one read 0.85 to 1.08 V), a sign of flip-flops
+clocked while D was changing. OpenSTA on the synthesised netlist gives 0.75 ns from phase to D, plus 0.13 ns of
+setup, at the typical Liberty corner, and 1.17 plus 0.21 ns at the slow one (1.08 V, 125 C). The tran bench now
+clocks a word every 1.6 ns, which leaves 1.5 ns of setup, and the wiring bench, which runs at tt alone, every
+1.25 ns.
+
+**Word 0 lost at the fast corners.** At ff_cold and ff_hot the first clock edge, 0.27 ns after load rose,
+stored the wrong value in i_cross_n[5], although the word was 0 before and after. The edge came while the
+decoder's logic was still settling from load, through a path that glitches. Reset and load are now released at
+0.1 ns and the first edge comes at 1.6 ns.
+
+**Gates still settling in the windows.** With the windows 0.7 ns after each edge, as first planned, the tran
+phase errors at tt differed from the AC ones of the same words by up to 1.1 degrees, and at ss_cold they reached
+11.3 degrees, alternating in sign from word to word. The gates of bits 2 to 4 were still 130 mV (tt) and 357 mV
+(ss_cold) from their rails at the window. Their time constant is the gate resistor, sized for ten times the gate
+reactance, times the gate plus its wire estimate, and the decoder adds its clock-to-output delay. The gates
+settle within 1% of their rails 1.1 ns after the edge at tt and 1.6 ns at ss_cold, and a tt run that waited
+2.3 ns agreed with AC within 0.1 degrees. The windows now start 1.7 ns after each edge. A faster settling would
+need smaller gate resistors, against the linearity rule, or shorter gate wires in the layout.
 
 **Transient cost.** The decoder has 1542 transistors, and a Newton iteration of the whole circuit takes about
-22 ms. With 1 ps steps the first 10.9 ns transient took over 10 minutes at tt. The words were packed into
-1.05 ns slots (9 ns in all), and the wiring bench, which reads only logic levels, runs with a 100 ps maximum
-step and the default tolerance.
+22 ms. With 1 ps steps the first 10.9 ns transient took over 10 minutes at tt, and a 13.75 ns run with the
+truncation-error tolerance at 1 took over 14 minutes at ss_cold. Trapezoidal integration with the default
+tolerance and a 20 ps maximum step lets the steps grow between words and stay near 2 ps under the carrier, and
+the windows hold four carrier periods. The slow ss_cold run had a second cause: the decoder alone took 232 s at
+ss_cold against 49 s at tt for the same number of iterations, 169 s of it in matrix factoring, while no single
+cell type was slower cold. KLU brought it to 44 s, so the transient decks select it (``.option klu``). The AC
+benches keep the default solver. The wiring bench, which reads only logic levels, runs with a 100 ps
+maximum step and the default relative tolerance.
 
 **IM3 of the vm against overdrive.** With tones of 0 to 8 dBm the vm's IM3 hardly moved with the gate drive
 (0.16 of the Ron-modulation model's slope), because at those levels a mechanism that the model leaves out

@@ -77,8 +77,9 @@ signoff/phovec.toml BENCH --corner CORNER`` on the schematic, and ``signoff run`
      - Rising and falling gates cross threshold at different times, so old and new enables overlap during a
        word change.
      - low
-     - Claim dropped. tran measures from 0.7 ns after each clock edge.
-     - tran windows start 0.7 ns after each edge. Word-change plot of the I vm gates in
+     - Claim dropped. tran measures from 1.7 ns after each clock edge, because at 0.7 ns the gates were still
+       up to 357 mV from their rails at ss_cold (design notes).
+     - tran at every corner with the windows 1.7 ns after each edge. Word-change plot of the I vm gates in
        ``doc/plots/word_change.png``: DR10_RESULT
    * - DR-11
      - A gate resistor sized at tt falls to 6.6 times the gate reactance at ff_hot.

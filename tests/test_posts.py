@@ -28,7 +28,7 @@ def write_columns(path, time, columns):
 # tran
 
 def tran_waveforms(phase_error=None, wrong_enable=None):
-    time = np.arange(0, 13.75e-9, 0.5e-12)
+    time = np.arange(0, 17.55e-9, 0.5e-12)
     source = 0.14 * np.sin(2 * np.pi * 28e9 * time)
     output = np.zeros_like(time)
     enables = np.zeros((len(time), 24))
