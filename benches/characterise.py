@@ -86,12 +86,12 @@ def word_change_plot(folder, tran_folder):
 
     import tran
 
-    data = measure.read_columns(tran_folder / "gates.txt", 24)
-    time = data[:, 0] * 1e9
+    time, gates = measure.read_waveforms(tran_folder / "gates.txt", 12)
+    time = time * 1e9
     figure, (straight_axis, cross_axis) = plt.subplots(2, 1, figsize=(10, 5), sharex=True)
     for axis, offset, label in ((straight_axis, 0, "straight"), (cross_axis, 6, "crossed")):
         for bit in range(6):
-            axis.plot(time, data[:, 2 * (offset + bit) + 1], linewidth=0.8, label=f"bit {5 - bit}")
+            axis.plot(time, gates[:, offset + bit], linewidth=0.8, label=f"bit {5 - bit}")
         for word, start, stop in tran.windows():
             axis.axvspan(start * 1e9, stop * 1e9, color="grey", alpha=0.2)
         axis.set(ylabel=f"{label} gate (V)")

@@ -67,6 +67,16 @@ def read_columns(path, columns=None):
     return data
 
 
+def read_waveforms(path, vectors):
+    """Time and the value columns of a wrdata file of transient vectors, which repeats time before each."""
+    data = read_columns(path, 2 * vectors)
+    time = data[:, 0]
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, column], time):
+            raise MeasureError(f"{path}: the time columns disagree")
+    return time, data[:, 1::2]
+
+
 def read_sparameters(path, blocks=1):
     """Frequencies and 4x4 single-ended S matrices (block, frequency, 4, 4) from wrdata of S_1_1 .. S_4_4.
 

@@ -17,10 +17,8 @@ SKIP_SECONDS = 0.2e-9
 
 
 def read_run(path):
-    data = measure.read_columns(path, 6)
-    if not (np.array_equal(data[:, 0], data[:, 2]) and np.array_equal(data[:, 0], data[:, 4])):
-        raise measure.MeasureError(f"{path}: the time columns disagree")
-    return data[:, 0], data[:, 1], data[:, 3] - data[:, 5]
+    time, values = measure.read_waveforms(path, 3)
+    return time, values[:, 0], values[:, 1] - values[:, 2]
 
 
 def available_dbm(drive_volts):

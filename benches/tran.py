@@ -27,12 +27,7 @@ def windows():
 
 def read_waveforms(path):
     """Time and the columns carrier_p carrier_n rf_b_p rf_b_n and the 24 enables."""
-    data = measure.read_columns(path, 2 * 28)
-    time = data[:, 0]
-    for column in range(2, data.shape[1], 2):
-        if not np.array_equal(data[:, column], time):
-            raise measure.MeasureError(f"{path}: the time columns disagree")
-    return time, data[:, 1::2]
+    return measure.read_waveforms(path, 28)
 
 
 def enable_misses(time, enables, codes, vdd):

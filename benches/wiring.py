@@ -15,12 +15,7 @@ LOGIC_SHARE = 0.1
 
 
 def read_enables(path):
-    data = measure.read_columns(path, 2 * 24)
-    time = data[:, 0]
-    for column in range(2, data.shape[1], 2):
-        if not np.array_equal(data[:, column], time):
-            raise measure.MeasureError(f"{path}: the time columns disagree")
-    return time, data[:, 1::2]
+    return measure.read_waveforms(path, 24)
 
 
 def misses(time, enables, codes, vdd):

@@ -84,6 +84,13 @@ def test_tran_garbled_file(tmp_path):
         tran.read_waveforms(path)
 
 
+def test_waveform_time_columns_must_agree(tmp_path):
+    path = tmp_path / "run.txt"
+    np.savetxt(path, [[0, 1, 0, 2], [1e-12, 1, 2e-12, 2]])
+    with pytest.raises(measure.MeasureError, match="time columns"):
+        measure.read_waveforms(path, 2)
+
+
 # wiring
 
 def wiring_waveforms(codes):
