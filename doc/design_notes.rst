@@ -3,7 +3,8 @@ Design notes
 
 Each entry is a failure met while the first circuit was built, with its cause and the fix. Figures name the
 deck or run that made them. Runs named ``signoff sim`` were made with ``signoff sim signoff/phovec.toml BENCH
---corner CORNER`` on the schematic.
+--corner CORNER`` on the schematic. Block decks of the hybrid, combiner and vm alone, and the trial transients,
+were made while sizing and are not kept in the project.
 
 Hybrid and combiner
 -------------------

@@ -23,7 +23,8 @@ signoff/phovec.toml BENCH --corner CORNER`` on the schematic, and ``signoff run`
        sees the whole node swing as Vgs and on-switch channel charge loads the RF nodes.
      - high
      - One rhigh per switch, 24 in each vm.
-     - AC run of bit 5 at 28 GHz and ff_hot (vm alone, code +63): the gate follows 0.74 of the channel swing
+     - AC run of bit 5 at 28 GHz and ff_hot, from a deck of the vm alone at code +63 made while sizing it and not
+       kept in the project (with the first gate resistors of bits 0 and 1): the gate follows 0.74 of the channel swing
        of an on switch and 0.55 of an off switch with the gate-wire estimate, 0.98 and 0.86 without it. p1db
        at ff_hot and ss_cold and im3 overdrive slope: in the whole run of commit 64c7704, p1db_in is +8.4 dBm at ss_hot, +8.7 dBm at ss_cold and +13.6 dBm at ff_hot (met); im3_slope_overdrive is 0.50 to 0.82 of the model's (missed, pending).
    * - DR-2
@@ -37,7 +38,8 @@ signoff/phovec.toml BENCH --corner CORNER`` on the schematic, and ``signoff run`
      - The node capacitance limit and the vm loss budget cannot both hold, and node capacitance rose with code.
      - high
      - Unit switch 0.3 um wide, vm loss budgeted at 10 dB, loss chain at 17.5 dB typical.
-     - AC run of the vm node capacitance at tt with the far port shorted: 31.7 fF at code 0, 34.4 fF at code
+     - AC run of the vm node capacitance at tt with the far port shorted, from a sizing deck of the vm alone
+       not kept in the project: 31.7 fF at code 0, 34.4 fF at code
        63. vm loss 9.4 dB at full scale, tt. il_mean, s11_worst and s22_worst at every corner: il_mean -17.6 dB, s11_worst -15.0 dB and s22_worst -12.4 dB at their worst corners, in the whole run of commit 64c7704 (met).
    * - DR-4
      - A table fitted at tt drifts with Ron at the other corners, 2.6 to 3.8 degrees RMS at ff_cold by
@@ -51,7 +53,7 @@ signoff/phovec.toml BENCH --corner CORNER`` on the schematic, and ``signoff run`
      - medium-high
      - p1db in the worst states only, the carrier on only in the measurement windows, minutes from measured
        runs.
-     - Measured CPU time of each bench and of the whole run, in the README. The slowest runs are tran at ss_cold (294 s) and wiring at tt (295 s); the whole run took 700 s on 8 cores.
+     - Measured CPU time of each bench and of the whole run, in the README. The slowest runs are tran at ss_cold (294 s) and wiring at tt (295 s); the whole run took 700 s on 8 cores, and ``.ci/run`` on a clean clone of commit 33d0f61 took 939 s with both faults.
    * - DR-6
      - Words that are multiples of 8 leave the low phase bits at zero, so a swapped low bit passes.
      - medium

@@ -103,7 +103,8 @@ signoff/phovec.toml` runs each at the corners of its rows and holds every figure
 
 Each time is the wall time of the slowest run of that bench, one ngspice thread, in the run of commit 64c7704
 on 8 cores. That run took 700 s of wall time: 427 s for the rows (about 48 CPU minutes) and 270 s for its one
-planted fault, which runs tran at tt again. The second fault adds a wiring run at tt, which runs beside it.
+planted fault, which runs tran at tt again. `.ci/run` on a clean clone of commit 33d0f61, with both faults,
+gave the same figures and took 939 s: 502 s for the rows and 376 s for the faults.
 
 The AC benches set the enables from the code table through 1 kohm sources. The tran and wiring benches clock
 the words through the transistor-level decoder, which Yosys maps to sg13g2 cells (`rtl/synth.ys`) and
