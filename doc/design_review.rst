@@ -6,8 +6,8 @@ it. They worked concrete cases through it and reported only faults that they cou
 the plan and the specification added the case R-12. The table gives each failing case, its severity, the fix or
 the reason for none, and the test or run that covers it, with what that run has shown so far. A run marked "not
 yet run" belongs to a part that is not built. Runs named ``signoff sim`` were made with ``signoff sim
-signoff/phovec.toml BENCH --corner CORNER`` on the schematic, and ``signoff run`` is the whole run of
-``signoff/phovec.toml``.
+signoff/phovec.toml BENCH --corner CORNER``, and "the whole run" is ``signoff run signoff/phovec.toml``. Every
+figure here comes from the schematic, because no layout is drawn yet.
 
 .. list-table::
    :header-rows: 1
