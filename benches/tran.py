@@ -49,8 +49,16 @@ def enable_misses(time, enables, codes, vdd):
 def phase_errors(time, signals):
     source = signals[:, 0] - signals[:, 1]
     output = signals[:, 2] - signals[:, 3]
-    transfer = [measure.phasor(time, output, CARRIER_HZ, start, stop) / measure.phasor(time, source, CARRIER_HZ, start, stop)
-                for _, start, stop in windows()]
+    drives = [measure.phasor(time, source, CARRIER_HZ, start, stop) for _, start, stop in windows()]
+
+    # Refuse a window that the carrier does not fill, as after a change of the deck's timing alone
+    strongest = max(abs(drive) for drive in drives)
+    for (word, start, _), drive in zip(windows(), drives):
+        if abs(drive) < 0.9 * strongest:
+            raise measure.MeasureError(f"the carrier is at {abs(drive) / strongest:.0%} in the window of word {word} "
+                                       f"at {start * 1e9:.2f} ns, so deck and post disagree on the timing")
+    transfer = [measure.phasor(time, output, CARRIER_HZ, start, stop) / drive
+                for (_, start, stop), drive in zip(windows(), drives)]
     return measure.phase_errors_deg(np.array(transfer), np.array(WORDS)), np.array(transfer)
 
 

@@ -63,6 +63,14 @@ def test_tran_swapped_output_polarity_is_not_an_offset():
     assert np.max(np.abs(inverted)) < 0.05
 
 
+def test_tran_window_without_carrier_fails():
+    time, columns = tran_waveforms()
+    _, start, stop = list(tran.windows())[3]
+    columns[(time >= start - 0.1e-9) & (time <= stop + 0.1e-9), :2] = 0
+    with pytest.raises(measure.MeasureError, match="word 29"):
+        tran.phase_errors(time, columns[:, :4])
+
+
 def test_tran_enables_checked_against_table():
     time, columns = tran_waveforms()
     assert tran.enable_misses(time, columns[:, 4:], CODES, VDD) == []
