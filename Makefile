@@ -67,10 +67,23 @@ plots: build/venv/.done
 	$(PYTHON) benches/characterise.py build/signoff/phovec/spec/sparam/tt doc/plots \
 		--tran build/signoff/phovec/spec/tran/tt --plots-only
 
-# Code table from simulations of the core
+# Code table chosen over the five corners from simulations of the core: sweeps of each path alone, a
+# minimax pick, then two rounds of verification, the second corrected by what superposition missed
+TABLE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+SEARCH := build/codesearch
 code-table: all
-	signoff sim signoff/phovec.toml codesearch --corner tt
-	$(PYTHON) rtl/code_table.py install build/signoff/phovec.sim.codesearch/spec/codesearch/tt rtl/code_table.mem
+	rm -rf $(SEARCH) && mkdir -p $(SEARCH)
+	signoff sim signoff/phovec.toml codesweep --corner $(TABLE_CORNERS) --out $(SEARCH)/sweep
+	$(PYTHON) rtl/code_table.py choose $(SEARCH)/sweep $(SEARCH)/candidate_1.mem --corners $(TABLE_CORNERS)
+	cp $(SEARCH)/candidate_1.mem $(SEARCH)/candidate.mem
+	signoff sim signoff/phovec.toml codeverify --corner $(TABLE_CORNERS) --out $(SEARCH)/verify_1
+	$(PYTHON) rtl/code_table.py choose $(SEARCH)/sweep $(SEARCH)/candidate_2.mem --corners $(TABLE_CORNERS) \
+		--verify $(SEARCH)/verify_1 $(SEARCH)/candidate_1.mem
+	cp $(SEARCH)/candidate_2.mem $(SEARCH)/candidate.mem
+	signoff sim signoff/phovec.toml codeverify --corner $(TABLE_CORNERS) --out $(SEARCH)/verify_2
+	$(PYTHON) rtl/code_table.py select --corners $(TABLE_CORNERS) \
+		--trial $(SEARCH)/candidate_1.mem $(SEARCH)/verify_1 --trial $(SEARCH)/candidate_2.mem $(SEARCH)/verify_2 \
+		rtl/code_table.mem rtl/code_table_corners.txt
 
 clean:
 	rm -rf build

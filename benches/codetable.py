@@ -79,6 +79,13 @@ def enable_vector(code):
     return [level for group in GROUPS for level in levels[group]]
 
 
+def driver_node(name):
+    """Inner node of the driver output that an enable sets, in the core's vm of its path."""
+    group, bit = name.rstrip("]").split("[")
+    path, kind, _ = group.split("_")
+    return f"xvm_{path}.{kind}_on_{bit}"
+
+
 def node(name):
     """SPICE node name of an enable, as the core's ports spell it."""
     return name.replace("[", "_").replace("]", "")

@@ -1,4 +1,4 @@
-"""Enables at the core's pins for all 64 words"""
+"""Gate driver outputs inside both vms for all 64 words"""
 
 import os
 import sys
@@ -14,20 +14,23 @@ WORD_NS = 1.25
 LOGIC_SHARE = 0.1
 
 
-def read_enables(path):
+def read_drivers(path):
     return measure.read_waveforms(path, 24)
 
 
-def misses(time, enables, codes, vdd):
-    """(word, enable, wanted, volts) of every enable not at the table's level 0.5 ns after its word's clock edge."""
+def misses(time, drivers, codes, vdd):
+    """(word, driver, wanted, volts) of every driver output not at the table's level 0.5 ns after its word's edge.
+
+    A driver inverts its active-low enable, so its output is high where the table turns a pair on."""
     found = []
-    names = codetable.enable_names()
+    names = [codetable.driver_node(name) for name in codetable.enable_names()]
     if time[-1] < (FIRST_SAMPLE_NS + (codetable.STATES - 1) * WORD_NS) * 1e-9:
         raise measure.MeasureError(f"the run ends at {time[-1] * 1e9:.2f} ns, before the last word")
     for word in range(codetable.STATES):
         moment = (FIRST_SAMPLE_NS + word * WORD_NS) * 1e-9
-        levels = [np.interp(moment, time, column) for column in enables.T]
-        for name, wanted, volts in zip(names, codetable.enable_vector(codes[word]), levels):
+        levels = [np.interp(moment, time, column) for column in drivers.T]
+        wanted_levels = [1 - level for level in codetable.enable_vector(codes[word])]
+        for name, wanted, volts in zip(names, wanted_levels, levels):
             if (volts < (1 - LOGIC_SHARE) * vdd) if wanted else (volts > LOGIC_SHARE * vdd):
                 found.append((word, name, wanted, volts))
     return found
@@ -40,8 +43,8 @@ def main():
     print(f"wiring: reading {folder / 'wiring.txt'} at vdd {vdd} V", file=sys.stderr)
     try:
         codes = codetable.read(root / "rtl" / "code_table.mem")
-        time, enables = read_enables(folder / "wiring.txt")
-        found = misses(time, enables, codes, vdd)
+        time, drivers = read_drivers(folder / "wiring.txt")
+        found = misses(time, drivers, codes, vdd)
     except (measure.MeasureError, codetable.TableError) as error:
         sys.exit(f"wiring: {error}")
     for word, name, wanted, volts in found[:20]:

@@ -4,7 +4,8 @@ phovec decoder to core wiring, all 64 words
 * Word k is clocked at 1.6 + 1.25 k ns and set 0.1 ns after the edge that loads word k - 1, which
 * leaves the decoder's logic 1.15 ns of setup (0.88 ns needed at the typical Liberty corner).
 * The phase bits count up as square waves.
-* The carrier stays off, and the post compares every enable at the core's pins with the code table.
+* The carrier stays off. The post compares the output of every gate driver inside both vms with the
+* code table, so that a swapped wire anywhere from the decoder to the drivers shows.
 vsup vdd 0 {vdd}
 vrst srst_n 0 pwl(0 0 0.10n 0 0.13n {vdd})
 rrst srst_n rst_n 200
@@ -38,8 +39,8 @@ xdut rf_a_p rf_a_n rf_b_p rf_b_n clk rst_n load phase_5 phase_4 phase_3 phase_2 
 .option reltol=1e-3 klu
 
 .control
-save xdut.i_straight_n_5 xdut.i_straight_n_4 xdut.i_straight_n_3 xdut.i_straight_n_2 xdut.i_straight_n_1 xdut.i_straight_n_0 xdut.i_cross_n_5 xdut.i_cross_n_4 xdut.i_cross_n_3 xdut.i_cross_n_2 xdut.i_cross_n_1 xdut.i_cross_n_0 xdut.q_straight_n_5 xdut.q_straight_n_4 xdut.q_straight_n_3 xdut.q_straight_n_2 xdut.q_straight_n_1 xdut.q_straight_n_0 xdut.q_cross_n_5 xdut.q_cross_n_4 xdut.q_cross_n_3 xdut.q_cross_n_2 xdut.q_cross_n_1 xdut.q_cross_n_0
+save xdut.xcore.xvm_i.straight_on_5 xdut.xcore.xvm_i.straight_on_4 xdut.xcore.xvm_i.straight_on_3 xdut.xcore.xvm_i.straight_on_2 xdut.xcore.xvm_i.straight_on_1 xdut.xcore.xvm_i.straight_on_0 xdut.xcore.xvm_i.cross_on_5 xdut.xcore.xvm_i.cross_on_4 xdut.xcore.xvm_i.cross_on_3 xdut.xcore.xvm_i.cross_on_2 xdut.xcore.xvm_i.cross_on_1 xdut.xcore.xvm_i.cross_on_0 xdut.xcore.xvm_q.straight_on_5 xdut.xcore.xvm_q.straight_on_4 xdut.xcore.xvm_q.straight_on_3 xdut.xcore.xvm_q.straight_on_2 xdut.xcore.xvm_q.straight_on_1 xdut.xcore.xvm_q.straight_on_0 xdut.xcore.xvm_q.cross_on_5 xdut.xcore.xvm_q.cross_on_4 xdut.xcore.xvm_q.cross_on_3 xdut.xcore.xvm_q.cross_on_2 xdut.xcore.xvm_q.cross_on_1 xdut.xcore.xvm_q.cross_on_0
 tran 20p 80.95n 0 100p
-wrdata wiring.txt v(xdut.i_straight_n_5) v(xdut.i_straight_n_4) v(xdut.i_straight_n_3) v(xdut.i_straight_n_2) v(xdut.i_straight_n_1) v(xdut.i_straight_n_0) v(xdut.i_cross_n_5) v(xdut.i_cross_n_4) v(xdut.i_cross_n_3) v(xdut.i_cross_n_2) v(xdut.i_cross_n_1) v(xdut.i_cross_n_0) v(xdut.q_straight_n_5) v(xdut.q_straight_n_4) v(xdut.q_straight_n_3) v(xdut.q_straight_n_2) v(xdut.q_straight_n_1) v(xdut.q_straight_n_0) v(xdut.q_cross_n_5) v(xdut.q_cross_n_4) v(xdut.q_cross_n_3) v(xdut.q_cross_n_2) v(xdut.q_cross_n_1) v(xdut.q_cross_n_0)
+wrdata wiring.txt v(xdut.xcore.xvm_i.straight_on_5) v(xdut.xcore.xvm_i.straight_on_4) v(xdut.xcore.xvm_i.straight_on_3) v(xdut.xcore.xvm_i.straight_on_2) v(xdut.xcore.xvm_i.straight_on_1) v(xdut.xcore.xvm_i.straight_on_0) v(xdut.xcore.xvm_i.cross_on_5) v(xdut.xcore.xvm_i.cross_on_4) v(xdut.xcore.xvm_i.cross_on_3) v(xdut.xcore.xvm_i.cross_on_2) v(xdut.xcore.xvm_i.cross_on_1) v(xdut.xcore.xvm_i.cross_on_0) v(xdut.xcore.xvm_q.straight_on_5) v(xdut.xcore.xvm_q.straight_on_4) v(xdut.xcore.xvm_q.straight_on_3) v(xdut.xcore.xvm_q.straight_on_2) v(xdut.xcore.xvm_q.straight_on_1) v(xdut.xcore.xvm_q.straight_on_0) v(xdut.xcore.xvm_q.cross_on_5) v(xdut.xcore.xvm_q.cross_on_4) v(xdut.xcore.xvm_q.cross_on_3) v(xdut.xcore.xvm_q.cross_on_2) v(xdut.xcore.xvm_q.cross_on_1) v(xdut.xcore.xvm_q.cross_on_0)
 .endc
 .end

@@ -1,6 +1,7 @@
-"""Code table search from simulations of the core"""
+"""Code table search over the corners"""
 
 import argparse
+import csv
 import os
 import subprocess
 import sys
@@ -16,11 +17,15 @@ import measure  # noqa: E402
 
 CENTRE_HZ = 28e9
 SIGNED = np.arange(-63, 64)
+ZERO = int(np.flatnonzero(SIGNED == 0)[0])
 PHASE_LIMIT_DEG = 4.0
 GAIN_LIMIT_DB = 1.5
 TABLE_NAME = "code_table.mem"
+RECORD_NAME = "code_table_corners.txt"
+SWEEP_NAME = "sweep.csv"
+VERIFY_NAME = "verify.csv"
 
-DECK = """* code table search at {corner}
+DECK = """* code table simulation at {corner}
 .include {header}
 .include {netlist}
 .include {root}/spice/phovec_core.spice
@@ -53,9 +58,20 @@ end
 """
 
 
+class SearchError(ValueError):
+    pass
+
+
 def code_of(i_value, q_value):
     return (int(i_value < 0), abs(int(i_value)), int(q_value < 0), abs(int(q_value)))
 
+
+def signed_pair(code):
+    i_sign, i_mag, q_sign, q_mag = code
+    return codetable.signed(i_sign, i_mag), codetable.signed(q_sign, q_mag)
+
+
+# Simulation inside a command bench
 
 def simulate(folder, name, codes):
     """Differential transfer at 28 GHz of the core for each code pair."""
@@ -79,38 +95,75 @@ def simulate(folder, name, codes):
     return np.array([measure.mixed_mode(each)[0, 1, 0] for each in single])
 
 
-def errors(transfer, targets):
-    """Phase error in degrees and gain error in dB of each transfer against its target."""
-    ratio = transfer / targets
-    with np.errstate(divide="ignore"):
-        return np.rad2deg(np.angle(ratio)), 20 * np.log10(np.abs(ratio))
+def write_transfers(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["path", "code", "real", "imag"])
+        for path_name, code, value in rows:
+            writer.writerow([path_name, code, repr(float(value.real)), repr(float(value.imag))])
 
 
-def pick(candidates, targets):
-    """Index of the candidate nearest each target, phase and gain each weighed by its limit."""
-    chosen = []
-    for target in targets:
-        phase, gain = errors(candidates, target)
-        cost = (phase / PHASE_LIMIT_DEG) ** 2 + (gain / GAIN_LIMIT_DB) ** 2
-        chosen.append(int(np.argmin(cost)))
-    return np.array(chosen)
+def read_transfers(path, paths):
+    """{path: {code: transfer}} of a transfer file, which must hold every code of every path named."""
+    path = Path(path)
+    if not path.is_file():
+        raise SearchError(f"{path}: missing")
+    found = {name: {} for name in paths}
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        if next(reader, None) != ["path", "code", "real", "imag"]:
+            raise SearchError(f"{path}: not a transfer file")
+        for number, row in enumerate(reader, 2):
+            try:
+                name, code, real, imag = row
+                value = complex(float(real), float(imag))
+                code = int(code)
+            except ValueError:
+                raise SearchError(f"{path}:{number}: unreadable row {row}") from None
+            if name not in found or not np.isfinite(value):
+                raise SearchError(f"{path}:{number}: unexpected row {row}")
+            found[name][code] = value
+    return found
 
 
-def search(i_sweep, q_sweep, zero):
-    """Radius, offset and code pairs that fit the superposed sweeps best."""
-    candidates = (i_sweep[:, None] + q_sweep[None, :] - zero).ravel()
-    angles = np.deg2rad(np.arange(64) * codetable.STEP_DEG)
-    reach = np.abs(candidates).max()
-    best = None
-    for offset in np.deg2rad(np.arange(0, codetable.STEP_DEG, 0.375)):
-        for radius in np.linspace(0.55, 0.98, 24) * reach:
-            targets = radius * np.exp(1j * (offset + angles))
-            chosen = pick(candidates, targets)
-            phase, gain = errors(candidates[chosen], targets)
-            cost = measure.rms(phase) / PHASE_LIMIT_DEG + measure.rms(gain) / GAIN_LIMIT_DB
-            if best is None or cost < best[0] - 1e-9 or abs(cost - best[0]) <= 1e-9 and radius > best[1]:
-                best = (cost, radius, offset, chosen)
-    return best[1], best[2], candidates
+def run_sweep():
+    """Each path alone through every signed code, the other path off."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    i_sweep = simulate(folder, "sweep_i", [code_of(value, 0) for value in SIGNED])
+    q_sweep = simulate(folder, "sweep_q", [code_of(0, value) for value in SIGNED])
+    rows = [("i", code, value) for code, value in zip(SIGNED, i_sweep)]
+    rows += [("q", code, value) for code, value in zip(SIGNED, q_sweep)]
+    write_transfers(folder / SWEEP_NAME, rows)
+    print(f"sweep_full_scale_db = {measure.db(i_sweep[-1]):.4g}")
+
+
+def run_verify(table):
+    """The 64 states of a candidate table at this corner."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    codes = codetable.read(table)
+    measured = simulate(folder, "verify", codes)
+    write_transfers(folder / VERIFY_NAME, [("state", state, value) for state, value in enumerate(measured)])
+    phase, gain = figures(measured)
+    print(f"table_phase_rms_deg = {phase:.4g}")
+    print(f"table_gain_rms_db = {gain:.4g}")
+    print(f"table_il_mean_db = {np.mean(measure.db(measured)):.4g}")
+
+
+# Search, outside the simulator
+
+def figures(transfer):
+    states = np.arange(len(transfer))
+    return measure.rms(measure.phase_errors_deg(transfer, states)), measure.rms(measure.gain_errors_db(transfer))
+
+
+def cost(transfer):
+    phase, gain = figures(transfer)
+    return phase / PHASE_LIMIT_DEG + gain / GAIN_LIMIT_DB
+
+
+def candidate_grid(i_sweep, q_sweep):
+    """Superposed transfer of every code pair, index i * 127 + q, from the sweeps of each path alone."""
+    return (i_sweep[:, None] + q_sweep[None, :] - i_sweep[ZERO]).ravel()
 
 
 def pairs(indices):
@@ -118,68 +171,229 @@ def pairs(indices):
     return [code_of(SIGNED[index // count], SIGNED[index % count]) for index in indices]
 
 
-def figures(transfer):
-    states = np.arange(64)
-    return measure.rms(measure.phase_errors_deg(transfer, states)), measure.rms(measure.gain_errors_db(transfer))
+def indices_of(codes):
+    count = len(SIGNED)
+    return np.array([(i_value + 63) * count + (q_value + 63) for i_value, q_value in map(signed_pair, codes)])
 
 
-def run_search():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+class Candidates:
+    """Superposed transfers of every code pair at each corner, with their logarithms kept for the search."""
 
-    # Sweep each path alone
-    i_sweep = simulate(folder, "sweep_i", [code_of(value, 0) for value in SIGNED])
-    q_sweep = simulate(folder, "sweep_q", [code_of(0, value) for value in SIGNED])
-    zero = i_sweep[63]
+    def __init__(self, transfers):
+        self.transfers = np.asarray(transfers, dtype=complex)
+        if self.transfers.ndim != 2 or not np.all(np.isfinite(self.transfers)):
+            raise SearchError("candidates must be a finite (corners, pairs) array")
 
-    # Fit the superposed sweeps
-    radius, offset, candidates = search(i_sweep, q_sweep, zero)
-    targets = radius * np.exp(1j * (offset + np.deg2rad(np.arange(64) * codetable.STEP_DEG)))
-    chosen = pick(candidates, targets)
-    first = pairs(chosen)
-    measured = simulate(folder, "verify_1", first)
-    trials = [(figures(measured), first, measured)]
+        # Leave out pairs with no transmission at some corner, such as both paths off, whose
+        # straight and crossed off-state couplings cancel exactly
+        usable = np.all(self.transfers != 0, axis=0)
+        if not usable.any():
+            raise SearchError("no candidate transmits at every corner")
+        self.logs = np.log(np.where(usable, self.transfers, 1.0))
+        order = np.argsort(self.logs[0].imag)
+        self.order = order[usable[order]]
+        self.sorted_angles = self.logs[0].imag[self.order]
 
-    # Correct each state by what superposition missed, and keep the better table
-    corrected = pick(candidates, targets - (measured - candidates[chosen]))
-    second = pairs(corrected)
-    measured = simulate(folder, "verify_2", second)
-    trials.append((figures(measured), second, measured))
-    (phase, gain), codes, measured = min(trials, key=lambda trial: trial[0][0] / PHASE_LIMIT_DEG + trial[0][1] / GAIN_LIMIT_DB)
-
-    header = [f"Code table of phovec, generated by rtl/code_table.py from simulation of the core at {os.environ.get('SIGNOFF_CORNER', '?')}; do not edit.",
-              "Line k holds state k (k times 5.625 degrees): bit 13 I sign, 12:7 I magnitude, 6 Q sign, 5:0 Q magnitude.",
-              f"Simulated at 28 GHz: RMS phase error {phase:.3f} deg, RMS gain error {gain:.3f} dB, mean gain {np.mean(measure.db(measured)):.2f} dB."]
-    codetable.write(folder / TABLE_NAME, codes, header)
-    print(f"table_phase_rms_deg = {phase:.4g}")
-    print(f"table_gain_rms_db = {gain:.4g}")
-    print(f"table_il_mean_db = {np.mean(measure.db(measured)):.4g}")
+    def near(self, angle, window):
+        """Indices of the candidates whose angle at the first corner lies within window of angle."""
+        found = []
+        for centre in (angle - 2 * np.pi, angle, angle + 2 * np.pi):
+            low, high = np.searchsorted(self.sorted_angles, [centre - window, centre + window])
+            found.append(self.order[low:high])
+        return np.concatenate(found)
 
 
-def install(run_folder, destination):
-    source = Path(run_folder) / TABLE_NAME
-    codes = codetable.read(source)
-    text = source.read_text()
-    Path(destination).write_text(text)
-    print(f"code_table: installed {len(codes)} states from {source} into {destination}")
+def pick(candidates, targets, corrections, weights, window_deg=20.0):
+    """Per state, the candidate whose weighted phase and gain error over the corners is least.
+
+    targets and corrections are (corners, states), weights (corners). Only candidates within window_deg of
+    the target at the first corner are weighed, to keep the search quick."""
+    chosen = []
+    for state in range(targets.shape[1]):
+        target_logs = np.log(targets[:, state:state + 1])
+        near = candidates.near(target_logs[0, 0].imag, np.deg2rad(window_deg))
+        if near.size == 0:
+            raise SearchError(f"no candidate lies within {window_deg} degrees of state {state}")
+        if np.any(corrections[:, state]):
+            error = np.log(candidates.transfers[:, near] + corrections[:, state:state + 1]) - target_logs
+        else:
+            error = candidates.logs[:, near] - target_logs
+        phase = np.rad2deg((error.imag + np.pi) % (2 * np.pi) - np.pi) / PHASE_LIMIT_DEG
+        gain = error.real * (20 / np.log(10)) / GAIN_LIMIT_DB
+        chosen.append(int(near[np.argmin(weights @ (phase ** 2 + gain ** 2))]))
+    return np.array(chosen)
+
+
+def search(candidates, corrections=None, rounds=12):
+    """Minimax code pairs over the corners: (chosen indices, predicted cost of each corner).
+
+    Each corner's targets follow its own full-scale phase and magnitude, so that a corner which turns or
+    shrinks the whole constellation is not charged for it, as the phase and gain rows remove the mean."""
+    grid = Candidates(candidates)
+    candidates = grid.transfers
+    corners = candidates.shape[0]
+    if corrections is None:
+        corrections = np.zeros((corners, codetable.STATES), dtype=complex)
+    angles = np.deg2rad(np.arange(codetable.STATES) * codetable.STEP_DEG)
+    reach = np.abs(candidates).max(axis=1)
+    full_scale = candidates[:, (63 + 63) * len(SIGNED) + ZERO]
+    turn = np.angle(full_scale / full_scale[0])
+
+    def predicted(chosen):
+        return candidates[:, chosen] + corrections
+
+    def corner_costs(chosen):
+        values = predicted(chosen)
+        return np.array([cost(values[corner]) for corner in range(corners)])
+
+    best = None
+    equal = np.full(corners, 1.0 / corners)
+    for offset in np.deg2rad(np.arange(0, codetable.STEP_DEG, 0.75)):
+        for radius in np.linspace(0.55, 0.95, 9):
+            targets = radius * reach[:, None] * np.exp(1j * (offset + turn[:, None] + angles[None, :]))
+            chosen = pick(grid, targets, corrections, equal)
+            costs = corner_costs(chosen)
+            if best is None or costs.max() < best[0].max() - 1e-12:
+                best = (costs, chosen, targets)
+
+    # Lean the weights toward the worst corner, and follow each corner's mean offset and gain
+    costs, chosen, targets = best[0], best[1], best[2].copy()
+    weights = equal.copy()
+    for _ in range(rounds):
+        values = predicted(chosen)
+        for corner in range(corners):
+            ratio = values[corner] / targets[corner]
+            targets[corner] *= np.exp(1j * np.angle(np.mean(ratio / np.abs(ratio))))
+            targets[corner] *= 10 ** (np.mean(20 * np.log10(np.abs(ratio))) / 20)
+        weights = weights * np.exp(2.0 * costs / costs.max())
+        weights /= weights.sum()
+        chosen = pick(grid, targets, corrections, weights)
+        costs = corner_costs(chosen)
+        if costs.max() < best[0].max() - 1e-12:
+            best = (costs, chosen, targets.copy())
+    return best[1], best[0]
+
+
+def corner_folders(run_folder, bench, corners):
+    """Each corner's run folder of a signoff sim output, which must all be there."""
+    folders = {}
+    for corner in corners:
+        folder = Path(run_folder) / "spec" / bench / corner
+        if not folder.is_dir():
+            raise SearchError(f"{folder}: no run of {bench} at {corner}")
+        folders[corner] = folder
+    return folders
+
+
+def load_sweeps(run_folder, corners):
+    grids = []
+    for corner, folder in corner_folders(run_folder, "codesweep", corners).items():
+        sweeps = read_transfers(folder / SWEEP_NAME, ("i", "q"))
+        for path_name in ("i", "q"):
+            if sorted(sweeps[path_name]) != list(SIGNED):
+                raise SearchError(f"{folder / SWEEP_NAME}: path {path_name} lacks codes")
+        grids.append(candidate_grid(np.array([sweeps["i"][code] for code in SIGNED]),
+                                    np.array([sweeps["q"][code] for code in SIGNED])))
+    return np.array(grids)
+
+
+def load_verify(run_folder, corners):
+    measured = []
+    for corner, folder in corner_folders(run_folder, "codeverify", corners).items():
+        states = read_transfers(folder / VERIFY_NAME, ("state",))["state"]
+        if sorted(states) != list(range(codetable.STATES)):
+            raise SearchError(f"{folder / VERIFY_NAME}: lacks states")
+        measured.append([states[state] for state in range(codetable.STATES)])
+    return np.array(measured)
+
+
+def header(corners, note):
+    return [f"Code table of phovec, generated by rtl/code_table.py (make code-table) from simulation of the core at "
+            f"{', '.join(corners)}; do not edit.",
+            "Line k holds state k (k times 5.625 degrees): bit 13 I sign, 12:7 I magnitude, 6 Q sign, 5:0 Q magnitude.",
+            note]
+
+
+def choose(sweep_folder, corners, output, verify_folder=None, table=None):
+    """Write a candidate table chosen over the corners, corrected by a verified table where one is given."""
+    candidates = load_sweeps(sweep_folder, corners)
+    corrections = None
+    if verify_folder is not None:
+        measured = load_verify(verify_folder, corners)
+        previous = indices_of(codetable.read(table))
+        corrections = measured - candidates[:, previous]
+        print(f"code_table: superposition missed by up to {np.abs(corrections).max() / np.abs(measured).mean():.1%}",
+              file=sys.stderr)
+    chosen, costs = search(candidates, corrections)
+    note = "Predicted from the sweeps: " + ", ".join(f"{corner} {value:.3f}" for corner, value in zip(corners, costs))
+    codetable.write(output, pairs(chosen), header(corners, note + " (phase RMS / 4 deg + gain RMS / 1.5 dB)."))
+    print(f"code_table: wrote {output}, predicted worst cost {costs.max():.3f}")
+
+
+def record(verify_folder, corners, table, output):
+    """The five-corner record of a verified table, and its worst corner's cost."""
+    measured = load_verify(verify_folder, corners)
+    lines = [f"# Record over the corners of {Path(table).name}, generated by rtl/code_table.py (make code-table) from the",
+             f"# codeverify runs in {verify_folder}; do not edit.",
+             "# corner   phase_rms_deg  gain_rms_db  phase_max_deg  gain_max_db  il_mean_db"]
+    worst = 0.0
+    for corner, transfer in zip(corners, measured):
+        states = np.arange(codetable.STATES)
+        phase = measure.phase_errors_deg(transfer, states)
+        gain = measure.gain_errors_db(transfer)
+        worst = max(worst, cost(transfer))
+        lines.append(f"{corner:9s}  {measure.rms(phase):13.3f}  {measure.rms(gain):11.3f}  {np.abs(phase).max():13.3f}"
+                     f"  {np.abs(gain).max():11.3f}  {np.mean(measure.db(transfer)):10.2f}")
+    Path(output).write_text("\n".join(lines) + "\n")
+    print(f"code_table: wrote {output}, worst cost {worst:.3f}")
+    return worst
+
+
+def select(trials, corners, table_out, record_out):
+    """Install the verified trial whose worst corner costs least, with its record."""
+    scored = []
+    for table, verify_folder in trials:
+        measured = load_verify(verify_folder, corners)
+        scored.append((max(cost(each) for each in measured), table, verify_folder))
+        print(f"code_table: {table} worst cost {scored[-1][0]:.3f}", file=sys.stderr)
+    worst, table, verify_folder = min(scored, key=lambda each: each[0])
+    codes = codetable.read(table)
+    lines = Path(table).read_text().splitlines()
+    Path(table_out).write_text("\n".join(lines) + "\n")
+    record(verify_folder, corners, table, record_out)
+    print(f"code_table: installed {table} ({len(codes)} states) into {table_out}, worst cost {worst:.3f}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Search or install the code table")
+    parser = argparse.ArgumentParser(description="Search the code table over the corners")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("search", help="run inside the codesearch bench")
-    installing = commands.add_parser("install", help="copy a searched table into place")
-    installing.add_argument("run_folder")
-    installing.add_argument("destination")
+    commands.add_parser("sweep", help="run inside the codesweep bench")
+    verifying = commands.add_parser("verify", help="run inside the codeverify bench")
+    verifying.add_argument("table")
+    choosing = commands.add_parser("choose", help="pick a candidate table from the sweeps")
+    choosing.add_argument("sweep_folder")
+    choosing.add_argument("output")
+    choosing.add_argument("--corners", required=True)
+    choosing.add_argument("--verify", nargs=2, metavar=("FOLDER", "TABLE"))
+    selecting = commands.add_parser("select", help="install the best verified candidate and its record")
+    selecting.add_argument("--corners", required=True)
+    selecting.add_argument("--trial", nargs=2, action="append", metavar=("TABLE", "VERIFY_FOLDER"), required=True)
+    selecting.add_argument("table_out")
+    selecting.add_argument("record_out")
     args = parser.parse_args(argv)
     try:
-        if args.command == "search":
+        if args.command in ("sweep", "verify"):
             for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
                 if name not in os.environ:
-                    sys.exit(f"code_table: {name} is not set; run the search through the codesearch bench")
-            run_search()
+                    sys.exit(f"code_table: {name} is not set; run this through its signoff bench")
+            run_sweep() if args.command == "sweep" else run_verify(args.table)
+        elif args.command == "choose":
+            corners = args.corners.split(",")
+            verify_folder, table = args.verify if args.verify else (None, None)
+            choose(args.sweep_folder, corners, args.output, verify_folder, table)
         else:
-            install(args.run_folder, args.destination)
-    except (codetable.TableError, measure.MeasureError, RuntimeError) as error:
+            select(args.trial, args.corners.split(","), args.table_out, args.record_out)
+    except (codetable.TableError, measure.MeasureError, SearchError, RuntimeError) as error:
         sys.exit(f"code_table: {error}")
 
 

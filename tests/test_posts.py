@@ -102,35 +102,52 @@ def test_waveform_time_columns_must_agree(tmp_path):
 # wiring
 
 def wiring_waveforms(codes):
+    """Driver outputs, the inverse of each word's active-low enables."""
     time = np.arange(0, 80.95e-9, 20e-12)
-    enables = np.zeros((len(time), 24))
+    drivers = np.full((len(time), 24), VDD)
     for word in range(64):
         inside = time >= (1.6 + 1.25 * word) * 1e-9 + 0.2e-9
-        enables[inside] = np.array(codetable.enable_vector(codes[word])) * VDD
-    return time, enables
+        drivers[inside] = (1 - np.array(codetable.enable_vector(codes[word]))) * VDD
+    return time, drivers
 
 
 def test_wiring_clean_and_swapped_bits():
-    time, enables = wiring_waveforms(CODES)
-    assert wiring.misses(time, enables, CODES, VDD) == []
+    time, drivers = wiring_waveforms(CODES)
+    assert wiring.misses(time, drivers, CODES, VDD) == []
     swapped = [CODES[((word & 7) << 3) | (word >> 3)] for word in range(64)]
-    time, enables = wiring_waveforms(swapped)
-    found = wiring.misses(time, enables, CODES, VDD)
+    time, drivers = wiring_waveforms(swapped)
+    found = wiring.misses(time, drivers, CODES, VDD)
     assert {word for word, *_ in found} == {word for word in range(64) if CODES[word] != swapped[word]}
 
 
+def test_wiring_reads_drivers_inverted():
+    # Enables fed where driver outputs are wanted fail every word: the post expects the inverse
+    time, drivers = wiring_waveforms(CODES)
+    found = wiring.misses(time, VDD - drivers, CODES, VDD)
+    assert len(found) == 64 * 24
+
+
+def test_wiring_two_drivers_exchanged():
+    time, drivers = wiring_waveforms(CODES)
+    drivers[:, [2, 3]] = drivers[:, [3, 2]]
+    found = wiring.misses(time, drivers, CODES, VDD)
+    differing = [word for word in range(64) if codetable.enable_vector(CODES[word])[2] != codetable.enable_vector(CODES[word])[3]]
+    assert sorted({word for word, *_ in found}) == differing
+    assert {name for _, name, *_ in found} == {"xvm_i.straight_on_3", "xvm_i.straight_on_2"}
+
+
 def test_wiring_short_run():
-    time, enables = wiring_waveforms(CODES)
+    time, drivers = wiring_waveforms(CODES)
     keep = time < 40e-9
     with pytest.raises(measure.MeasureError, match="before the last word"):
-        wiring.misses(time[keep], enables[keep], CODES, VDD)
+        wiring.misses(time[keep], drivers[keep], CODES, VDD)
 
 
 def test_wiring_round_trip_file(tmp_path):
-    time, enables = wiring_waveforms(CODES)
-    write_columns(tmp_path / "wiring.txt", time, enables.T)
-    read_time, read_enables = wiring.read_enables(tmp_path / "wiring.txt")
-    assert np.allclose(read_enables, enables)
+    time, drivers = wiring_waveforms(CODES)
+    write_columns(tmp_path / "wiring.txt", time, drivers.T)
+    read_time, read_drivers = wiring.read_drivers(tmp_path / "wiring.txt")
+    assert np.allclose(read_drivers, drivers)
 
 
 # p1db

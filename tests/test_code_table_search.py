@@ -1,0 +1,97 @@
+"""Code table search over corners, on synthetic vector modulators"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "rtl"))
+
+import code_table  # noqa: E402
+import codetable  # noqa: E402
+
+
+def paths(scale, turn, squeeze, quadrature_db=0.0):
+    """Each path alone: a compressing transfer, Q leading I by 90 degrees."""
+    x = code_table.SIGNED / 63.0
+    shape = np.sign(x) * np.abs(x) / (1 + squeeze * np.abs(x))
+    i_sweep = scale * np.exp(1j * turn) * shape + 1e-3
+    q_sweep = 1j * scale * 10 ** (quadrature_db / 20) * np.exp(1j * turn) * shape + 1e-3
+    return i_sweep, q_sweep
+
+
+def grid(*corners):
+    return np.array([code_table.candidate_grid(*paths(*corner)) for corner in corners])
+
+
+MILD = (0.10, 0.0, 0.1)
+HARD = (0.07, 0.4, 0.6, 0.8)
+
+
+def test_one_ideal_corner_gives_a_fine_table():
+    chosen, costs = code_table.search(grid(MILD), rounds=0)
+    transfer = grid(MILD)[0, chosen]
+    phase, gain = code_table.figures(transfer)
+    assert phase < 0.5 and gain < 0.1
+    assert costs[0] == pytest.approx(phase / 4 + gain / 1.5)
+
+
+def test_states_turn_in_order():
+    chosen, _ = code_table.search(grid(MILD), rounds=0)
+    angles = np.rad2deg(np.angle(grid(MILD)[0, chosen]))
+    steps = (np.diff(angles) + 180) % 360 - 180
+    assert np.allclose(steps, codetable.STEP_DEG, atol=2.0)
+
+
+def test_minimax_lowers_the_worst_corner_in_either_order():
+    both = grid(MILD, HARD)
+    one, _ = code_table.search(both[:1], rounds=0)
+    alone = max(code_table.cost(both[corner, one]) for corner in range(2))
+    for order in ([0, 1], [1, 0]):
+        chosen, costs = code_table.search(both[order])
+        assert costs.max() < 0.9 * alone
+        assert costs.max() == pytest.approx(max(code_table.cost(both[corner, chosen]) for corner in range(2)))
+
+
+def test_corrections_move_the_choice():
+    candidates = grid(MILD)
+    chosen, _ = code_table.search(candidates, rounds=0)
+    # A measured transfer 20% larger than superposition in every state looks like a gain the search undoes
+    corrections = 0.2 * candidates[:, chosen] * (np.arange(64) % 2)
+    corrected, _ = code_table.search(candidates, corrections[None, 0], rounds=0)
+    assert (corrected != chosen).sum() >= 16
+
+
+def test_transfer_file_round_trip(tmp_path):
+    rows = [("i", code, complex(code, -code)) for code in code_table.SIGNED]
+    code_table.write_transfers(tmp_path / "sweep.csv", rows)
+    read = code_table.read_transfers(tmp_path / "sweep.csv", ("i",))
+    assert read["i"][-63] == complex(-63, 63)
+
+
+def test_garbled_and_missing_files(tmp_path):
+    with pytest.raises(code_table.SearchError, match="missing"):
+        code_table.read_transfers(tmp_path / "absent.csv", ("i",))
+    (tmp_path / "bad.csv").write_text("path,code,real,imag\ni,3,zero,1\n")
+    with pytest.raises(code_table.SearchError, match="unreadable"):
+        code_table.read_transfers(tmp_path / "bad.csv", ("i",))
+    (tmp_path / "other.csv").write_text("a,b\n1,2\n")
+    with pytest.raises(code_table.SearchError, match="not a transfer file"):
+        code_table.read_transfers(tmp_path / "other.csv", ("i",))
+
+
+def test_a_missing_corner_stops_the_search(tmp_path):
+    folder = tmp_path / "spec" / "codesweep" / "tt"
+    folder.mkdir(parents=True)
+    rows = [(path, code, value) for path, sweep in zip("iq", paths(*MILD)) for code, value in zip(code_table.SIGNED, sweep)]
+    code_table.write_transfers(folder / code_table.SWEEP_NAME, rows)
+    assert code_table.load_sweeps(tmp_path, ["tt"]).shape == (1, 127 * 127)
+    with pytest.raises(code_table.SearchError, match="ss_cold"):
+        code_table.load_sweeps(tmp_path, ["tt", "ss_cold"])
+    rows = [row for row in rows if not (row[0] == "q" and row[1] == 5)]
+    code_table.write_transfers(folder / code_table.SWEEP_NAME, rows)
+    with pytest.raises(code_table.SearchError, match="lacks codes"):
+        code_table.load_sweeps(tmp_path, ["tt"])
