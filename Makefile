@@ -14,7 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON := build/venv/bin/python
 
-.PHONY: all venv netlists decoder table test unit signoff characterise plots code-table clean
+.PHONY: all venv netlists decoder table test unit signoff characterise plots code-table crossings clean
 
 all: venv netlists decoder table
 
@@ -71,6 +71,11 @@ plots: build/venv/.done
 code-table: all
 	signoff sim signoff/phovec.toml codesearch --corner tt
 	$(PYTHON) rtl/code_table.py install build/signoff/phovec.sim.codesearch/spec/codesearch/tt rtl/code_table.mem
+
+# Shortest benches at the crossing corners, once before the corners close (JOBS runs at once)
+JOBS ?= 3
+crossings: all
+	$(PYTHON) benches/crossings.py -j $(JOBS) $(if $(ONLY),--only "$(ONLY)") $(if $(SCHEMATIC),--schematic)
 
 clean:
 	rm -rf build
