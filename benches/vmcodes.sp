@@ -1,7 +1,8 @@
 vm signed codes at 28 GHz
 * The vm sits between the impedances that it sees in the core at 28 GHz, one network a side.
-* They come from benches/vmports.sp at tt with the Q vm at code 0 (signoff sim, commit 1d9206a):
-* hybrid i port 41.97 + j6.66 ohm, combiner a input 47.52 + j11.37 ohm, a side, equal in
+* benches/vmports.sp gave them at tt with the Q vm at code 0, run by signoff sim through a
+* configuration that includes signoff/phovec.toml and adds it as a bench (commit 1d9206a):
+* hybrid i port 41.97 + j6.66 ohm, combiner a input 47.52 + j11.37 ohm, a side, the same in
 * differential and common mode. Q codes of +63 and -63 move them by under 0.5 ohm.
 
 * source, 1 V differential
