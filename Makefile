@@ -14,7 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON := build/venv/bin/python
 
-.PHONY: all venv netlists decoder table test unit signoff characterise plots code-table clean
+.PHONY: all venv netlists decoder table test unit signoff characterise plots code-table crossings clean
 
 all: venv netlists decoder table
 
@@ -84,6 +84,11 @@ code-table: all
 	$(PYTHON) rtl/code_table.py select --corners $(TABLE_CORNERS) \
 		--trial $(SEARCH)/candidate_1.mem $(SEARCH)/verify_1 --trial $(SEARCH)/candidate_2.mem $(SEARCH)/verify_2 \
 		rtl/code_table.mem rtl/code_table_corners.txt
+
+# Shortest benches at the crossing corners, once before the corners close (JOBS runs at once)
+JOBS ?= 3
+crossings: all
+	$(PYTHON) benches/crossings.py -j $(JOBS) $(if $(ONLY),--only "$(ONLY)") $(if $(SCHEMATIC),--schematic)
 
 clean:
 	rm -rf build
