@@ -14,7 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON := build/venv/bin/python
 
-.PHONY: all venv netlists decoder table test unit signoff characterise plots code-table crossings clean
+.PHONY: all venv netlists decoder table test unit signoff characterise plots code-table crossings vm-ports clean
 
 all: venv netlists decoder table
 
@@ -84,6 +84,10 @@ code-table: all
 	$(PYTHON) rtl/code_table.py select --corners $(TABLE_CORNERS) \
 		--trial $(SEARCH)/candidate_1.mem $(SEARCH)/verify_1 --trial $(SEARCH)/candidate_2.mem $(SEARCH)/verify_2 \
 		rtl/code_table.mem rtl/code_table_corners.txt
+
+# Impedances that the I vm sees in the core, typed into benches/vmcodes.sp
+vm-ports: all
+	signoff sim signoff/phovec.toml vmports --corner tt --out build/vmports
 
 # Shortest benches at the crossing corners, once before the corners close (JOBS runs at once)
 JOBS ?= 3
