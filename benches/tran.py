@@ -46,6 +46,27 @@ def enable_misses(time, enables, codes, vdd):
     return misses
 
 
+def gate_settling(time, gates, vdd, tolerance=0.01):
+    """Latest time after its word's clock edge at which any gate, averaged over a carrier period, is still
+    more than tolerance of vdd from the rail it reaches in the window, in ns."""
+    grid, _ = measure.uniform(time, gates[:, 0], 0.5e-12)
+    period = int(round(1 / CARRIER_HZ / 0.5e-12))
+    kernel = np.ones(period) / period
+    latest = 0.0
+    for index, (word, start, stop) in enumerate(windows()):
+        edge = (FIRST_CLOCK_NS + index * WORD_NS) * 1e-9
+        inside = (grid >= edge) & (grid <= stop)
+        if not inside.any() or grid[-1] < stop:
+            raise measure.MeasureError(f"the gates are not recorded through the window of word {word}")
+        for column in gates.T:
+            level = np.convolve(np.interp(grid, time, column), kernel, mode="same")
+            rail = vdd if level[grid <= stop][-1] > vdd / 2 else 0.0
+            away = np.flatnonzero(inside & (np.abs(level - rail) > tolerance * vdd))
+            if away.size:
+                latest = max(latest, grid[away[-1]] - edge)
+    return latest * 1e9
+
+
 def phase_errors(time, signals):
     source = signals[:, 0] - signals[:, 1]
     output = signals[:, 2] - signals[:, 3]
@@ -80,14 +101,21 @@ def main():
         time, columns = read_waveforms(folder / "tran.txt")
         misses = enable_misses(time, columns[:, 4:], codes, vdd)
         errors, transfer = phase_errors(time, columns[:, :4])
+        gate_time, gates = measure.read_waveforms(folder / "gates.txt", 12)
+        settling = gate_settling(gate_time, gates, vdd)
     except (measure.MeasureError, codetable.TableError) as error:
         sys.exit(f"tran: {error}")
     for word, error, value in zip(WORDS, errors, transfer):
         print(f"tran: word {word:2d} gain {measure.db(value):6.2f} dB, phase error {error:+6.2f} deg", file=sys.stderr)
+    print(f"gate_settle_ns = {settling:.4g}")
     if misses:
         print(f"tran: {len(misses)} settled enables differ from the code table, so no phase figure is given")
         for line in misses[:20]:
             print(f"tran: {line}")
+        return
+    if settling >= SETTLE_NS:
+        print(f"tran: the I vm gates settle {settling:.2f} ns after an edge, inside the window at {SETTLE_NS} ns, "
+              "so no phase figure is given")
         return
     print(f"phase_error_max_deg = {worst_error(errors):.6g}")
 

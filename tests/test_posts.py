@@ -54,6 +54,37 @@ def test_tran_phase_error_of_one_word():
     assert np.max(np.abs(errors)) == pytest.approx(3.0 * 7 / 8, abs=0.05)
 
 
+def settling_gates(tau_ns, rising=True, ripple=0.1):
+    """Twelve gates that all move at every word's edge, an RC settle with carrier ripple on top."""
+    time = np.arange(0, 17.55e-9, 1e-12)
+    gates = np.zeros((len(time), 12))
+    level = np.zeros_like(time)
+    for index in range(len(tran.WORDS)):
+        edge = (tran.FIRST_CLOCK_NS + index * tran.WORD_NS) * 1e-9
+        after = time >= edge
+        target = VDD if (index % 2 == 0) == rising else 0.0
+        start = np.interp(edge, time, level)
+        level[after] = target + (start - target) * np.exp(-(time[after] - edge) / (tau_ns * 1e-9))
+    gates[:] = (level + ripple * np.sin(2 * np.pi * 28e9 * time))[:, None]
+    return time, gates
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_tran_gate_settling_of_a_known_time_constant(rising):
+    time, gates = settling_gates(0.25, rising)
+    # 1% of the rail after ln(100) time constants, from an edge that starts at the other rail
+    assert tran.gate_settling(time, gates, VDD) == pytest.approx(0.25 * np.log(100), abs=0.03)
+    time, gates = settling_gates(0.125, rising)
+    assert tran.gate_settling(time, gates, VDD) == pytest.approx(0.125 * np.log(100), abs=0.03)
+
+
+def test_tran_gate_settling_needs_the_windows():
+    time, gates = settling_gates(0.25)
+    keep = time < 10e-9
+    with pytest.raises(measure.MeasureError, match="not recorded"):
+        tran.gate_settling(time[keep], gates[keep], VDD)
+
+
 def test_tran_swapped_output_polarity_is_not_an_offset():
     time, columns = tran_waveforms()
     errors, _ = tran.phase_errors(time, columns[:, :4])
