@@ -9,14 +9,16 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS := qhyb vm wcomb
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON := build/venv/bin/python
 
-.PHONY: all venv netlists decoder table test unit signoff characterise plots code-table clean
+.PHONY: all venv netlists decoder table layout layout-plot test unit signoff characterise plots code-table clean
 
-all: venv netlists decoder table
+all: venv netlists decoder table layout
 
 # Python for the measurements
 venv: build/venv/.done
@@ -40,6 +42,18 @@ build/decoder/decoder.spice: rtl/decoder.sv rtl/code_table.mem rtl/synth.ys rtl/
 	cp --remove-destination $(LIBERTY) build/decoder/stdcell.lib
 	TMPDIR=/tmp yosys -q -l build/decoder/synth.log -s rtl/synth.ys
 	$(PYTHON) rtl/write_spice.py build/decoder/decoder.json $(CELL_SPICE) $@
+
+# Drawn vm: Magic draws it in a fresh folder, because a .mag left there is loaded in
+# place of the script's cell, then the resistor layers that Magic leaves out are added
+layout: build/layout/vm.gds
+build/layout/vm.gds: layout/vm.tcl layout/layers.py
+	@command -v $(PYTHON_EXE) >/dev/null || { echo "layout: no Python with klayout at PYTHON_EXE=$(PYTHON_EXE)"; exit 1; }
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/vm.tcl > magic.log 2>&1 < /dev/null
+	@if grep -qi "error" build/layout/magic.log || [ ! -s build/layout/vm_magic.gds ]; then \
+		grep -i -m5 "error" build/layout/magic.log; echo "layout: Magic failed, see build/layout/magic.log"; exit 1; fi
+	$(PYTHON_EXE) layout/layers.py build/layout/vm_magic.gds $@
 
 # Code table for the AC benches
 table: build/table/enables.spice

@@ -25,14 +25,6 @@ N -620 -550 -620 -570 {lab=in_p}
 C {lab_pin.sym} -620 -570 3 0 {name=l11 sig_type=std_logic lab=in_p}
 N -620 -490 -620 -470 {lab=vss}
 C {lab_pin.sym} -620 -470 1 0 {name=l13 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -620 -260 0 0 {name=CW1
-model=cparasitic
-C=8f
-spiceprefix=X}
-N -620 -290 -620 -310 {lab=in_p}
-C {lab_pin.sym} -620 -310 3 0 {name=l16 sig_type=std_logic lab=in_p}
-N -620 -230 -620 -210 {lab=vss}
-C {lab_pin.sym} -620 -210 1 0 {name=l18 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} -500 -520 0 0 {name=RT2
 w=6e-6
 l=0.9e-6
@@ -45,14 +37,6 @@ N -500 -550 -500 -570 {lab=in_n}
 C {lab_pin.sym} -500 -570 3 0 {name=l21 sig_type=std_logic lab=in_n}
 N -500 -490 -500 -470 {lab=vss}
 C {lab_pin.sym} -500 -470 1 0 {name=l23 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -500 -260 0 0 {name=CW2
-model=cparasitic
-C=8f
-spiceprefix=X}
-N -500 -290 -500 -310 {lab=in_n}
-C {lab_pin.sym} -500 -310 3 0 {name=l26 sig_type=std_logic lab=in_n}
-N -500 -230 -500 -210 {lab=vss}
-C {lab_pin.sym} -500 -210 1 0 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} -380 -520 0 0 {name=RT3
 w=3e-6
 l=0.9e-6
@@ -65,14 +49,6 @@ N -380 -550 -380 -570 {lab=out_p}
 C {lab_pin.sym} -380 -570 3 0 {name=l31 sig_type=std_logic lab=out_p}
 N -380 -490 -380 -470 {lab=vss}
 C {lab_pin.sym} -380 -470 1 0 {name=l33 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -380 -260 0 0 {name=CW3
-model=cparasitic
-C=8f
-spiceprefix=X}
-N -380 -290 -380 -310 {lab=out_p}
-C {lab_pin.sym} -380 -310 3 0 {name=l36 sig_type=std_logic lab=out_p}
-N -380 -230 -380 -210 {lab=vss}
-C {lab_pin.sym} -380 -210 1 0 {name=l38 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} -260 -520 0 0 {name=RT4
 w=3e-6
 l=0.9e-6
@@ -85,18 +61,9 @@ N -260 -550 -260 -570 {lab=out_n}
 C {lab_pin.sym} -260 -570 3 0 {name=l41 sig_type=std_logic lab=out_n}
 N -260 -490 -260 -470 {lab=vss}
 C {lab_pin.sym} -260 -470 1 0 {name=l43 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -260 -260 0 0 {name=CW4
-model=cparasitic
-C=8f
-spiceprefix=X}
-N -260 -290 -260 -310 {lab=out_n}
-C {lab_pin.sym} -260 -310 3 0 {name=l46 sig_type=std_logic lab=out_n}
-N -260 -230 -260 -210 {lab=vss}
-C {lab_pin.sym} -260 -210 1 0 {name=l48 sig_type=std_logic lab=vss}
 T {in 50 ohm: S11 in cardinal states} -660 -640 0 0 0.2 0.2 {}
 T {out 100 ohm: S22 near diagonal, less loss} -660 -620 0 0 0.2 0.2 {}
-T {8 fF estimate: 65 um row of unit quads,} -660 -160 0 0 0.2 0.2 {}
-T {1 um M3 bus at 0.08 fF/um plus straps} -660 -140 0 0 0.2 0.2 {}
+T {RF and gate wire loads come from the extracted layout} -660 -160 0 0 0.2 0.2 {}
 T {bit 5} 20 -1240 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 -1100 0 0 {name=MDS5P
 l=0.13u
@@ -175,14 +142,6 @@ N 60 -790 60 -810 {lab=straight_on_5}
 C {lab_pin.sym} 60 -810 3 0 {name=l93 sig_type=std_logic lab=straight_on_5}
 N 60 -730 60 -710 {lab=straight_gate_p5}
 C {lab_pin.sym} 60 -710 1 0 {name=l95 sig_type=std_logic lab=straight_gate_p5}
-C {sg13g2_pr/cap_cpara.sym} 60 -560 0 0 {name=CGSP5
-model=cparasitic
-C=6f
-spiceprefix=X}
-N 60 -590 60 -610 {lab=straight_gate_p5}
-C {lab_pin.sym} 60 -610 3 0 {name=l98 sig_type=std_logic lab=straight_gate_p5}
-N 60 -530 60 -510 {lab=vss}
-C {lab_pin.sym} 60 -510 1 0 {name=l100 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 220 -760 0 0 {name=RGSN5
 w=0.5e-6
 l=1.7e-6
@@ -195,14 +154,6 @@ N 220 -790 220 -810 {lab=straight_on_5}
 C {lab_pin.sym} 220 -810 3 0 {name=l103 sig_type=std_logic lab=straight_on_5}
 N 220 -730 220 -710 {lab=straight_gate_n5}
 C {lab_pin.sym} 220 -710 1 0 {name=l105 sig_type=std_logic lab=straight_gate_n5}
-C {sg13g2_pr/cap_cpara.sym} 220 -560 0 0 {name=CGSN5
-model=cparasitic
-C=6f
-spiceprefix=X}
-N 220 -590 220 -610 {lab=straight_gate_n5}
-C {lab_pin.sym} 220 -610 3 0 {name=l108 sig_type=std_logic lab=straight_gate_n5}
-N 220 -530 220 -510 {lab=vss}
-C {lab_pin.sym} 220 -510 1 0 {name=l110 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 420 -760 0 0 {name=RGCP5
 w=0.5e-6
 l=1.7e-6
@@ -215,14 +166,6 @@ N 420 -790 420 -810 {lab=cross_on_5}
 C {lab_pin.sym} 420 -810 3 0 {name=l113 sig_type=std_logic lab=cross_on_5}
 N 420 -730 420 -710 {lab=cross_gate_p5}
 C {lab_pin.sym} 420 -710 1 0 {name=l115 sig_type=std_logic lab=cross_gate_p5}
-C {sg13g2_pr/cap_cpara.sym} 420 -560 0 0 {name=CGCP5
-model=cparasitic
-C=6f
-spiceprefix=X}
-N 420 -590 420 -610 {lab=cross_gate_p5}
-C {lab_pin.sym} 420 -610 3 0 {name=l118 sig_type=std_logic lab=cross_gate_p5}
-N 420 -530 420 -510 {lab=vss}
-C {lab_pin.sym} 420 -510 1 0 {name=l120 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 580 -760 0 0 {name=RGCN5
 w=0.5e-6
 l=1.7e-6
@@ -235,16 +178,7 @@ N 580 -790 580 -810 {lab=cross_on_5}
 C {lab_pin.sym} 580 -810 3 0 {name=l123 sig_type=std_logic lab=cross_on_5}
 N 580 -730 580 -710 {lab=cross_gate_n5}
 C {lab_pin.sym} 580 -710 1 0 {name=l125 sig_type=std_logic lab=cross_gate_n5}
-C {sg13g2_pr/cap_cpara.sym} 580 -560 0 0 {name=CGCN5
-model=cparasitic
-C=6f
-spiceprefix=X}
-N 580 -590 580 -610 {lab=cross_gate_n5}
-C {lab_pin.sym} 580 -610 3 0 {name=l128 sig_type=std_logic lab=cross_gate_n5}
-N 580 -530 580 -510 {lab=vss}
-C {lab_pin.sym} 580 -510 1 0 {name=l130 sig_type=std_logic lab=vss}
 T {5.8 k: over 10 Xc of the on gate at 26 GHz, ff_hot} 20 -690 0 0 0.2 0.2 {}
-T {6 fF estimate: M2 gate line over the whole row} 20 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 -340 0 0 {name=MSSP5
 l=0.13u
 w=9.6u
@@ -390,14 +324,6 @@ N 820 -790 820 -810 {lab=straight_on_4}
 C {lab_pin.sym} 820 -810 3 0 {name=l212 sig_type=std_logic lab=straight_on_4}
 N 820 -730 820 -710 {lab=straight_gate_p4}
 C {lab_pin.sym} 820 -710 1 0 {name=l214 sig_type=std_logic lab=straight_gate_p4}
-C {sg13g2_pr/cap_cpara.sym} 820 -560 0 0 {name=CGSP4
-model=cparasitic
-C=6f
-spiceprefix=X}
-N 820 -590 820 -610 {lab=straight_gate_p4}
-C {lab_pin.sym} 820 -610 3 0 {name=l217 sig_type=std_logic lab=straight_gate_p4}
-N 820 -530 820 -510 {lab=vss}
-C {lab_pin.sym} 820 -510 1 0 {name=l219 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 980 -760 0 0 {name=RGSN4
 w=0.5e-6
 l=3.5e-6
@@ -410,14 +336,6 @@ N 980 -790 980 -810 {lab=straight_on_4}
 C {lab_pin.sym} 980 -810 3 0 {name=l222 sig_type=std_logic lab=straight_on_4}
 N 980 -730 980 -710 {lab=straight_gate_n4}
 C {lab_pin.sym} 980 -710 1 0 {name=l224 sig_type=std_logic lab=straight_gate_n4}
-C {sg13g2_pr/cap_cpara.sym} 980 -560 0 0 {name=CGSN4
-model=cparasitic
-C=6f
-spiceprefix=X}
-N 980 -590 980 -610 {lab=straight_gate_n4}
-C {lab_pin.sym} 980 -610 3 0 {name=l227 sig_type=std_logic lab=straight_gate_n4}
-N 980 -530 980 -510 {lab=vss}
-C {lab_pin.sym} 980 -510 1 0 {name=l229 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1180 -760 0 0 {name=RGCP4
 w=0.5e-6
 l=3.5e-6
@@ -430,14 +348,6 @@ N 1180 -790 1180 -810 {lab=cross_on_4}
 C {lab_pin.sym} 1180 -810 3 0 {name=l232 sig_type=std_logic lab=cross_on_4}
 N 1180 -730 1180 -710 {lab=cross_gate_p4}
 C {lab_pin.sym} 1180 -710 1 0 {name=l234 sig_type=std_logic lab=cross_gate_p4}
-C {sg13g2_pr/cap_cpara.sym} 1180 -560 0 0 {name=CGCP4
-model=cparasitic
-C=6f
-spiceprefix=X}
-N 1180 -590 1180 -610 {lab=cross_gate_p4}
-C {lab_pin.sym} 1180 -610 3 0 {name=l237 sig_type=std_logic lab=cross_gate_p4}
-N 1180 -530 1180 -510 {lab=vss}
-C {lab_pin.sym} 1180 -510 1 0 {name=l239 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1340 -760 0 0 {name=RGCN4
 w=0.5e-6
 l=3.5e-6
@@ -450,16 +360,7 @@ N 1340 -790 1340 -810 {lab=cross_on_4}
 C {lab_pin.sym} 1340 -810 3 0 {name=l242 sig_type=std_logic lab=cross_on_4}
 N 1340 -730 1340 -710 {lab=cross_gate_n4}
 C {lab_pin.sym} 1340 -710 1 0 {name=l244 sig_type=std_logic lab=cross_gate_n4}
-C {sg13g2_pr/cap_cpara.sym} 1340 -560 0 0 {name=CGCN4
-model=cparasitic
-C=6f
-spiceprefix=X}
-N 1340 -590 1340 -610 {lab=cross_gate_n4}
-C {lab_pin.sym} 1340 -610 3 0 {name=l247 sig_type=std_logic lab=cross_gate_n4}
-N 1340 -530 1340 -510 {lab=vss}
-C {lab_pin.sym} 1340 -510 1 0 {name=l249 sig_type=std_logic lab=vss}
 T {11.7 k: over 10 Xc of the on gate at 26 GHz, ff_hot} 780 -690 0 0 0.2 0.2 {}
-T {6 fF estimate: M2 gate line over the whole row} 780 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -340 0 0 {name=MSSP4
 l=0.13u
 w=4.8u
@@ -603,14 +504,6 @@ N 1580 -790 1580 -810 {lab=straight_on_3}
 C {lab_pin.sym} 1580 -810 3 0 {name=l329 sig_type=std_logic lab=straight_on_3}
 N 1580 -730 1580 -710 {lab=straight_gate_p3}
 C {lab_pin.sym} 1580 -710 1 0 {name=l331 sig_type=std_logic lab=straight_gate_p3}
-C {sg13g2_pr/cap_cpara.sym} 1580 -560 0 0 {name=CGSP3
-model=cparasitic
-C=3f
-spiceprefix=X}
-N 1580 -590 1580 -610 {lab=straight_gate_p3}
-C {lab_pin.sym} 1580 -610 3 0 {name=l334 sig_type=std_logic lab=straight_gate_p3}
-N 1580 -530 1580 -510 {lab=vss}
-C {lab_pin.sym} 1580 -510 1 0 {name=l336 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1740 -760 0 0 {name=RGSN3
 w=0.5e-6
 l=7.2e-6
@@ -623,14 +516,6 @@ N 1740 -790 1740 -810 {lab=straight_on_3}
 C {lab_pin.sym} 1740 -810 3 0 {name=l339 sig_type=std_logic lab=straight_on_3}
 N 1740 -730 1740 -710 {lab=straight_gate_n3}
 C {lab_pin.sym} 1740 -710 1 0 {name=l341 sig_type=std_logic lab=straight_gate_n3}
-C {sg13g2_pr/cap_cpara.sym} 1740 -560 0 0 {name=CGSN3
-model=cparasitic
-C=3f
-spiceprefix=X}
-N 1740 -590 1740 -610 {lab=straight_gate_n3}
-C {lab_pin.sym} 1740 -610 3 0 {name=l344 sig_type=std_logic lab=straight_gate_n3}
-N 1740 -530 1740 -510 {lab=vss}
-C {lab_pin.sym} 1740 -510 1 0 {name=l346 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1940 -760 0 0 {name=RGCP3
 w=0.5e-6
 l=7.2e-6
@@ -643,14 +528,6 @@ N 1940 -790 1940 -810 {lab=cross_on_3}
 C {lab_pin.sym} 1940 -810 3 0 {name=l349 sig_type=std_logic lab=cross_on_3}
 N 1940 -730 1940 -710 {lab=cross_gate_p3}
 C {lab_pin.sym} 1940 -710 1 0 {name=l351 sig_type=std_logic lab=cross_gate_p3}
-C {sg13g2_pr/cap_cpara.sym} 1940 -560 0 0 {name=CGCP3
-model=cparasitic
-C=3f
-spiceprefix=X}
-N 1940 -590 1940 -610 {lab=cross_gate_p3}
-C {lab_pin.sym} 1940 -610 3 0 {name=l354 sig_type=std_logic lab=cross_gate_p3}
-N 1940 -530 1940 -510 {lab=vss}
-C {lab_pin.sym} 1940 -510 1 0 {name=l356 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 2100 -760 0 0 {name=RGCN3
 w=0.5e-6
 l=7.2e-6
@@ -663,16 +540,7 @@ N 2100 -790 2100 -810 {lab=cross_on_3}
 C {lab_pin.sym} 2100 -810 3 0 {name=l359 sig_type=std_logic lab=cross_on_3}
 N 2100 -730 2100 -710 {lab=cross_gate_n3}
 C {lab_pin.sym} 2100 -710 1 0 {name=l361 sig_type=std_logic lab=cross_gate_n3}
-C {sg13g2_pr/cap_cpara.sym} 2100 -560 0 0 {name=CGCN3
-model=cparasitic
-C=3f
-spiceprefix=X}
-N 2100 -590 2100 -610 {lab=cross_gate_n3}
-C {lab_pin.sym} 2100 -610 3 0 {name=l364 sig_type=std_logic lab=cross_gate_n3}
-N 2100 -530 2100 -510 {lab=vss}
-C {lab_pin.sym} 2100 -510 1 0 {name=l366 sig_type=std_logic lab=vss}
 T {23.6 k: over 10 Xc of the on gate at 26 GHz, ff_hot} 1540 -690 0 0 0.2 0.2 {}
-T {3 fF estimate: M2 gate line over half the row} 1540 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -340 0 0 {name=MSSP3
 l=0.13u
 w=2.4u
@@ -816,14 +684,6 @@ N 2340 -790 2340 -810 {lab=straight_on_2}
 C {lab_pin.sym} 2340 -810 3 0 {name=l446 sig_type=std_logic lab=straight_on_2}
 N 2340 -730 2340 -710 {lab=straight_gate_p2}
 C {lab_pin.sym} 2340 -710 1 0 {name=l448 sig_type=std_logic lab=straight_gate_p2}
-C {sg13g2_pr/cap_cpara.sym} 2340 -560 0 0 {name=CGSP2
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-N 2340 -590 2340 -610 {lab=straight_gate_p2}
-C {lab_pin.sym} 2340 -610 3 0 {name=l451 sig_type=std_logic lab=straight_gate_p2}
-N 2340 -530 2340 -510 {lab=vss}
-C {lab_pin.sym} 2340 -510 1 0 {name=l453 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 2500 -760 0 0 {name=RGSN2
 w=0.5e-6
 l=14.4e-6
@@ -836,14 +696,6 @@ N 2500 -790 2500 -810 {lab=straight_on_2}
 C {lab_pin.sym} 2500 -810 3 0 {name=l456 sig_type=std_logic lab=straight_on_2}
 N 2500 -730 2500 -710 {lab=straight_gate_n2}
 C {lab_pin.sym} 2500 -710 1 0 {name=l458 sig_type=std_logic lab=straight_gate_n2}
-C {sg13g2_pr/cap_cpara.sym} 2500 -560 0 0 {name=CGSN2
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-N 2500 -590 2500 -610 {lab=straight_gate_n2}
-C {lab_pin.sym} 2500 -610 3 0 {name=l461 sig_type=std_logic lab=straight_gate_n2}
-N 2500 -530 2500 -510 {lab=vss}
-C {lab_pin.sym} 2500 -510 1 0 {name=l463 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 2700 -760 0 0 {name=RGCP2
 w=0.5e-6
 l=14.4e-6
@@ -856,14 +708,6 @@ N 2700 -790 2700 -810 {lab=cross_on_2}
 C {lab_pin.sym} 2700 -810 3 0 {name=l466 sig_type=std_logic lab=cross_on_2}
 N 2700 -730 2700 -710 {lab=cross_gate_p2}
 C {lab_pin.sym} 2700 -710 1 0 {name=l468 sig_type=std_logic lab=cross_gate_p2}
-C {sg13g2_pr/cap_cpara.sym} 2700 -560 0 0 {name=CGCP2
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-N 2700 -590 2700 -610 {lab=cross_gate_p2}
-C {lab_pin.sym} 2700 -610 3 0 {name=l471 sig_type=std_logic lab=cross_gate_p2}
-N 2700 -530 2700 -510 {lab=vss}
-C {lab_pin.sym} 2700 -510 1 0 {name=l473 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 2860 -760 0 0 {name=RGCN2
 w=0.5e-6
 l=14.4e-6
@@ -876,16 +720,7 @@ N 2860 -790 2860 -810 {lab=cross_on_2}
 C {lab_pin.sym} 2860 -810 3 0 {name=l476 sig_type=std_logic lab=cross_on_2}
 N 2860 -730 2860 -710 {lab=cross_gate_n2}
 C {lab_pin.sym} 2860 -710 1 0 {name=l478 sig_type=std_logic lab=cross_gate_n2}
-C {sg13g2_pr/cap_cpara.sym} 2860 -560 0 0 {name=CGCN2
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-N 2860 -590 2860 -610 {lab=cross_gate_n2}
-C {lab_pin.sym} 2860 -610 3 0 {name=l481 sig_type=std_logic lab=cross_gate_n2}
-N 2860 -530 2860 -510 {lab=vss}
-C {lab_pin.sym} 2860 -510 1 0 {name=l483 sig_type=std_logic lab=vss}
 T {47 k: over 10 Xc of the on gate at 26 GHz, ff_hot} 2300 -690 0 0 0.2 0.2 {}
-T {1.5 fF estimate: M2 gate line over the middle quarter} 2300 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -340 0 0 {name=MSSP2
 l=0.13u
 w=1.2u
@@ -1029,14 +864,6 @@ N 3100 -790 3100 -810 {lab=straight_on_1}
 C {lab_pin.sym} 3100 -810 3 0 {name=l563 sig_type=std_logic lab=straight_on_1}
 N 3100 -730 3100 -710 {lab=straight_gate_p1}
 C {lab_pin.sym} 3100 -710 1 0 {name=l565 sig_type=std_logic lab=straight_gate_p1}
-C {sg13g2_pr/cap_cpara.sym} 3100 -560 0 0 {name=CGSP1
-model=cparasitic
-C=0.8f
-spiceprefix=X}
-N 3100 -590 3100 -610 {lab=straight_gate_p1}
-C {lab_pin.sym} 3100 -610 3 0 {name=l568 sig_type=std_logic lab=straight_gate_p1}
-N 3100 -530 3100 -510 {lab=vss}
-C {lab_pin.sym} 3100 -510 1 0 {name=l570 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 3260 -760 0 0 {name=RGSN1
 w=0.5e-6
 l=14.4e-6
@@ -1049,14 +876,6 @@ N 3260 -790 3260 -810 {lab=straight_on_1}
 C {lab_pin.sym} 3260 -810 3 0 {name=l573 sig_type=std_logic lab=straight_on_1}
 N 3260 -730 3260 -710 {lab=straight_gate_n1}
 C {lab_pin.sym} 3260 -710 1 0 {name=l575 sig_type=std_logic lab=straight_gate_n1}
-C {sg13g2_pr/cap_cpara.sym} 3260 -560 0 0 {name=CGSN1
-model=cparasitic
-C=0.8f
-spiceprefix=X}
-N 3260 -590 3260 -610 {lab=straight_gate_n1}
-C {lab_pin.sym} 3260 -610 3 0 {name=l578 sig_type=std_logic lab=straight_gate_n1}
-N 3260 -530 3260 -510 {lab=vss}
-C {lab_pin.sym} 3260 -510 1 0 {name=l580 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 3460 -760 0 0 {name=RGCP1
 w=0.5e-6
 l=14.4e-6
@@ -1069,14 +888,6 @@ N 3460 -790 3460 -810 {lab=cross_on_1}
 C {lab_pin.sym} 3460 -810 3 0 {name=l583 sig_type=std_logic lab=cross_on_1}
 N 3460 -730 3460 -710 {lab=cross_gate_p1}
 C {lab_pin.sym} 3460 -710 1 0 {name=l585 sig_type=std_logic lab=cross_gate_p1}
-C {sg13g2_pr/cap_cpara.sym} 3460 -560 0 0 {name=CGCP1
-model=cparasitic
-C=0.8f
-spiceprefix=X}
-N 3460 -590 3460 -610 {lab=cross_gate_p1}
-C {lab_pin.sym} 3460 -610 3 0 {name=l588 sig_type=std_logic lab=cross_gate_p1}
-N 3460 -530 3460 -510 {lab=vss}
-C {lab_pin.sym} 3460 -510 1 0 {name=l590 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 3620 -760 0 0 {name=RGCN1
 w=0.5e-6
 l=14.4e-6
@@ -1089,17 +900,8 @@ N 3620 -790 3620 -810 {lab=cross_on_1}
 C {lab_pin.sym} 3620 -810 3 0 {name=l593 sig_type=std_logic lab=cross_on_1}
 N 3620 -730 3620 -710 {lab=cross_gate_n1}
 C {lab_pin.sym} 3620 -710 1 0 {name=l595 sig_type=std_logic lab=cross_gate_n1}
-C {sg13g2_pr/cap_cpara.sym} 3620 -560 0 0 {name=CGCN1
-model=cparasitic
-C=0.8f
-spiceprefix=X}
-N 3620 -590 3620 -610 {lab=cross_gate_n1}
-C {lab_pin.sym} 3620 -610 3 0 {name=l598 sig_type=std_logic lab=cross_gate_n1}
-N 3620 -530 3620 -510 {lab=vss}
-C {lab_pin.sym} 3620 -510 1 0 {name=l600 sig_type=std_logic lab=vss}
 T {47 k as bit 2: a longer rhigh loads its gate with more} 3060 -690 0 0 0.2 0.2 {}
 T {self-capacitance than the gate has, and settles slower} 3060 -670 0 0 0.2 0.2 {}
-T {0.8 fF estimate: M2 gate line over 2 units} 3060 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3160 -340 0 0 {name=MSSP1
 l=0.13u
 w=0.6u
@@ -1243,14 +1045,6 @@ N 3860 -790 3860 -810 {lab=straight_on_0}
 C {lab_pin.sym} 3860 -810 3 0 {name=l680 sig_type=std_logic lab=straight_on_0}
 N 3860 -730 3860 -710 {lab=straight_gate_p0}
 C {lab_pin.sym} 3860 -710 1 0 {name=l682 sig_type=std_logic lab=straight_gate_p0}
-C {sg13g2_pr/cap_cpara.sym} 3860 -560 0 0 {name=CGSP0
-model=cparasitic
-C=0.4f
-spiceprefix=X}
-N 3860 -590 3860 -610 {lab=straight_gate_p0}
-C {lab_pin.sym} 3860 -610 3 0 {name=l685 sig_type=std_logic lab=straight_gate_p0}
-N 3860 -530 3860 -510 {lab=vss}
-C {lab_pin.sym} 3860 -510 1 0 {name=l687 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 4020 -760 0 0 {name=RGSN0
 w=0.5e-6
 l=14.4e-6
@@ -1263,14 +1057,6 @@ N 4020 -790 4020 -810 {lab=straight_on_0}
 C {lab_pin.sym} 4020 -810 3 0 {name=l690 sig_type=std_logic lab=straight_on_0}
 N 4020 -730 4020 -710 {lab=straight_gate_n0}
 C {lab_pin.sym} 4020 -710 1 0 {name=l692 sig_type=std_logic lab=straight_gate_n0}
-C {sg13g2_pr/cap_cpara.sym} 4020 -560 0 0 {name=CGSN0
-model=cparasitic
-C=0.4f
-spiceprefix=X}
-N 4020 -590 4020 -610 {lab=straight_gate_n0}
-C {lab_pin.sym} 4020 -610 3 0 {name=l695 sig_type=std_logic lab=straight_gate_n0}
-N 4020 -530 4020 -510 {lab=vss}
-C {lab_pin.sym} 4020 -510 1 0 {name=l697 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 4220 -760 0 0 {name=RGCP0
 w=0.5e-6
 l=14.4e-6
@@ -1283,14 +1069,6 @@ N 4220 -790 4220 -810 {lab=cross_on_0}
 C {lab_pin.sym} 4220 -810 3 0 {name=l700 sig_type=std_logic lab=cross_on_0}
 N 4220 -730 4220 -710 {lab=cross_gate_p0}
 C {lab_pin.sym} 4220 -710 1 0 {name=l702 sig_type=std_logic lab=cross_gate_p0}
-C {sg13g2_pr/cap_cpara.sym} 4220 -560 0 0 {name=CGCP0
-model=cparasitic
-C=0.4f
-spiceprefix=X}
-N 4220 -590 4220 -610 {lab=cross_gate_p0}
-C {lab_pin.sym} 4220 -610 3 0 {name=l705 sig_type=std_logic lab=cross_gate_p0}
-N 4220 -530 4220 -510 {lab=vss}
-C {lab_pin.sym} 4220 -510 1 0 {name=l707 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 4380 -760 0 0 {name=RGCN0
 w=0.5e-6
 l=14.4e-6
@@ -1303,17 +1081,8 @@ N 4380 -790 4380 -810 {lab=cross_on_0}
 C {lab_pin.sym} 4380 -810 3 0 {name=l710 sig_type=std_logic lab=cross_on_0}
 N 4380 -730 4380 -710 {lab=cross_gate_n0}
 C {lab_pin.sym} 4380 -710 1 0 {name=l712 sig_type=std_logic lab=cross_gate_n0}
-C {sg13g2_pr/cap_cpara.sym} 4380 -560 0 0 {name=CGCN0
-model=cparasitic
-C=0.4f
-spiceprefix=X}
-N 4380 -590 4380 -610 {lab=cross_gate_n0}
-C {lab_pin.sym} 4380 -610 3 0 {name=l715 sig_type=std_logic lab=cross_gate_n0}
-N 4380 -530 4380 -510 {lab=vss}
-C {lab_pin.sym} 4380 -510 1 0 {name=l717 sig_type=std_logic lab=vss}
 T {47 k as bit 2: at 188 k the rhigh's own capacitance} 3820 -690 0 0 0.2 0.2 {}
 T {held the gate near ground and settled in 0.8 ns} 3820 -670 0 0 0.2 0.2 {}
-T {0.4 fF estimate: M2 gate line over its one unit} 3820 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3920 -340 0 0 {name=MSSP0
 l=0.13u
 w=0.3u
