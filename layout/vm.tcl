@@ -9,10 +9,9 @@ set H 0.7
 set DROP 0.19
 set LEVEL0 1.5
 set LEVELSTEP 1.0
-set DUMMYX 33.2
-set ENDTAPX 34.6
+set DUMMYX 1.07
+set ENDTAPX 2.47
 set TERMX 40.5
-set TERMY 1.43
 set X0 -58.0
 set TAPY 14.5
 set VDDY -15.7
@@ -105,6 +104,17 @@ proc bit {d} {
     return [expr {int(floor(log($a)/log(2) + 1e-9)) + 1}]
 }
 
+# Centre of unit d along the row
+proc ux {d} {
+    return [expr {1.02*$d}]
+}
+
+# Gate kinds of a unit's left and right gates in the upper row. The out diffusion
+# right of an even unit is out_p, so its right gate is the straight switch.
+proc kinds {d} {
+    return [expr {$d % 2 == 0 ? {cross straight} : {straight cross}}]
+}
+
 proc level {kind k} {
     return [expr {2*(5 - $k) + ($kind eq "cross" ? 1 : 0)}]
 }
@@ -120,59 +130,46 @@ load vm
 snap internal
 
 set switch [device sg13_lv_nmos w 0.3 l 0.13 nf 2 viasrc 0 viadrn 0 viagate 0 guard 0 topc 1 botc 0 doports 0]
+set rowend [expr {[ux 31] + 0.51}]
 
-# Switch rows, each half turned about the centre
-foreach s {1 -1} {
+# Each half, the lower one turned about the centre: switches, the in spine on
+# Metal2 over the row, out diffusions down to the middle, where each out_p
+# diffusion of the upper row drops to the out spine on Metal3 above the in spine
+foreach s {1 -1} pol {p n} in {in_p in_n} out {out_p out_n} {
     for {set d -31} {$d <= 31} {incr d} {
-        if {[bit $d] ne "dummy"} {
-            place $switch [expr {$s*1.02*$d}] [expr {$s*($H + 0.245)}] [expr {$s > 0 ? 0 : 180}]
-        }
-    }
-}
-
-# Out diffusions joined through the middle
-for {set k -63} {$k <= 63} {incr k 2} {
-    set x [expr {0.51*$k}]
-    rect m1 [expr {$x-0.105}] [expr {-$H-0.26}] [expr {$x+0.105}] [expr {$H+0.26}]
-}
-
-# RF wiring of each half: in spine on Metal2 over its row, out drops in the middle
-# and out spine on Metal3 above the in spine
-foreach s {1 -1} in {in_p in_n} out {out_p out_n} {
-    for {set d -31} {$d <= 31} {incr d} {
-        set x [expr {1.02*$d}]
+        set k [bit $d]
+        if {$k eq "dummy"} continue
+        set x [ux $d]
+        place $switch [expr {$s*$x}] [expr {$s*($H + 0.245)}] [expr {$s > 0 ? 0 : 180}]
         rot $s m1 [expr {$x-0.145}] [expr {$H-0.06}] [expr {$x+0.145}] [expr {$H+0.26}]
         rot $s via1 [expr {$x-0.1}] [expr {$H+0.05}] [expr {$x+0.1}] [expr {$H+0.25}]
-    }
-    rot $s m2 [expr {-$TERMX}] [expr {$H+0.05}] 31.8 [expr {$H+0.25}]
-    for {set k -63} {$k <= 63} {incr k 4} {
-        set x [expr {0.51*$k}]
-        rot $s via1 [expr {$x-0.1}] [expr {$DROP-0.1}] [expr {$x+0.1}] [expr {$DROP+0.1}]
-        rot $s m2 [expr {$x-0.19}] [expr {$DROP-0.19}] [expr {$x+0.19}] [expr {$DROP+0.19}]
-        rot $s via2 [expr {$x-0.1}] [expr {$DROP-0.1}] [expr {$x+0.1}] [expr {$DROP+0.1}]
-        rot $s m3 [expr {$x-0.1}] [expr {$DROP-0.15}] [expr {$x+0.1}] [expr {$H+0.25}]
-    }
-    rot $s m3 -32.23 [expr {$H+0.05}] $TERMX [expr {$H+0.25}]
-    text $in metal2 [expr {-$s*$TERMX}] [expr {$s*($H+0.15)}]
-    text $out metal3 [expr {$s*$TERMX}] [expr {$s*($H+0.15)}]
-}
+        foreach side {-1 1} {
+            set xc [expr {$x + $side*0.51}]
+            rot $s m1 [expr {$xc-0.105}] 0 [expr {$xc+0.105}] [expr {$H+0.26}]
+        }
+        set xp [expr {$x + ($d % 2 == 0 ? 0.51 : -0.51)}]
+        rot $s via1 [expr {$xp-0.1}] [expr {$DROP-0.1}] [expr {$xp+0.1}] [expr {$DROP+0.1}]
+        rot $s m2 [expr {$xp-0.19}] [expr {$DROP-0.19}] [expr {$xp+0.19}] [expr {$DROP+0.19}]
+        rot $s via2 [expr {$xp-0.1}] [expr {$DROP-0.1}] [expr {$xp+0.1}] [expr {$DROP+0.1}]
+        rot $s m3 [expr {$xp-0.1}] [expr {$DROP-0.15}] [expr {$xp+0.1}] [expr {$H+0.25}]
 
-# Gate contacts: two gates of one net around an out column share a contact
-foreach s {1 -1} pol {p n} {
-    for {set k -63} {$k <= 63} {incr k 2} {
-        set xk [expr {0.51*$k}]
-        set kind [expr {($k % 4 + 4) % 4 == 1 ? "straight" : "cross"}]
-        set left [bit [expr {($k - 1)/2}]]
-        set right [bit [expr {($k + 1)/2}]]
-        if {$left eq $right} {
-            rot $s poly [expr {$xk-0.405}] [expr {$H+0.37}] [expr {$xk+0.405}] [expr {$H+0.67}]
-            rot $s m1 [expr {$xk-0.385}] [expr {$H+0.44}] [expr {$xk+0.385}] [expr {$H+0.60}]
-            lappend stubs(${kind}_gate_$pol$left) [list [expr {$s*$xk}] $left]
-        } else {
-            if {$left ne "dummy"} {lappend stubs(${kind}_gate_$pol$left) [list [expr {$s*($xk-0.255)}] $left]}
-            if {$right ne "dummy"} {lappend stubs(${kind}_gate_$pol$right) [list [expr {$s*($xk+0.255)}] $right]}
+        # gate contacts: two gates of one net around an out diffusion share one
+        lassign [kinds $d] leftkind rightkind
+        set xg [expr {$x + 0.255}]
+        if {[bit [expr {$d+1}]] eq $k && abs([ux [expr {$d+1}]] - $x - 1.02) < 0.01} {
+            set xg [expr {$x + 0.51}]
+            rot $s poly [expr {$xg-0.405}] [expr {$H+0.37}] [expr {$xg+0.405}] [expr {$H+0.67}]
+            rot $s m1 [expr {$xg-0.385}] [expr {$H+0.44}] [expr {$xg+0.385}] [expr {$H+0.60}]
+        }
+        lappend stubs(${rightkind}_gate_$pol$k) [expr {$s*$xg}]
+        if {!([bit [expr {$d-1}]] eq $k && abs($x - [ux [expr {$d-1}]] - 1.02) < 0.01)} {
+            lappend stubs(${leftkind}_gate_$pol$k) [expr {$s*($x - 0.255)}]
         }
     }
+    rot $s m2 [expr {-$TERMX}] [expr {$H+0.05}] [expr {$rowend-0.33}] [expr {$H+0.25}]
+    rot $s m3 [expr {-$rowend-0.1}] [expr {$H+0.05}] $TERMX [expr {$H+0.25}]
+    text $in metal2 [expr {-$s*($TERMX-0.3)}] [expr {$s*($H+0.15)}]
+    text $out metal3 [expr {$s*($TERMX+0.3)}] [expr {$s*($H+0.15)}]
 }
 
 # Stubs up to each gate net's track on Metal2, the rhigh in line at the track's end
@@ -184,8 +181,7 @@ foreach net [lsort [array names stubs]] {
     set t [level $kind $k]
     set y [expr {$s*[levely $t]}]
     set xs {}
-    foreach stub $stubs($net) {
-        set x [lindex $stub 0]
+    foreach x $stubs($net) {
         lappend xs $x
         rect m1 [expr {$x-0.105}] [expr {$s*($H+0.44)}] [expr {$x+0.105}] [expr {$y+$s*0.15}]
         via 1 $x $y
@@ -196,12 +192,12 @@ foreach net [lsort [array names stubs]] {
     set span [expr {$l/2 + 0.24}]
     set rhigh [device rhigh w 0.5 l $l bar 0 guard 0 doports 0]
     if {$kind eq "straight"} {
-        set inner [expr {-1.02*(2**$k - 1) - 0.75}]
+        set inner [expr {-[ux [expr {2**$k - 1}]] - 0.75}]
         set centre [expr {$inner - $span}]
         set outer [expr {$centre - $span}]
         rect m2 $inner [expr {$y-0.1}] [expr {$hi+0.15}] [expr {$y+0.1}]
     } else {
-        set inner [expr {1.02*(2**$k - 1) + 0.75}]
+        set inner [expr {[ux [expr {2**$k - 1}]] + 0.75}]
         set centre [expr {$inner + $span}]
         set outer [expr {$centre + $span}]
         rect m2 [expr {$lo-0.15}] [expr {$y-0.1}] $inner [expr {$y+0.1}]
@@ -216,14 +212,15 @@ foreach net [lsort [array names stubs]] {
 # Dummy units at both ends, every terminal on a substrate tap
 foreach s {1 -1} {
     foreach side {-1 1} {
-        set x [expr {$side*$DUMMYX}]
+        set x [expr {$side*($rowend + $DUMMYX)}]
         place $switch [expr {$s*$x}] [expr {$s*($H+0.245)}] [expr {$s > 0 ? 0 : 180}]
         rot $s m1 [expr {$x-0.64}] [expr {$H+0.07}] [expr {$x+0.64}] [expr {$H+0.60}]
-        rot $s m1 [expr {$x}] [expr {$H+0.07}] [expr {$side*$ENDTAPX}] [expr {$H+0.23}]
+        rot $s m1 [expr {$x}] [expr {$H+0.07}] [expr {$side*($rowend + $ENDTAPX)}] [expr {$H+0.23}]
     }
 }
 foreach side {-1 1} {
-    box values [um [expr {$side*$ENDTAPX-0.1}]] [um [expr {-$H-0.3}]] [um [expr {$side*$ENDTAPX+0.1}]] [um [expr {$H+0.3}]]
+    set x [expr {$side*($rowend + $ENDTAPX)}]
+    box values [um [expr {$x-0.1}]] [um [expr {-$H-0.3}]] [um [expr {$x+0.1}]] [um [expr {$H+0.3}]]
     sg13g2::subconn_draw
 }
 
@@ -232,9 +229,9 @@ foreach s {1 -1} {
     set rin [device rppd w 6 l 0.9 bar 0 guard 0 doports 0]
     set rout [device rppd w 3 l 0.9 bar 0 guard 0 doports 0]
     foreach cell [list $rin $rout] x [list [expr {-$TERMX}] $TERMX] half {2.93 1.43} {
-        place $cell [expr {$s*$x}] [expr {$s*$TERMY}] [expr {$s > 0 ? 0 : 180}]
-        set low [expr {$TERMY - 0.69}]
-        set high [expr {$TERMY + 0.69}]
+        set low [expr {$H + 0.15}]
+        set high [expr {$low + 1.38}]
+        place $cell [expr {$s*$x}] [expr {$s*($low + 0.69)}] [expr {$s > 0 ? 0 : 180}]
         rot $s m2 [expr {$x-$half}] [expr {$low-0.19}] [expr {$x+$half}] [expr {$low+0.19}]
         rot $s m2 [expr {$x-$half}] [expr {$high-0.19}] [expr {$x+$half}] [expr {$high+0.19}]
         set side [expr {$x < 0 ? -1 : 1}]
@@ -244,9 +241,9 @@ foreach s {1 -1} {
     # out spine down to its termination's head
     foreach dx {-1.2 -0.6 0 0.6 1.2} {
         set x [expr {$TERMX+$dx}]
-        rot $s via2 [expr {$x-0.1}] [expr {$TERMY-0.79}] [expr {$x+0.1}] [expr {$TERMY-0.59}]
+        rot $s via2 [expr {$x-0.1}] [expr {$H+0.05}] [expr {$x+0.1}] [expr {$H+0.25}]
     }
-    rot $s m3 [expr {$TERMX-1.43}] [expr {$H+0.05}] [expr {$TERMX+1.43}] [expr {$TERMY-0.5}]
+    rot $s m3 [expr {$TERMX-1.43}] [expr {$H-0.04}] [expr {$TERMX+1.43}] [expr {$H+0.34}]
 }
 
 # Driver columns: straight inverters on the left, cross inverters on the right
