@@ -55,6 +55,11 @@ build/layout/vm.gds: layout/vm.tcl layout/layers.py
 		grep -i -m5 "error" build/layout/magic.log; echo "layout: Magic failed, see build/layout/magic.log"; exit 1; fi
 	$(PYTHON_EXE) layout/layers.py build/layout/vm_magic.gds $@
 
+# Plot of the drawn vm for the documents
+layout-plot: build/layout/vm.gds layout/plot.py
+	@command -v $(PYTHON_EXE) >/dev/null || { echo "layout-plot: no Python with klayout at PYTHON_EXE=$(PYTHON_EXE)"; exit 1; }
+	$(PYTHON_EXE) layout/plot.py build/layout/vm.gds doc/plots/vm_layout.png
+
 # Code table for the AC benches
 table: build/table/enables.spice
 build/table/enables.spice: rtl/code_table.mem benches/codetable.py build/venv/.done

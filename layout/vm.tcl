@@ -1,21 +1,18 @@
 # I-path vector modulator layout
 
-# Row of unit X-quads: the p half (in_p) is the upper row, the n half (in_n) is the
-# same row turned 180 degrees about the centre, so every differential path sees the
-# same wiring. Units sit at 1.02 um pitch and share each out diffusion with a
-# neighbour. Out diffusions join the two rows through the middle.
+# Each unit X-quad is one vertical strip of diffusion with five contact rows and
+# four gates: out, cp, in_p, sp, out, cn, in_n, sn, out from the top. Units stand
+# side by side, so each gate row is one poly line across a bit's block, and each
+# contact row is collected by one spine. The right half is the left half turned
+# 180 degrees about the centre, so every differential path sees the same wiring.
 
-set H 0.7
-set DROP 0.19
-set LEVEL0 1.5
+set ROW 0.51
+set GAP 1.35
+set HEAD 1.5
+set LEVEL0 2.6
 set LEVELSTEP 1.0
-set DUMMYX 1.07
-set ENDTAPX 2.47
-set TERMX 40.5
-set X0 -58.0
-set TAPY 14.5
-set VDDY -15.7
-set VSSX 44.8
+set TAPY 18.6
+set VDDY -19.8
 
 # Paint and label in um
 proc um {v} {return [format %.3fum $v]}
@@ -41,12 +38,17 @@ proc via {n x y} {
     rect [lindex {x via1 via2 via3 via4} $n] [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
 
-# Stack from metal a up to metal b, with landing pads of the minimum area
+# Stack from metal a up to metal b, with a pad on each metal; on Metal1 it is
+# only the via's enclosure, for the Metal1 spines run 0.35 um apart
 proc stack {a b x y} {
     set metals {x m1 m2 m3 m4 m5}
-    for {set n $a} {$n < $b} {incr n} {
-        if {$n > $a} {rect [lindex $metals $n] [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]}
-        via $n $x $y
+    for {set n $a} {$n <= $b} {incr n} {
+        if {$n == 1} {
+            rect m1 [expr {$x-0.145}] [expr {$y-0.105}] [expr {$x+0.145}] [expr {$y+0.105}]
+        } else {
+            rect [lindex $metals $n] [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
+        }
+        if {$n < $b} {via $n $x $y}
     }
 }
 
@@ -92,36 +94,55 @@ proc contacts {cell nf} {
     return [list $columns $y1 $y2 $found(polycont)]
 }
 
-# Unit order, nested from the centre: unit 0 is bit 0, units 1 are bit 1, units 2
-# and 3 bit 2, up to units 16 to 31 for bit 5, with dummies at 32. Every bit keeps
-# its centroid at the centre, and its gate line spans about twice its own units, so
-# each gate carries about the same wire load for its size. An interleaved order
-# would run every gate line over the whole row.
-proc bit {d} {
-    set a [expr {abs($d)}]
-    if {$a > 31} {return dummy}
-    if {$a == 0} {return 0}
-    return [expr {int(floor(log($a)/log(2) + 1e-9)) + 1}]
+# Unit order, nested from the centre: bit 1 next to the centre, then the blocks of
+# bits 2 to 5 outwards, with bit 0 split into its p half at the left end and its n
+# half at the right end, and dummies beyond. Every bit keeps its centroid at the
+# centre. A bit's gate lines reach the next bit's block only at the block's inner
+# end, so the track that joins the two halves of bit k is about as long as the
+# blocks of the bits below it, and the long tracks belong to the large gates.
+proc blocks {} {
+    global ROW GAP
+    set x [expr {-1.1}]
+    set found {}
+    for {set k 1} {$k <= 5} {incr k} {
+        set strips {}
+        for {set i 0} {$i < 2**($k-1)} {incr i} {
+            lappend strips [expr {$x - $i*$ROW}]
+        }
+        lappend found $k $strips
+        set x [expr {[lindex $strips end] - $GAP}]
+    }
+    return $found
 }
 
-# Centre of unit d along the row
-proc ux {d} {
-    return [expr {1.02*$d}]
-}
-
-# Gate kinds of a unit's left and right gates in the upper row. The out diffusion
-# right of an even unit is out_p, so its right gate is the straight switch.
-proc kinds {d} {
-    return [expr {$d % 2 == 0 ? {cross straight} : {straight cross}}]
-}
-
-proc level {kind k} {
-    return [expr {2*(5 - $k) + ($kind eq "cross" ? 1 : 0)}]
+# Net names of the left half: s = -1 gives the right half, turned and with p and n
+# exchanged
+proc nets {s} {
+    if {$s > 0} {
+        return {1.02 out_n 0.51 in_p 0 out_p -0.51 in_n -1.02 out_n
+                0.765 cross_gate_p 0.255 straight_gate_p -0.255 cross_gate_n -0.765 straight_gate_n}
+    }
+    return {1.02 out_p 0.51 in_n 0 out_n -0.51 in_p -1.02 out_p
+            0.765 cross_gate_n 0.255 straight_gate_n -0.255 cross_gate_p -0.765 straight_gate_p}
 }
 
 proc levely {t} {
-    global H LEVEL0 LEVELSTEP
-    return [expr {$H + $LEVEL0 + $t*$LEVELSTEP}]
+    global LEVEL0 LEVELSTEP
+    return [expr {$LEVEL0 + $t*$LEVELSTEP}]
+}
+
+# Gate line ending in a riser to a contact head outside the strips, where the
+# riser stands dx inward of the block's first strip
+proc riser {s xs dx yg yh net k} {
+    global heads
+    set xr [expr {$xs + $dx}]
+    set up [expr {$yg > 0 ? 1 : -1}]
+    rot $s poly [expr {min($xs, $xr)-0.065}] [expr {$yg-0.065}] [expr {max($xs, $xr)+0.065}] [expr {$yg+0.065}]
+    rot $s poly [expr {$xr-0.065}] $yg [expr {$xr+0.065}] [expr {$up*$yh}]
+    rot $s poly [expr {$xr-0.15}] [expr {$up*$yh-0.15}] [expr {$xr+0.15}] [expr {$up*$yh+0.15}]
+    rot $s pc [expr {$xr-0.08}] [expr {$up*$yh-0.08}] [expr {$xr+0.08}] [expr {$up*$yh+0.08}]
+    rot $s m1 [expr {$xr-0.13}] [expr {$up*$yh-0.13}] [expr {$xr+0.13}] [expr {$up*$yh+0.13}]
+    lappend heads($net$k) [list [expr {$s*$xr}] [expr {$s*$up*$yh}]]
 }
 
 # Start the top cell
@@ -129,121 +150,181 @@ cellname create vm
 load vm
 snap internal
 
-set switch [device sg13_lv_nmos w 0.3 l 0.13 nf 2 viasrc 0 viadrn 0 viagate 0 guard 0 topc 1 botc 0 doports 0]
-set rowend [expr {[ux 31] + 0.51}]
+set strip [device sg13_lv_nmos w 0.3 l 0.13 nf 4 viasrc 0 viadrn 0 viagate 0 guard 0 topc 0 botc 0 doports 0]
+set half [device sg13_lv_nmos w 0.3 l 0.13 nf 2 viasrc 0 viadrn 0 viagate 0 guard 0 topc 0 botc 0 doports 0]
+set layout [blocks]
+set outer [lindex [lindex $layout end] end]
+set x0 [expr {$outer - 0.84}]
+set xd [expr {$x0 - 1.36}]
 
-# Each half, the lower one turned about the centre: switches, the in spine on
-# Metal2 over the row, out diffusions down to the middle, where each out_p
-# diffusion of the upper row drops to the out spine on Metal3 above the in spine
-foreach s {1 -1} pol {p n} in {in_p in_n} out {out_p out_n} {
-    for {set d -31} {$d <= 31} {incr d} {
-        set k [bit $d]
-        if {$k eq "dummy"} continue
-        set x [ux $d]
-        place $switch [expr {$s*$x}] [expr {$s*($H + 0.245)}] [expr {$s > 0 ? 0 : 180}]
-        rot $s m1 [expr {$x-0.145}] [expr {$H-0.06}] [expr {$x+0.145}] [expr {$H+0.26}]
-        rot $s via1 [expr {$x-0.1}] [expr {$H+0.05}] [expr {$x+0.1}] [expr {$H+0.25}]
-        foreach side {-1 1} {
-            set xc [expr {$x + $side*0.51}]
-            rot $s m1 [expr {$xc-0.105}] 0 [expr {$xc+0.105}] [expr {$H+0.26}]
-        }
-        set xp [expr {$x + ($d % 2 == 0 ? 0.51 : -0.51)}]
-        rot $s via1 [expr {$xp-0.1}] [expr {$DROP-0.1}] [expr {$xp+0.1}] [expr {$DROP+0.1}]
-        rot $s m2 [expr {$xp-0.19}] [expr {$DROP-0.19}] [expr {$xp+0.19}] [expr {$DROP+0.19}]
-        rot $s via2 [expr {$xp-0.1}] [expr {$DROP-0.1}] [expr {$xp+0.1}] [expr {$DROP+0.1}]
-        rot $s m3 [expr {$xp-0.1}] [expr {$DROP-0.15}] [expr {$xp+0.1}] [expr {$H+0.25}]
+# Terminations, their vss rail and the driver columns beyond the dummies
+set TERMX [expr {5.54 - $xd}]
+set VSSX [expr {$TERMX + 4.0}]
+set X0 [expr {-$TERMX - 17.0}]
 
-        # gate contacts: two gates of one net around an out diffusion share one
-        lassign [kinds $d] leftkind rightkind
-        set xg [expr {$x + 0.255}]
-        if {[bit [expr {$d+1}]] eq $k && abs([ux [expr {$d+1}]] - $x - 1.02) < 0.01} {
-            set xg [expr {$x + 0.51}]
-            rot $s poly [expr {$xg-0.405}] [expr {$H+0.37}] [expr {$xg+0.405}] [expr {$H+0.67}]
-            rot $s m1 [expr {$xg-0.385}] [expr {$H+0.44}] [expr {$xg+0.385}] [expr {$H+0.60}]
-        }
-        lappend stubs(${rightkind}_gate_$pol$k) [expr {$s*$xg}]
-        if {!([bit [expr {$d-1}]] eq $k && abs($x - [ux [expr {$d-1}]] - 1.02) < 0.01)} {
-            lappend stubs(${leftkind}_gate_$pol$k) [expr {$s*($x - 0.255)}]
-        }
-    }
-    rot $s m2 [expr {-$TERMX}] [expr {$H+0.05}] [expr {$rowend-0.33}] [expr {$H+0.25}]
-    rot $s m3 [expr {-$rowend-0.1}] [expr {$H+0.05}] $TERMX [expr {$H+0.25}]
-    text $in metal2 [expr {-$s*($TERMX-0.3)}] [expr {$s*($H+0.15)}]
-    text $out metal3 [expr {$s*($TERMX+0.3)}] [expr {$s*($H+0.15)}]
-}
-
-# Stubs up to each gate net's track on Metal2, the rhigh in line at the track's end
-# (straight nets on the left, cross nets on the right), then the driver line
-set rlength {0 14.4 1 14.4 2 14.4 3 7.2 4 3.5 5 1.7}
-foreach net [lsort [array names stubs]] {
-    regexp {^(straight|cross)_gate_([pn])(\d)$} $net -> kind pol k
-    set s [expr {$pol eq "p" ? 1 : -1}]
-    set t [level $kind $k]
-    set y [expr {$s*[levely $t]}]
-    set xs {}
-    foreach x $stubs($net) {
-        lappend xs $x
-        rect m1 [expr {$x-0.105}] [expr {$s*($H+0.44)}] [expr {$x+0.105}] [expr {$y+$s*0.15}]
-        via 1 $x $y
-    }
-    set lo [tcl::mathfunc::min {*}$xs]
-    set hi [tcl::mathfunc::max {*}$xs]
-    set l [dict get $rlength $k]
-    set span [expr {$l/2 + 0.24}]
-    set rhigh [device rhigh w 0.5 l $l bar 0 guard 0 doports 0]
-    if {$kind eq "straight"} {
-        set inner [expr {-[ux [expr {2**$k - 1}]] - 0.75}]
-        set centre [expr {$inner - $span}]
-        set outer [expr {$centre - $span}]
-        rect m2 $inner [expr {$y-0.1}] [expr {$hi+0.15}] [expr {$y+0.1}]
-    } else {
-        set inner [expr {[ux [expr {2**$k - 1}]] + 0.75}]
-        set centre [expr {$inner + $span}]
-        set outer [expr {$centre + $span}]
-        rect m2 [expr {$lo-0.15}] [expr {$y-0.1}] $inner [expr {$y+0.1}]
-    }
-    place $rhigh $centre $y 90
-    foreach x [list $inner $outer] {
-        rect m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    }
-    set ends($net) [list $outer $y]
-}
-
-# Dummy units at both ends, every terminal on a substrate tap
+# Strips, contacts and gate risers of each half
 foreach s {1 -1} {
-    foreach side {-1 1} {
-        set x [expr {$side*($rowend + $DUMMYX)}]
-        place $switch [expr {$s*$x}] [expr {$s*($H+0.245)}] [expr {$s > 0 ? 0 : 180}]
-        rot $s m1 [expr {$x-0.64}] [expr {$H+0.07}] [expr {$x+0.64}] [expr {$H+0.60}]
-        rot $s m1 [expr {$x}] [expr {$H+0.07}] [expr {$side*($rowend + $ENDTAPX)}] [expr {$H+0.23}]
+    set net [nets $s]
+    foreach {k strips} $layout {
+        foreach x $strips {
+            place $strip [expr {$s*$x}] 0 [expr {$s > 0 ? 90 : 270}]
+            foreach y {0.51 -0.51} {
+                rot $s m1 [expr {$x-0.145}] [expr {$y-0.16}] [expr {$x+0.145}] [expr {$y+0.16}]
+                rot $s via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+            }
+        }
+        set xs [lindex $strips 0]
+        riser $s $xs 0.3 0.765 $HEAD [dict get $net 0.765] $k
+        riser $s $xs 0.75 0.255 [expr {$HEAD+0.5}] [dict get $net 0.255] $k
+        riser $s $xs 0.3 -0.765 $HEAD [dict get $net -0.765] $k
+        riser $s $xs 0.75 -0.255 [expr {$HEAD+0.5}] [dict get $net -0.255] $k
     }
-}
-foreach side {-1 1} {
-    set x [expr {$side*($rowend + $ENDTAPX)}]
-    box values [um [expr {$x-0.1}]] [um [expr {-$H-0.3}]] [um [expr {$x+0.1}]] [um [expr {$H+0.3}]]
+
+    # bit 0: the upper half strip at the outer end, its risers outward
+    place $half [expr {$s*$x0}] [expr {$s*0.51}] [expr {$s > 0 ? 90 : 270}]
+    rot $s m1 [expr {$x0-0.145}] 0.35 [expr {$x0+0.145}] 0.67
+    rot $s via1 [expr {$x0-0.1}] 0.41 [expr {$x0+0.1}] 0.61
+    riser $s $x0 -0.3 0.765 $HEAD [dict get $net 0.765] 0
+    riser $s $x0 -0.75 0.255 [expr {$HEAD+0.5}] [dict get $net 0.255] 0
+
+    # out spines on Metal1 over their contact rows, up to the crossover at the centre
+    set near [expr {$s > 0 ? 0.12 : -0.48}]
+    set mid [expr {$s > 0 ? -0.48 : 0.12}]
+    rot $s m1 [expr {$x0-0.75}] 0.94 $near 1.10
+    rot $s m1 [expr {$x0-0.75}] -1.10 $near -0.94
+    rot $s m1 $x0 -0.08 $mid 0.08
+
+    # outer rows step up to Metal2 past bit 0 and run to the termination
+    set xj [expr {$x0-0.6}]
+    foreach y {1.02 -1.02} {
+        stack 1 3 [expr {$s*$xj}] [expr {$s*$y}]
+    }
+    rot $s m3 [expr {$xj-0.1}] -1.02 [expr {$xj+0.1}] 1.02
+    rot $s m2 [expr {-$TERMX}] -1.12 [expr {$xj+0.19}] -0.92
+
+    # dummy strip at the end: gates, contacts and a substrate tap on one net
+    place $strip [expr {$s*$xd}] 0 [expr {$s > 0 ? 90 : 270}]
+    foreach y {0.765 0.255 -0.255 -0.765} {
+        rot $s poly [expr {$xd-0.6}] [expr {$y-0.065}] [expr {$xd-0.3}] [expr {$y+0.065}]
+    }
+    rot $s poly [expr {$xd-0.6}] -0.83 [expr {$xd-0.45}] 0.83
+    rot $s poly [expr {$xd-0.9}] -0.15 [expr {$xd-0.6}] 0.15
+    rot $s pc [expr {$xd-0.83}] -0.08 [expr {$xd-0.67}] 0.08
+    rot $s m1 [expr {$xd-0.13}] -1.1 [expr {$xd+0.13}] 1.1
+    rot $s m1 [expr {$xd-1.4}] -0.13 [expr {$xd}] 0.13
+    set xt [expr {$s*($xd-1.3)}]
+    box values [um [expr {$xt-0.1}]] [um -1.2] [um [expr {$xt+0.1}]] [um 1.2]
     sg13g2::subconn_draw
 }
 
-# Terminations: rppd from each RF spine's end to vss
+# in spines on Metal2, each over its own contact row from end to end
+rect m2 [expr {-$TERMX}] 0.41 [expr {-$outer+0.15}] 0.61
+rect m2 [expr {$outer-0.15}] -0.61 $TERMX -0.41
+text in_p metal2 [expr {-$TERMX+0.3}] 0.51
+text in_n metal2 [expr {$TERMX-0.3}] -0.51
+
+# Crossover at the centre: out_p climbs to Metal3 and out_n to Metal4
+stack 1 3 -0.6 0
+rect m3 -0.7 -1.63 -0.5 1.63
+foreach y {1.53 -1.53} {
+    rect m3 -0.7 [expr {$y-0.1}] 0.7 [expr {$y+0.1}]
+}
+foreach y {1.02 -1.02} {
+    rect m3 0.5 [expr {min($y, 1.53*$y/abs($y))-0.1}] 0.7 [expr {max($y, 1.53*$y/abs($y))+0.1}]
+    stack 1 3 0.6 $y
+    stack 1 4 0 $y
+}
+rect m4 -0.1 -1.17 0.1 1.17
+stack 1 4 0 0
+
+# Gate tracks on Metal2 above (p) and below (n) the strips, bit 5 nearest, each
+# joining the heads of a bit's two blocks; the rhigh stands in line at the track's
+# outer end, straight nets on the left and cross nets on the right
+set rlength {0 14.4 1 14.4 2 14.4 3 7.2 4 3.5 5 1.7}
+foreach net [lsort [array names heads]] {
+    regexp {^(straight|cross)_gate_([pn])(\d)$} $net -> kind pol k
+    set s [expr {$pol eq "p" ? 1 : -1}]
+    set l [dict get $rlength $k]
+    set span [expr {$l/2 + 0.24}]
+    set rhigh [device rhigh w 0.5 l $l bar 0 guard 0 doports 0]
+    if {$k == 0} {
+        # bit 0 has one gate: its rhigh stands upright beside the head
+        lassign [lindex $heads($net) 0] xh yh
+        set side [expr {$xh < 0 ? -1 : 1}]
+        set xr [expr {$kind eq "straight" ? $xh + $side*0.25 : $xh - $side*0.6}]
+        set yb [expr {$s*$LEVEL0}]
+        rect m1 [expr {$xh-0.105}] $yh [expr {$xh+0.105}] [expr {$yb+$s*0.2}]
+        rect m1 [expr {min($xh, $xr)-0.105}] [expr {$yb-0.2}] [expr {max($xh, $xr)+0.105}] [expr {$yb+0.2}]
+        place $rhigh $xr [expr {$yb+$s*$span}] 0
+        rect m2 [expr {$xr-0.2}] [expr {$yb-0.2}] [expr {$xr+0.2}] [expr {$yb+0.2}]
+        set ye [expr {$yb+2*$s*$span}]
+        if {$kind eq "straight"} {
+            # one step further out, so the straight line passes over the cross one
+            set ye [expr {$ye+$s*0.6}]
+        }
+        rect m2 [expr {$xr-0.2}] [expr {$yb+2*$s*$span-$s*0.2}] [expr {$xr+0.2}] [expr {$ye+$s*0.2}]
+        set ends($net) [list $xr $ye]
+        continue
+    }
+    set t [expr {2*(5 - $k) + ($kind eq "cross" ? 1 : 0)}]
+    set y [expr {$s*[levely $t]}]
+    set xs {}
+    foreach head $heads($net) {
+        lassign $head x yh
+        lappend xs $x
+        if {abs($yh) < $HEAD + 0.25} {
+            rect m1 [expr {$x-0.105}] $yh [expr {$x+0.105}] [expr {$y+$s*0.15}]
+            via 1 $x $y
+        } else {
+            # the head nearer the strips climbs on Metal3, so that it does not run
+            # beside the other net's stub on Metal1
+            rect m1 [expr {$x-0.145}] [expr {$yh-0.16}] [expr {$x+0.145}] [expr {$yh+0.16}]
+            via 1 $x $yh
+            rect m2 [expr {$x-0.19}] [expr {$yh-0.19}] [expr {$x+0.19}] [expr {$yh+0.19}]
+            via 2 $x $yh
+            rect m3 [expr {$x-0.1}] [expr {$yh-$s*0.15}] [expr {$x+0.1}] [expr {$y+$s*0.15}]
+            via 2 $x $y
+        }
+    }
+    set lo [tcl::mathfunc::min {*}$xs]
+    set hi [tcl::mathfunc::max {*}$xs]
+    set sides {}
+    foreach other [array names heads *_gate_$pol$k] {
+        foreach head $heads($other) {lappend sides [lindex $head 0]}
+    }
+    if {$kind eq "straight"} {
+        set inner [expr {[tcl::mathfunc::min {*}$sides] - 0.44}]
+        set centre [expr {$inner - $span}]
+        set far [expr {$centre - $span}]
+        rect m2 $inner [expr {$y-0.1}] [expr {$hi+0.15}] [expr {$y+0.1}]
+    } else {
+        set inner [expr {[tcl::mathfunc::max {*}$sides] + 0.44}]
+        set centre [expr {$inner + $span}]
+        set far [expr {$centre + $span}]
+        rect m2 [expr {$lo-0.15}] [expr {$y-0.1}] $inner [expr {$y+0.1}]
+    }
+    place $rhigh $centre $y 90
+    foreach x [list $inner $far] {
+        rect m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    }
+    set ends($net) [list $far $y]
+}
+
+# Terminations: rppd from each RF net's end to vss, in_p and out_n on the left
 foreach s {1 -1} {
     set rin [device rppd w 6 l 0.9 bar 0 guard 0 doports 0]
     set rout [device rppd w 3 l 0.9 bar 0 guard 0 doports 0]
-    foreach cell [list $rin $rout] x [list [expr {-$TERMX}] $TERMX] half {2.93 1.43} {
-        set low [expr {$H + 0.15}]
-        set high [expr {$low + 1.38}]
-        place $cell [expr {$s*$x}] [expr {$s*($low + 0.69)}] [expr {$s > 0 ? 0 : 180}]
+    foreach cell [list $rin $rout] y [list 0.51 -1.02] half {2.93 1.43} dir {1 -1} {
+        set x [expr {-$TERMX}]
+        set low $y
+        set high [expr {$y + $dir*1.38}]
+        place $cell [expr {$s*$x}] [expr {$s*($y + $dir*0.69)}] [expr {$s > 0 ? 0 : 180}]
         rot $s m2 [expr {$x-$half}] [expr {$low-0.19}] [expr {$x+$half}] [expr {$low+0.19}]
         rot $s m2 [expr {$x-$half}] [expr {$high-0.19}] [expr {$x+$half}] [expr {$high+0.19}]
-        set side [expr {$x < 0 ? -1 : 1}]
-        rot $s m2 [expr {$x}] [expr {$high-0.19}] [expr {$side*($VSSX+0.3)}] [expr {$high+0.19}]
-        rot $s via2 [expr {$side*$VSSX-0.1}] [expr {$high-0.1}] [expr {$side*$VSSX+0.1}] [expr {$high+0.1}]
+        rot $s m2 [expr {$x}] [expr {$high-0.19}] [expr {-$VSSX-0.3}] [expr {$high+0.19}]
+        rot $s via2 [expr {-$VSSX-0.1}] [expr {$high-0.1}] [expr {-$VSSX+0.1}] [expr {$high+0.1}]
     }
-    # out spine down to its termination's head
-    foreach dx {-1.2 -0.6 0 0.6 1.2} {
-        set x [expr {$TERMX+$dx}]
-        rot $s via2 [expr {$x-0.1}] [expr {$H+0.05}] [expr {$x+0.1}] [expr {$H+0.25}]
-    }
-    rot $s m3 [expr {$TERMX-1.43}] [expr {$H-0.04}] [expr {$TERMX+1.43}] [expr {$H+0.34}]
+    text [expr {$s > 0 ? "out_n" : "out_p"}] metal2 [expr {-$s*($TERMX-0.3)}] [expr {-$s*1.02}]
 }
 
 # Driver columns: straight inverters on the left, cross inverters on the right
@@ -316,9 +397,9 @@ foreach fx {1 -1} kind {straight cross} {
 
         # output line up and down to both halves' resistors, on Metal4 over the rest
         set net ${kind}_on_$k
-        set lane [lindex $ends(${kind}_gate_p$k) 1]
+        set lane [expr {abs([lindex $ends(${kind}_gate_p$k) 1])}]
         rect m3 [expr {$xv-0.15}] [expr {min(-$lane, $yo)-0.15}] [expr {$xv+0.15}] [expr {max($lane, $yo)+0.15}]
-        text $net metal3 $xv [expr {$yo+0.5}]
+        text $net metal3 $xv 0
         foreach pol {p n} {
             lassign $ends(${kind}_gate_$pol$k) xe ye
             via 3 $xv $ye
@@ -343,7 +424,7 @@ foreach y [list [expr {-$TAPY}] $TAPY] {
     sg13g2::subconn_draw
     rect m1 [expr {$X0-0.8}] [expr {$y-0.2}] [expr {-$X0+0.8}] [expr {$y+0.2}]
 }
-text vss metal1 0 $TAPY
+text vss metal1 0 [expr {$TAPY+0.15}]
 rect m4 [expr {$X0+7.9}] [expr {$VDDY-0.3}] [expr {-$X0-7.9}] [expr {$VDDY+0.3}]
 text vdd metal4 0 $VDDY
 
