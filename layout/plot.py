@@ -33,7 +33,10 @@ def main():
 
     # Load the layout with the kit's colours
     view = lay.LayoutView()
-    view.load_layout(args.gds, True)
+    try:
+        view.load_layout(args.gds, True)
+    except RuntimeError as error:
+        sys.exit(f"plot: cannot read {args.gds}: {error}")
     view.load_layer_props(str(properties))
     layout = view.cellview(0).layout()
     if not layout.has_cell(args.top):
