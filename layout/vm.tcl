@@ -38,8 +38,8 @@ proc via {n x y} {
     rect [lindex {x via1 via2 via3 via4} $n] [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
 
-# Stack from metal a up to metal b, with a pad on each metal; on Metal1 it is
-# only the via's enclosure, for the Metal1 spines run 0.35 um apart
+# Stack from metal a up to metal b, with a pad on each metal. The Metal1 pad is
+# only the via's enclosure, because the contact rows are 0.51 um apart.
 proc stack {a b x y} {
     set metals {x m1 m2 m3 m4 m5}
     for {set n $a} {$n <= $b} {incr n} {
@@ -238,8 +238,8 @@ rect m4 -0.1 -1.17 0.1 1.17
 stack 1 4 0 0
 
 # Gate tracks on Metal2 above (p) and below (n) the strips, bit 5 nearest, each
-# joining the heads of a bit's two blocks; the rhigh stands in line at the track's
-# outer end, straight nets on the left and cross nets on the right
+# joining the heads of a bit's two blocks. The rhigh stands in line at the track's
+# outer end, with straight nets on the left and cross nets on the right.
 set rlength {0 14.4 1 14.4 2 14.4 3 7.2 4 3.5 5 1.7}
 foreach net [lsort [array names heads]] {
     regexp {^(straight|cross)_gate_([pn])(\d)$} $net -> kind pol k
@@ -259,7 +259,7 @@ foreach net [lsort [array names heads]] {
         rect m2 [expr {$xr-0.2}] [expr {$yb-0.2}] [expr {$xr+0.2}] [expr {$yb+0.2}]
         set ye [expr {$yb+2*$s*$span}]
         if {$kind eq "straight"} {
-            # one step further out, so the straight line passes over the cross one
+            # one step further out, so the straight driver line clears the cross rhigh
             set ye [expr {$ye+$s*0.6}]
         }
         rect m2 [expr {$xr-0.2}] [expr {$yb+2*$s*$span-$s*0.2}] [expr {$xr+0.2}] [expr {$ye+$s*0.2}]
@@ -276,8 +276,8 @@ foreach net [lsort [array names heads]] {
             rect m1 [expr {$x-0.105}] $yh [expr {$x+0.105}] [expr {$y+$s*0.15}]
             via 1 $x $y
         } else {
-            # the head nearer the strips climbs on Metal3, so that it does not run
-            # beside the other net's stub on Metal1
+            # the higher head of each block climbs on Metal3, so that the two nets'
+            # stubs do not run side by side on Metal1
             rect m1 [expr {$x-0.145}] [expr {$yh-0.16}] [expr {$x+0.145}] [expr {$yh+0.16}]
             via 1 $x $yh
             rect m2 [expr {$x-0.19}] [expr {$yh-0.19}] [expr {$x+0.19}] [expr {$yh+0.19}]
