@@ -16,7 +16,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON := build/venv/bin/python
 
-.PHONY: all venv netlists decoder table layout layout-plot test unit signoff characterise plots code-table crossings vm-ports clean
+.PHONY: all venv netlists decoder table layout layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes clean
 
 all: venv netlists decoder table layout
 
@@ -103,6 +103,10 @@ code-table: all
 	$(PYTHON) rtl/code_table.py select --corners $(TABLE_CORNERS) \
 		--trial $(SEARCH)/candidate_1.mem $(SEARCH)/verify_1 --trial $(SEARCH)/candidate_2.mem $(SEARCH)/verify_2 \
 		rtl/code_table.mem rtl/code_table_corners.txt
+
+# Node capacitance of the extracted vm, for the end capacitors of the hybrid and combiner
+vm-nodes: all
+	signoff sim signoff/vm.toml vmnode --corner tt --out build/vmnode
 
 # Impedances that the I vm sees in the core, typed into benches/vmcodes.sp
 vm-ports: all

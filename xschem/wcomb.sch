@@ -12,10 +12,10 @@ C {iopin.sym} -400 60 0 0 {name=p_b_n lab=b_n}
 C {iopin.sym} -400 100 0 0 {name=p_out_p lab=out_p}
 C {iopin.sym} -400 140 0 0 {name=p_out_n lab=out_n}
 C {iopin.sym} -400 180 0 0 {name=p_vss lab=vss}
-C {code_shown.sym} -420 300 0 0 {name=load_param only_toplevel=false value=".param vm_load=33f"}
-T {vm output node capacitance on a_p a_n b_p b_n, 31.7 to 34.4 fF at tt
-from code 0 to 63 with the far port shorted. It is taken off
-the a and b end caps, so that the vm load completes them.} -420 340 0 0 0.2 0.2 {}
+C {code_shown.sym} -420 300 0 0 {name=load_param only_toplevel=false value=".param vm_load=46.5f"}
+T {vm output node capacitance on a_p a_n b_p b_n, 45.6 to 47.5 fF a side at tt
+from code 0 to +63, differential drive, far port shorted, extracted vm
+(make vm-nodes). It is taken off the a and b end caps, so that the vm load completes them.} -420 340 0 0 0.2 0.2 {}
 T {p half} 0 -110 0 0 0.3 0.3 {}
 C {res.sym} 0 0 0 0 {name=Rp1 value=4.39 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l12 lab=a_p}
