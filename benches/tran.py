@@ -11,15 +11,16 @@ import measure
 
 WORDS = (0, 11, 22, 29, 39, 44, 49, 58)
 FIRST_CLOCK_NS = 1.6
-WORD_NS = 2.0
-SETTLE_NS = 1.7
+WORD_NS = 3.4
+SETTLE_NS = 3.0
+STOP_NS = 28.65
 CARRIER_HZ = 28e9
 PERIODS = 4
 LOGIC_SHARE = 0.1
 
 
 def windows():
-    """Measurement window of each word: from 1.7 ns after its clock edge, four carrier periods."""
+    """Measurement window of each word: from SETTLE_NS after its clock edge, four carrier periods."""
     for index, word in enumerate(WORDS):
         start = (FIRST_CLOCK_NS + index * WORD_NS + SETTLE_NS) * 1e-9
         yield word, start, start + PERIODS / CARRIER_HZ
@@ -99,6 +100,8 @@ def main():
     try:
         codes = codetable.read(root / "rtl" / "code_table.mem")
         time, columns = read_waveforms(folder / "tran.txt")
+        if time[-1] < 0.999 * STOP_NS * 1e-9:
+            raise measure.MeasureError(f"the run ends at {time[-1] * 1e9:.2f} ns, before {STOP_NS} ns")
         misses = enable_misses(time, columns[:, 4:], codes, vdd)
         errors, transfer = phase_errors(time, columns[:, :4])
         gate_time, gates = measure.read_waveforms(folder / "gates.txt", 12)

@@ -28,7 +28,7 @@ def write_columns(path, time, columns):
 # tran
 
 def tran_waveforms(phase_error=None, wrong_enable=None):
-    time = np.arange(0, 17.55e-9, 0.5e-12)
+    time = np.arange(0, tran.STOP_NS * 1e-9, 0.5e-12)
     source = 0.14 * np.sin(2 * np.pi * 28e9 * time)
     output = np.zeros_like(time)
     enables = np.zeros((len(time), 24))
@@ -56,7 +56,7 @@ def test_tran_phase_error_of_one_word():
 
 def settling_gates(tau_ns, rising=True, ripple=0.1):
     """Twelve gates that all move at every word's edge, an RC settle with carrier ripple on top."""
-    time = np.arange(0, 17.55e-9, 1e-12)
+    time = np.arange(0, tran.STOP_NS * 1e-9, 1e-12)
     gates = np.zeros((len(time), 12))
     level = np.zeros_like(time)
     for index in range(len(tran.WORDS)):
