@@ -16,9 +16,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON := build/venv/bin/python
 
-.PHONY: all venv netlists decoder table layout layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes clean
+.PHONY: all venv netlists decoder table layout extracted layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes clean
 
-all: venv netlists decoder table layout
+all: venv netlists decoder table layout extracted
 
 # Python for the measurements
 venv: build/venv/.done
@@ -54,6 +54,13 @@ build/layout/vm.gds: layout/vm.tcl layout/layers.py
 	@if grep -qi "error" build/layout/magic.log || [ ! -s build/layout/vm_magic.gds ]; then \
 		grep -i -m5 "error" build/layout/magic.log; echo "layout: Magic failed, see build/layout/magic.log"; exit 1; fi
 	$(PYTHON_EXE) layout/layers.py build/layout/vm_magic.gds $@
+
+# Extracted vm for the benches: Magic's extraction, matched by netgen, with the unit switches of each
+# bit merged into one device, because 294 separate devices made the transient benches four times slower
+extracted: build/extracted/vm_merged.spice
+build/extracted/vm_merged.spice: build/layout/vm.gds build/xschem/vm.spice layout/parallel.py build/venv/.done
+	signoff extract signoff/vm.toml vm
+	$(PYTHON) layout/parallel.py build/extracted/vm.spice $@
 
 # Plot of the drawn vm for the documents
 layout-plot: build/layout/vm.gds layout/plot.py
