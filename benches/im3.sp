@@ -30,7 +30,7 @@ rc1 soff c1 1k
 rc0 soff c0 1k
 xdut in_p in_n out_p out_n s5 s4 s3 s2 s1 s0 c5 c4 c3 c2 c1 c0 vg 0 vm
 
-* threshold of a 1 um switch device at 100 nA per square, drain at 50 mV
+* switch device for the thresholds, 1 um wide at the switch length
 vds dth 0 0.05
 vgth gth 0 0
 xmth dth gth 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -38,9 +38,14 @@ xmth dth gth 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .control
 shell rm -f im3_*.txt
 let vsupply = @vgate[dc]
-dc vgth 0 1.2 1m
-let drain_amps = -i(vds)
-meas dc vth when drain_amps=7.69e-7
+
+* gate sweeps: 50 mV drain for the constant-current threshold, 10 mV for the Ron sweep
+dc vgth 0 1.32 2m
+wrdata im3_threshold_50mv.txt -i(vds)
+alter vds dc = 0.01
+dc vgth 0 1.32 2m
+wrdata im3_threshold_10mv.txt -i(vds)
+
 save drive out_p out_n
 
 alter vamp dc = 0.2247

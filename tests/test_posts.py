@@ -191,12 +191,55 @@ def test_im3_slopes_catch_doubling_and_sign():
     assert im3.slopes(amplitude, overdrive, vdd, vth) == pytest.approx((2.0, -1.0))
 
 
-def test_im3_threshold_line(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("vth                 =  4.123e-01\n")
-    assert im3.threshold(log) == pytest.approx(0.4123)
-    log.write_text("no threshold here\n")
+def switch_sweep(threshold, drain_volts=0.01, beta=2e-3):
+    """Gate sweep whose drain current is exactly linear, beta Vds (Vg - Vt - Vds/2), from 0.2 to 0.5 V above
+    threshold, and bends with a smaller transconductance on either side."""
+    gate = np.arange(0, 1.32, 0.002)
+    knee_low, knee_high, bend = threshold + 0.2, threshold + 0.5, 0.15
+    slope = beta * drain_volts
+    line = slope * (gate - threshold - drain_volts / 2)
+    below = slope * (knee_low - threshold - drain_volts / 2) + slope * (gate - knee_low) + slope * (gate - knee_low) ** 2 / (2 * bend)
+    floor = slope * (knee_low - threshold - drain_volts / 2) - slope * bend / 2
+    above = slope * (knee_high - threshold - drain_volts / 2) + slope * (gate - knee_high) - slope * (gate - knee_high) ** 2 / (4 * bend)
+    drain = np.where(gate < knee_low - bend, floor, np.where(gate < knee_low, below, np.where(gate <= knee_high, line, above)))
+    return gate, drain
+
+
+@pytest.mark.parametrize("threshold", [0.45, 0.60])
+def test_im3_extrapolated_threshold_of_known_line(threshold):
+    gate, drain = switch_sweep(threshold)
+    assert im3.extrapolated_threshold(gate, drain, 0.01) == pytest.approx(threshold, abs=1e-3)
+
+
+def test_im3_extrapolated_threshold_needs_a_peak():
+    gate = np.arange(0, 1.32, 0.002)
+    with pytest.raises(measure.MeasureError, match="peaks at an end"):
+        im3.extrapolated_threshold(gate, 1e-4 * gate ** 2)
+
+
+def test_im3_constant_current_threshold_of_known_exponential():
+    gate = np.arange(0, 1.32, 0.002)
+    drain = im3.THRESHOLD_AMPS * np.exp((gate - 0.4123) / 0.035)
+    assert im3.constant_current_threshold(gate, drain) == pytest.approx(0.4123, abs=1e-4)
+    with pytest.raises(measure.MeasureError, match="never reaches"):
+        im3.constant_current_threshold(gate, drain * 1e-12)
+    with pytest.raises(measure.MeasureError, match="starts at or above"):
+        im3.constant_current_threshold(gate, drain * 1e12)
+
+
+def test_im3_threshold_sweep_files(tmp_path):
+    gate, drain = switch_sweep(0.547)
+    path = tmp_path / "im3_threshold_10mv.txt"
+    np.savetxt(path, np.column_stack([gate, drain]))
+    assert im3.extrapolated_threshold(*im3.read_sweep(path)) == pytest.approx(0.547, abs=1e-3)
+    np.savetxt(path, np.column_stack([gate[::-1], drain]))
+    with pytest.raises(measure.MeasureError, match="rising gate sweep"):
+        im3.read_sweep(path)
+    np.savetxt(path, np.column_stack([gate, drain, drain]))
+    with pytest.raises(measure.MeasureError, match="columns"):
+        im3.read_sweep(path)
+    path.write_text("vth = 0.45\n")
     with pytest.raises(measure.MeasureError):
-        im3.threshold(log)
+        im3.read_sweep(path)
     with pytest.raises(measure.MeasureError, match="missing"):
-        im3.threshold(tmp_path / "absent.log")
+        im3.read_sweep(tmp_path / "absent.txt")
