@@ -30,21 +30,21 @@ rc1 soff c1 1k
 rc0 soff c0 1k
 xdut in_p in_n out_p out_n s5 s4 s3 s2 s1 s0 c5 c4 c3 c2 c1 c0 vg 0 vm
 
-* switch device for the thresholds, 1 um wide at the switch length
-vds dth 0 0.05
+* threshold devices: 1 um at 100 nA a square, and one 0.3 um finger of a switch for the Ron sweep
 vgth gth 0 0
+vds dth 0 0.05
 xmth dth gth 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+vdron dron 0 0.01
+xmron dron gth 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 .control
 shell rm -f im3_*.txt
 let vsupply = @vgate[dc]
 
-* gate sweeps: 50 mV drain for the constant-current threshold, 10 mV for the Ron sweep
+* gate sweep of both threshold devices
 dc vgth 0 1.32 2m
 wrdata im3_threshold_50mv.txt -i(vds)
-alter vds dc = 0.01
-dc vgth 0 1.32 2m
-wrdata im3_threshold_10mv.txt -i(vds)
+wrdata im3_threshold_10mv.txt -i(vdron)
 
 save drive out_p out_n
 

@@ -243,3 +243,45 @@ def test_im3_threshold_sweep_files(tmp_path):
         im3.read_sweep(path)
     with pytest.raises(measure.MeasureError, match="missing"):
         im3.read_sweep(tmp_path / "absent.txt")
+
+
+# im3 mechanism study
+
+def test_im3_study_figures_of_known_waveforms():
+    import im3_study
+
+    time = np.arange(0, 2.5e-9, 0.5e-12)
+    tone = 2 * np.pi * 27.5e9 * time
+    drive = 0.4 * (np.sin(tone) + np.sin(2 * np.pi * 28.5e9 * time))
+    node = 0.12 * np.sin(tone)
+    output = 2 * 0.08 * np.sin(tone)
+    gate = 0.05 * np.sin(tone)
+    found = im3_study.figures(time, drive, output, node, gate)
+    assert found["channel_v"] == pytest.approx(0.10, rel=1e-3)
+    assert found["divider"] == pytest.approx(0.04 / 0.2, rel=1e-3)
+    assert found["gate_follow"] == pytest.approx(0.5, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        im3_study.figures(time, drive * 0, output, node, gate)
+
+
+def test_im3_study_model_prediction_and_slope():
+    import im3_study
+
+    overdrive = np.array([0.4, 0.5, 0.6])
+    ideal = im3_study.model_prediction_db(overdrive, [0.1] * 3, 0.2 * overdrive[0] / overdrive)
+    assert ideal[0] == pytest.approx(20 * np.log10((0.1 / 0.4) ** 2 * 0.2))
+    assert im3_study.overdrive_slope_ratio(overdrive, ideal) == pytest.approx(1.0)
+    assert im3_study.overdrive_slope_ratio(overdrive[::-1], ideal[::-1]) == pytest.approx(1.0)
+    held = im3_study.model_prediction_db(overdrive, [0.1] * 3, [0.2] * 3)
+    assert im3_study.overdrive_slope_ratio(overdrive, held) == pytest.approx(2 / 3)
+    assert im3_study.overdrive_slope_ratio(overdrive, -ideal) == pytest.approx(-1.0)
+    with pytest.raises(measure.MeasureError):
+        im3_study.model_prediction_db([0.4, -0.1], [0.1, 0.1], [0.2, 0.2])
+
+
+def test_im3_study_unknown_corner():
+    import im3_study
+
+    assert [corner["name"] for corner in im3_study.corners(["ss_cold", "tt"])] == ["ss_cold", "tt"]
+    with pytest.raises(measure.MeasureError, match="no corner"):
+        im3_study.corners(["tt", "slow_frozen"])
