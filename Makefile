@@ -14,7 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON := build/venv/bin/python
 
-.PHONY: all venv netlists decoder table test unit signoff characterise plots code-table clean
+.PHONY: all venv netlists decoder table test unit signoff characterise plots code-table im3-study clean
 
 all: venv netlists decoder table
 
@@ -71,6 +71,10 @@ plots: build/venv/.done
 code-table: all
 	signoff sim signoff/phovec.toml codesearch --corner tt
 	$(PYTHON) rtl/code_table.py install build/signoff/phovec.sim.codesearch/spec/codesearch/tt rtl/code_table.mem
+
+# IM3 against overdrive, one mechanism at a time, at three corners (about 40 minutes)
+im3-study: all
+	$(PYTHON) benches/im3_study.py tt ss_cold ff_cold --out build/im3_study
 
 clean:
 	rm -rf build

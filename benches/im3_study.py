@@ -18,6 +18,7 @@ from p1db import im3_dbc
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "im3_study.sp"
+SQUARE_LAW_DECK = ROOT / "benches" / "im3_ideal.sp"
 LIMITS = ROOT / "signoff" / "phovec.limits.toml"
 SHARES = (0.8, 0.9, 1.0)
 TONE_HZ = 27.5e9
@@ -27,7 +28,7 @@ NO_OVERLAP = {"sg13g2_lv_nmos_toxovo": 100}
 FIXED_GATE = {"ground": 10e-12}
 MODEL = {**NO_JUNCTIONS, **NO_OVERLAP, **FIXED_GATE}
 QUASI_STATIC = {"frequency": 1 / 56, "amp": 0.3561 / 4}
-# The length terms of the kit's velocity saturation, set to zero, halve the channel's compression with Vds.
+# Zero length terms of the kit's velocity saturation about halve the channel's compression with Vds.
 LESS_SATURATION = {f"sg13g2_lv_nmos_{name}": 0 for name in ("thesatl", "thesatw", "thesatlw")}
 
 # Each variant changes one mechanism from the vm in situ, or adds one back to the model's own conditions.
@@ -60,10 +61,18 @@ VARIANTS = [
      {"length": 0.18 / 0.13, "width": 1.155}, False),
     ("length_26", "vm in situ, switches 0.26 um long and 1.42 times as wide, for the same Ron",
      {"length": 2, "width": 1.42}, False),
+    ("length_50", "vm in situ, switches 0.5 um long and 2.31 times as wide, for the same Ron",
+     {"length": 0.5 / 0.13, "width": 2.31}, False),
+    ("large_external", "vm with the external network 20 times the in-situ one, as the model assumes",
+     {"external": 20}, False),
+    ("square_law", "the model's own switch in the vm's place, in situ", {}, False),
+    ("square_law_large_external", "the model's own switch, external network 20 times the in-situ one",
+     {"external": 20}, False),
 ]
+SQUARE_LAW = {"square_law", "square_law_large_external"}
 
 
-def header(corner, vdd_share=None):
+def header(corner):
     """Model and corner lines as the sign-off benches get them."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     process = corner["process"]
@@ -90,12 +99,12 @@ def corners(names):
     return [found[name] for name in names]
 
 
-def run(folder, corner, params):
-    """One ngspice run of the study deck; its .param line comes last, so it overrides the deck's defaults."""
+def run(folder, corner, params, deck=DECK):
+    """One ngspice run of a study deck; its .param line comes last, so it overrides the deck's defaults."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    title, body = DECK.read_text().split("\n", 1)
+    title, body = deck.read_text().split("\n", 1)
     values = " ".join(f"{name}={value:.6g}" for name, value in params.items())
     body = body.replace("\n.control\n", f"\n.param {values}\n\n.control\n", 1)
     (folder / "run.sp").write_text(f"{title}\n{header(corner)}{body}")
@@ -148,19 +157,22 @@ def study(corner, out, names):
     print(f"im3_study: {corner['name']}, {len(names)} variants of {len(SHARES)} gate levels", file=sys.stderr)
     folder = out / corner["name"]
     vdd = float(corner["vdd"])
-    rows, full_drive_ron = [], {}
+    rows, full_drive_ron, in_situ_threshold = [], {}, None
     for name, about, params, held in VARIANTS:
         if name not in names:
             continue
+        if (held or name in SQUARE_LAW) and in_situ_threshold is None:
+            raise measure.MeasureError(f"{name} needs the in_situ variant first")
         points = []
         for share in SHARES:
             values = {"share": share, **params}
             if held:
-                if not full_drive_ron:
-                    raise measure.MeasureError("a held divider needs the in_situ variant first")
                 values["external"] = full_drive_ron[share] / full_drive_ron[1.0]
+            if name in SQUARE_LAW:
+                values["overdrive"] = share * vdd - in_situ_threshold
+                values["beta"] = 1 / (full_drive_ron[1.0] * (vdd - in_situ_threshold))
             run_folder = folder / f"{name}_{round(share * 100)}"
-            ron = run(run_folder, corner, values)
+            ron = run(run_folder, corner, values, SQUARE_LAW_DECK if name in SQUARE_LAW else DECK)
             time, data = measure.read_waveforms(run_folder / "im3_study.txt", 5)
             time = time * values.get("frequency", 1.0)
             drive, out_p, out_n, node, gate = data.T
@@ -172,7 +184,12 @@ def study(corner, out, names):
             print(f"im3_study: {corner['name']} {name} gate {share:.1f} vdd: IM3 {point['im3_dbc']:.2f} dBc, "
                   f"Ron {ron:.2f} ohm, divider {point['divider']:.3f}, gate follow {point['gate_follow']:.3f}",
                   file=sys.stderr)
-        threshold = im3.extrapolated_threshold(*im3.read_sweep(folder / f"{name}_100" / "im3_threshold_10mv.txt"))
+        if name in SQUARE_LAW:
+            threshold = in_situ_threshold
+        else:
+            threshold = im3.extrapolated_threshold(*im3.read_sweep(folder / f"{name}_100" / "im3_threshold_10mv.txt"))
+        if name == "in_situ":
+            in_situ_threshold = threshold
         overdrive = [point["share"] * vdd - threshold for point in points]
         measured = overdrive_slope_ratio(overdrive, [point["im3_dbc"] for point in points])
         predicted = overdrive_slope_ratio(overdrive, model_prediction_db(
