@@ -16,7 +16,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON := build/venv/bin/python
 
-.PHONY: all venv netlists decoder table layout extracted layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes clean
+.PHONY: all venv netlists decoder table layout extracted layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes im3-study clean
 
 all: venv netlists decoder table layout extracted
 
@@ -123,6 +123,10 @@ vm-ports: all
 JOBS ?= 3
 crossings: all
 	$(PYTHON) benches/crossings.py -j $(JOBS) $(if $(ONLY),--only "$(ONLY)") $(if $(SCHEMATIC),--schematic)
+
+# IM3 against overdrive, one mechanism at a time, at three corners (about 40 minutes)
+im3-study: all
+	$(PYTHON) benches/im3_study.py tt ss_cold ff_cold --out build/im3_study
 
 clean:
 	rm -rf build
