@@ -328,8 +328,8 @@ foreach s {1 -1} {
 }
 
 # Driver columns: straight inverters on the left, cross inverters on the right
-set nsize {5 {2.4 2} 4 {1.2 1} 3 {0.6 1} 2 {0.3 1} 1 {0.15 1} 0 {0.15 1}}
-set psize {5 {6.4 4} 4 {3.2 2} 3 {1.6 1} 2 {0.8 1} 1 {0.4 1} 0 {0.2 1}}
+set nsize {5 {2.4 2} 4 {1.2 1} 3 {0.6 1} 2 {0.3 1} 1 {0.3 1} 0 {0.3 1}}
+set psize {5 {6.4 4} 4 {3.2 2} 3 {1.6 1} 2 {0.8 1} 1 {0.8 1} 0 {0.8 1}}
 foreach fx {1 -1} kind {straight cross} {
     set vssrail [expr {$fx*($X0-0.5)}]
     set vddrail [expr {$fx*($X0+8.2)}]

@@ -789,7 +789,7 @@ T {4 units of 0.3 um: node cap and S22} 2300 -100 0 0 0.2 0.2 {}
 T {bit 1} 3060 -1240 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -1100 0 0 {name=MDS1P
 l=0.13u
-w=0.4u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -805,7 +805,7 @@ N 3180 -1100 3200 -1100 {lab=vdd}
 C {lab_pin.sym} 3200 -1100 0 1 {name=l532 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3160 -980 0 0 {name=MDS1N
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -821,7 +821,7 @@ N 3180 -980 3200 -980 {lab=vss}
 C {lab_pin.sym} 3200 -980 0 1 {name=l541 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -1100 0 0 {name=MDC1P
 l=0.13u
-w=0.4u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -837,7 +837,7 @@ N 3540 -1100 3560 -1100 {lab=vdd}
 C {lab_pin.sym} 3560 -1100 0 1 {name=l550 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3520 -980 0 0 {name=MDC1N
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -851,7 +851,7 @@ N 3540 -950 3560 -950 {lab=vss}
 C {lab_pin.sym} 3560 -950 0 1 {name=l557 sig_type=std_logic lab=vss}
 N 3540 -980 3560 -980 {lab=vss}
 C {lab_pin.sym} 3560 -980 0 1 {name=l559 sig_type=std_logic lab=vss}
-T {Rout about 5% of gate R} 3060 -900 0 0 0.2 0.2 {}
+T {bit 2's driver, for its 47 k resistor and wire load} 3060 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 3100 -760 0 0 {name=RGSP1
 w=0.5e-6
 l=14.4e-6
@@ -970,7 +970,7 @@ T {2 units of 0.3 um: node cap and S22} 3060 -100 0 0 0.2 0.2 {}
 T {bit 0} 3820 -1240 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3920 -1100 0 0 {name=MDS0P
 l=0.13u
-w=0.2u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -986,7 +986,7 @@ N 3940 -1100 3960 -1100 {lab=vdd}
 C {lab_pin.sym} 3960 -1100 0 1 {name=l649 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3920 -980 0 0 {name=MDS0N
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -1002,7 +1002,7 @@ N 3940 -980 3960 -980 {lab=vss}
 C {lab_pin.sym} 3960 -980 0 1 {name=l658 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4280 -1100 0 0 {name=MDC0P
 l=0.13u
-w=0.2u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -1018,7 +1018,7 @@ N 4300 -1100 4320 -1100 {lab=vdd}
 C {lab_pin.sym} 4320 -1100 0 1 {name=l667 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4280 -980 0 0 {name=MDC0N
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -1032,7 +1032,7 @@ N 4300 -950 4320 -950 {lab=vss}
 C {lab_pin.sym} 4320 -950 0 1 {name=l674 sig_type=std_logic lab=vss}
 N 4300 -980 4320 -980 {lab=vss}
 C {lab_pin.sym} 4320 -980 0 1 {name=l676 sig_type=std_logic lab=vss}
-T {Rout about 5% of gate R} 3820 -900 0 0 0.2 0.2 {}
+T {bit 2's driver, for its 47 k resistor and wire load} 3820 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 3860 -760 0 0 {name=RGSP0
 w=0.5e-6
 l=14.4e-6
