@@ -9,7 +9,9 @@ import numpy as np
 import codetable
 import measure
 
-FIRST_SAMPLE_NS = 2.1
+# Read 1.0 ns after each clock edge: on the extracted vm the slowest driver output (bit 1) comes
+# within 10% of its rail 0.55 ns after the edge at tt, the decoder's clock-to-output delay included.
+FIRST_SAMPLE_NS = 2.6
 WORD_NS = 1.25
 LOGIC_SHARE = 0.1
 
@@ -19,7 +21,7 @@ def read_drivers(path):
 
 
 def misses(time, drivers, codes, vdd):
-    """(word, driver, wanted, volts) of every driver output not at the table's level 0.5 ns after its word's edge.
+    """(word, driver, wanted, volts) of every driver output not at the table's level 1.0 ns after its word's edge.
 
     A driver inverts its active-low enable, so its output is high where the table turns a pair on."""
     found = []

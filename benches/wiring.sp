@@ -40,7 +40,7 @@ xdut rf_a_p rf_a_n rf_b_p rf_b_n clk rst_n load phase_5 phase_4 phase_3 phase_2 
 
 .control
 save xdut.xcore.xvm_i.straight_on_5 xdut.xcore.xvm_i.straight_on_4 xdut.xcore.xvm_i.straight_on_3 xdut.xcore.xvm_i.straight_on_2 xdut.xcore.xvm_i.straight_on_1 xdut.xcore.xvm_i.straight_on_0 xdut.xcore.xvm_i.cross_on_5 xdut.xcore.xvm_i.cross_on_4 xdut.xcore.xvm_i.cross_on_3 xdut.xcore.xvm_i.cross_on_2 xdut.xcore.xvm_i.cross_on_1 xdut.xcore.xvm_i.cross_on_0 xdut.xcore.xvm_q.straight_on_5 xdut.xcore.xvm_q.straight_on_4 xdut.xcore.xvm_q.straight_on_3 xdut.xcore.xvm_q.straight_on_2 xdut.xcore.xvm_q.straight_on_1 xdut.xcore.xvm_q.straight_on_0 xdut.xcore.xvm_q.cross_on_5 xdut.xcore.xvm_q.cross_on_4 xdut.xcore.xvm_q.cross_on_3 xdut.xcore.xvm_q.cross_on_2 xdut.xcore.xvm_q.cross_on_1 xdut.xcore.xvm_q.cross_on_0
-tran 20p 80.95n 0 100p
+tran 20p 81.5n 0 100p
 wrdata wiring.txt v(xdut.xcore.xvm_i.straight_on_5) v(xdut.xcore.xvm_i.straight_on_4) v(xdut.xcore.xvm_i.straight_on_3) v(xdut.xcore.xvm_i.straight_on_2) v(xdut.xcore.xvm_i.straight_on_1) v(xdut.xcore.xvm_i.straight_on_0) v(xdut.xcore.xvm_i.cross_on_5) v(xdut.xcore.xvm_i.cross_on_4) v(xdut.xcore.xvm_i.cross_on_3) v(xdut.xcore.xvm_i.cross_on_2) v(xdut.xcore.xvm_i.cross_on_1) v(xdut.xcore.xvm_i.cross_on_0) v(xdut.xcore.xvm_q.straight_on_5) v(xdut.xcore.xvm_q.straight_on_4) v(xdut.xcore.xvm_q.straight_on_3) v(xdut.xcore.xvm_q.straight_on_2) v(xdut.xcore.xvm_q.straight_on_1) v(xdut.xcore.xvm_q.straight_on_0) v(xdut.xcore.xvm_q.cross_on_5) v(xdut.xcore.xvm_q.cross_on_4) v(xdut.xcore.xvm_q.cross_on_3) v(xdut.xcore.xvm_q.cross_on_2) v(xdut.xcore.xvm_q.cross_on_1) v(xdut.xcore.xvm_q.cross_on_0)
 .endc
 .end

@@ -134,7 +134,7 @@ def test_waveform_time_columns_must_agree(tmp_path):
 
 def wiring_waveforms(codes):
     """Driver outputs, the inverse of each word's active-low enables."""
-    time = np.arange(0, 80.95e-9, 20e-12)
+    time = np.arange(0, 81.5e-9, 20e-12)
     drivers = np.full((len(time), 24), VDD)
     for word in range(64):
         inside = time >= (1.6 + 1.25 * word) * 1e-9 + 0.2e-9
