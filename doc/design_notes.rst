@@ -1,10 +1,12 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix. Figures name the
+Each entry is a failure met while the circuit was built and drawn, with its cause and the fix. Figures name the
 deck or run that made them. Runs named ``signoff sim`` were made with ``signoff sim signoff/phovec.toml BENCH
---corner CORNER`` on the schematic. Block decks of the hybrid, combiner and vm alone, and the trial transients,
-were made while sizing and are not kept in the project.
+--corner CORNER``. Entries under the first circuit's headings ran on the schematic, and entries under "Drawn
+vector modulator" and later ran on the extracted vm unless they say otherwise. Block decks of the hybrid,
+combiner and vm alone, and the trial transients, were made while sizing and are not kept in the project,
+except where a make target is named.
 
 Hybrid and combiner
 -------------------
@@ -23,6 +25,16 @@ fitted again if the drawn vm adds more than 2 fF a node.
 **Combiner match falling at 32 GHz.** The classic Wilkinson values centred at 29.5 GHz put the best output
 match at 29 GHz and left -17.2 dB at 32 GHz, -14.2 dB with the wcs capacitors. A fit weighted toward the top of
 the band moved the best match to 30 to 31 GHz, and 32 GHz now stays at -21 dB or better over the cap corners.
+
+**End capacitor of the hybrid driven negative by the drawn vm.** The extracted vm presents 37.5 to 38.9 fF a
+side at its inputs and 45.6 to 47.5 fF at its outputs, from code 0 to +63 at tt (``make vm-nodes``, differential
+drive with the far port shorted), against 20.8 to 22.5 fF for the schematic without its wire estimates. The
+hybrid's end capacitor at i and q was 35 fF in all, so it would have gone to -3 fF. No capacitor is drawn there
+now, and the lines were fitted again in a nodal model of the hybrid's half circuit with 38.2 fF at i and q, to
+the response of the earlier design (L 306 pH, k 0.762, 9.6 fF at in and iso, 91.6 fF line to line). The model
+gives -20.9 dB of input match, 90.7 degrees and 0.47 dB of loss at 28 GHz, as before the refit. The fitting
+script was not kept. The combiner has room, and its end capacitor is set from 46.5 fF. The earlier node figure of
+33 fF had been taken in single-ended drive, which leaves out twice the capacitance between the p and n nodes.
 
 **Capacitor expressions cut short by xschem.** ``C={35f-vm_load}`` was netlisted as ``C={35f-vm_load``. The
 quoted form ``C='35f-vm_load'`` is used instead.
@@ -50,6 +62,63 @@ metal.
 capacitance rose from 31.7 fF at code 0 to 41.2 fF at code 63, which looked like the rise that an earlier plan
 was faulted for. The extra is the far node seen through the on switch. With the far port shorted, the node
 capacitance goes from 31.7 to 34.4 fF at tt, and that value is absorbed by the hybrid and combiner.
+
+Drawn vector modulator
+----------------------
+
+**First draw carried too much wire.** The first layout put the p half in a row over the n half, joined the out
+diffusions through the middle and ran the gate tracks above. It extracted 19.8 fF of wiring on each in node,
+25.9 fF on each out node and 16 to 17 fF on the bit 5 gate nets. The out stripes crossed under the in spines, and
+neighbouring gates alternated between straight and crossed, so every gate needed its own stub to a track. Each
+unit is now one vertical diffusion strip (out, crossed p, in_p, straight p, out, crossed n, in_n, straight n,
+out), so each gate row is one poly line across its bit's block. That gave 13.5 fF (in) and 15.3 fF (out) of RF
+wiring and 5.5 fF on the bit 5 gates. The strip's two end regions add junction capacitance to the out nodes, so
+the outputs carry about 8 fF more than the inputs.
+
+**Upper metals measured worse for the RF buses.** In a trial of the row layout, the out spines were moved to
+Metal3, Metal4 and Metal5 in turn, and the out-node wiring rose to 24.8, 27.4 and 30.0 fF. Each of about 64
+contacts needs a via stack, and the landing pads of minimum area cost more than the fringe saved higher up. The
+spines stay on Metal1 and Metal2 over their contact rows, and only the centre crossover climbs to Metal3 and
+Metal4.
+
+**Gate wire above the estimates on the small bits.** The extracted gate nets carry 5.3 to 5.7 fF (bit 5), 4.1 to
+4.3 fF (bit 4), 3.4 to 3.7 fF (bit 3), 3.3 to 3.5 fF (bit 2), 3.7 to 4.0 fF (bit 1) and 0.7 to 0.8 fF (bit 0),
+against estimates of 6, 6, 3, 1.5, 0.8 and 0.4 fF. The order nests the bits outward from bit 1 at the centre, so
+the bit 5 and bit 4 tracks span only the smaller bits' blocks (23 and 14 um), and the small bits take the long
+stubs. Moving one of each pair of gate stubs to Metal3 took about 1.5 fF off bits 1 to 3.
+
+**Crossed pair of bit 5 drawn straight.** Every out region of a strip is shared by a straight and a crossed switch,
+so the planted fault cannot wire the crossed pair straight in metal alone. Its patch splits bit 5's units into
+their p and n halves and renets the rows that only the crossed switches use, with the same edit in the schematic,
+so LVS still matches.
+
+**Rule faults while drawing.** Metal1 pads under the minimum area, the generator's 0.26 um Metal1 on the strip
+contacts too close to the gate heads (the heads moved 1.5 um out), via end caps on 0.16 um Metal1 spines, and a
+short where the bit 0 straight and crossed driver lines met (the straight line now runs 0.6 um further out). All
+were found by the kit's DRC deck through ``signoff run signoff/vm.toml --only drc``.
+
+**Benches four times slower on the extraction.** Magic extracts every 0.3 um finger as its own device, 294 MOS
+devices a vm against 76 in the schematic. sparam at tt took 57 s against 12 s, and p1db at ss_hot did not finish
+in its 10 minutes. ``layout/parallel.py`` now merges the devices that share model, length, finger width and
+terminals into one device of the summed width, fingers, junction areas and perimeters, and that netlist holds all
+of Magic's capacitance (``make extracted``). sparam at tt then took 18 s and p1db at ss_hot 244 s. Against Magic's
+own netlist at tt, the merged one moved phase_rms from 0.423 to 0.435 degrees, il_mean from -16.04 to -16.00 dB
+and the worst S22 from -15.5 to -16.1 dB, because the kit's PSP model treats 32 fingers of one device and 32
+single fingers apart in its edge terms. signoff/vm.toml keeps Magic's own netlist for vm_function.
+
+**Driver outputs of bits 0 and 1 too slow on the drawn lines.** The wiring bench read 122 driver outputs off their
+levels at tt on the extraction, all on bits 0 to 2, 0.5 ns after each clock edge. The drivers of bits 0 and 1
+were scaled down from bit 2's by bit weight, although all three drive a 47 kohm resistor, and the drawn lines
+from the driver columns to the resistors load them. Bits 0 and 1 now take bit 2's driver (0.8 um pMOS, 0.3 um
+nMOS). The slowest output then came within 10% of its rail 0.55 ns after the edge, the decoder's delay included,
+and the bench reads the outputs 1.0 ns after each edge.
+
+**Gates settle later on the drawn vm.** The tran post now prints gate_settle_ns, the latest time after a clock
+edge at which an I vm gate, averaged over a carrier period, is more than 1% of vdd from its rail. With the
+windows 1.7 ns after each edge it read 1.81 ns at tt, so the post gave no figure. The slowest gates were bits 1
+and 2 (1.8 and 1.7 ns), whose 47 kohm resistors drive the gate wire above. The tran words are now 3.4 ns apart
+and each window starts 3.0 ns after its edge. On the merged netlist gate_settle_ns read 1.79 ns at tt before
+the driver change above, and 2.50 ns at ss_cold after it.
 
 Decoder
 -------
@@ -109,4 +178,31 @@ maximum step and the default relative tolerance.
 (0.16 of the Ron-modulation model's slope), because at those levels a mechanism that the model leaves out
 dominates. The tones were lowered to -12 to -4 dBm. The slope against amplitude then is 0.97 of the model's,
 but against overdrive only 0.73 at tt. Replacing the rppd terminations with ideal resistors or removing the
-crossed switches changed IM3 by under 0.1 dB, so neither causes it. The row stays open.
+crossed switches changed IM3 by under 0.1 dB, so neither causes it. This was the first attempt on the row.
+
+**IM3 against overdrive, threshold.** The im3 bench took the overdrive from a constant-current threshold (0.452 V
+at tt), which made the slope look closer to the model's than it is. It now takes it from the extrapolated
+threshold of a Ron sweep of one 0.3 um switch finger at 10 mV drain (the tangent at peak transconductance, less
+half the drain voltage): 0.558 V at tt, 0.673 V at ss_cold and 0.528 V at ff_cold. A 1 um device reads 16 mV
+lower, a narrow-width effect. The overdrive slope ratio on the schematic reads 0.60, 0.35 and 0.71 there, against
+0.73, 0.50 and 0.82 with the old threshold. Both thresholds are printed.
+
+**IM3 against overdrive, second attempt: mechanisms one at a time.** A study deck of the vm's straight half at code
++63 in the im3 bench's network varies one mechanism a case (``make im3-study``, on the schematic). Junctions
+scaled by 1e-3, overlap removed and the gate resistor halved or tripled each moved the ratio by 0.02 or less. The
+gate-wire estimates moved it only at ss_cold (0.35 to 0.41). Setting the length terms of the kit's velocity
+saturation to zero raised it from 0.60 to 0.75 at tt, from 0.35 to 0.46 at ss_cold and from 0.71 to 0.83 at
+ff_cold. At 0.13 um the channel compresses with its own voltage by a term that hardly depends on overdrive (g3/g1
+of -3.35 V^-2 at 1.2 V of gate and -4.07 V^-2 at 0.96 V). The model's own square-law switch in the same network
+reads only 0.67, 0.61 and 0.71, because at full code Ron (38.9 ohm at tt) is comparable to the 58 ohm around it,
+and 1.02 to 1.03 with that network scaled up twenty times. A switch that follows the model exactly would
+therefore miss 0.8 in situ. At ss_cold the -8 dBm tones are also large against its 0.19 V of overdrive: 12 dB
+lower tones lift it to 0.51.
+
+**IM3 against overdrive, third attempt: design changes.** Copies of the vm with changed values were run through
+the project's benches on the schematic. A 0.4 um unit gave 0.69, 0.46 and 0.79 at tt, ss_cold and ff_cold.
+Switches 0.26 um long at the same Ron gave 0.76, 0.67 and 0.78, and with the gate resistors shortened to keep
+ten times the gate reactance 0.75, 0.66 and 0.77, with 1.9 to 3 dB more input P1dB (11.45 dBm at ss_hot), but
+the stretch phase error across the band reached 2.61 degrees at ff_cold, and the fingers left the 0.3 um grid
+of the drawing. None reached 0.8 at the three corners, so the vm was left unchanged and the row stands unmet with
+its best figure, 0.71 at ff_cold.

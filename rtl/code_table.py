@@ -20,6 +20,7 @@ SIGNED = np.arange(-63, 64)
 ZERO = int(np.flatnonzero(SIGNED == 0)[0])
 PHASE_LIMIT_DEG = 4.0
 GAIN_LIMIT_DB = 1.5
+RADIUS_SLACK = 0.2
 TABLE_NAME = "code_table.mem"
 RECORD_NAME = "code_table_corners.txt"
 SWEEP_NAME = "sweep.csv"
@@ -246,15 +247,22 @@ def search(candidates, corrections=None, rounds=12):
         values = predicted(chosen)
         return np.array([cost(values[corner]) for corner in range(corners)])
 
-    best = None
     equal = np.full(corners, 1.0 / corners)
-    for offset in np.deg2rad(np.arange(0, codetable.STEP_DEG, 0.75)):
-        for radius in np.linspace(0.55, 0.95, 9):
+    by_radius = []
+    for radius in np.linspace(0.55, 0.95, 9):
+        best = None
+        for offset in np.deg2rad(np.arange(0, codetable.STEP_DEG, 0.75)):
             targets = radius * reach[:, None] * np.exp(1j * (offset + turn[:, None] + angles[None, :]))
             chosen = pick(grid, targets, corrections, equal)
             costs = corner_costs(chosen)
             if best is None or costs.max() < best[0].max() - 1e-12:
                 best = (costs, chosen, targets)
+        by_radius.append(best)
+
+    # Take the largest radius within RADIUS_SLACK of the least worst cost, because a smaller
+    # constellation buys little phase error with much insertion loss
+    least = min(result[0].max() for result in by_radius)
+    best = [result for result in by_radius if result[0].max() <= (1 + RADIUS_SLACK) * least][-1]
 
     # Lean the weights toward the worst corner, and follow each corner's mean offset and gain
     costs, chosen, targets = best[0], best[1], best[2].copy()

@@ -95,3 +95,16 @@ def test_a_missing_corner_stops_the_search(tmp_path):
     code_table.write_transfers(folder / code_table.SWEEP_NAME, rows)
     with pytest.raises(code_table.SearchError, match="lacks codes"):
         code_table.load_sweeps(tmp_path, ["tt"])
+
+
+def test_the_largest_radius_near_the_least_cost_is_kept(monkeypatch):
+    # A compressing corner favours small codes: the search must not shrink the constellation for a few percent
+    both = grid(MILD, HARD)
+    reach = np.abs(both[0]).max()
+    monkeypatch.setattr(code_table, "RADIUS_SLACK", 0.0)
+    tight, tight_costs = code_table.search(both, rounds=0)
+    monkeypatch.setattr(code_table, "RADIUS_SLACK", 0.2)
+    kept, kept_costs = code_table.search(both, rounds=0)
+    assert np.mean(np.abs(both[0, kept])) > 1.2 * np.mean(np.abs(both[0, tight]))
+    assert np.mean(np.abs(both[0, kept])) / reach > 0.6
+    assert kept_costs.max() <= 1.2 * tight_costs.max() + 1e-9
