@@ -138,6 +138,71 @@ subcircuit pin order instead.
 decoder netlist had been synthesised before the searched table was installed. The decoder netlist depends on
 the table in the Makefile, and every bench run starts from ``make all``.
 
+Code table
+----------
+
+**All-off pair rejected by the search.** The five-corner search stopped on a candidate of zero transmission. With
+both paths off, the straight and crossed off-state couplings of each X-quad cancel exactly, so the superposed
+pair (0, 0) transmits nothing, and its logarithm is not finite. Pairs that transmit nothing at some corner are now
+left out of the candidates.
+
+**Minimax shrank the constellation.** The first five-corner search (``make code-table``) took the target radius
+of least worst-corner cost, 0.55 of the reach, and the verified table lost 2.1 dB of mean insertion gain at tt
+against the table searched at tt alone (-18.05 against -16.04 dB, -19.97 dB at ss_hot), to bring the worst RMS
+phase error to 1.36 degrees. The sweeps showed why: the worst cost rises only from 0.48 to 0.56 between radii of
+0.55 and 0.70, while the loss falls by 2 dB, because the compression of each vm moves with Ron less in its small
+codes. The search now keeps the largest radius whose worst cost lies within 20% of the least. The installed table
+(``rtl/code_table_corners.txt``, from ``make code-table`` on the sources of commit cf544ca, which installed it) verifies at 0.51 to
+1.57 degrees and 0.10 to 0.20 dB RMS over the five corners, with mean gains of -15.3 to -17.7 dB. The second
+verification round corrected what superposition of the two paths missed (up to 7.4% of a state's transmission).
+
+Crossings
+---------
+
+``make crossings`` on the sources of commit 09fe097, once, ran sparam and vmcodes at the four AC crossings and
+tran at the decoder's, each as its own ``signoff sim`` (build/crossings/summary.md). Every binding row held, so no
+block needed mending and no row was added:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Phase RMS
+     - Gain RMS
+     - Mean gain
+     - S11, S22 worst
+     - vm order errors
+   * - ss MOS, -40 C, 1.32 V, bcs passives
+     - 1.18 deg
+     - 0.18 dB
+     - -15.7 dB
+     - -16.6, -17.4 dB
+     - 0
+   * - ff MOS, 85 C, 1.08 V, wcs passives
+     - 1.14 deg
+     - 0.11 dB
+     - -16.8 dB
+     - -15.2, -13.4 dB
+     - 0
+   * - tt MOS, 27 C, 1.2 V, wcs passives
+     - 1.16 deg
+     - 0.15 dB
+     - -15.8 dB
+     - -14.8, -14.2 dB
+     - 0
+   * - tt MOS, 27 C, 1.2 V, bcs passives
+     - 0.81 deg
+     - 0.15 dB
+     - -16.5 dB
+     - -17.1, -17.6 dB
+     - 0
+
+The decoder's crossing (ss MOS, -40 C, 1.08 V, bcs passives) gave a worst tran phase error of 1.92 degrees with
+every enable at its table level, and gate_settle_ns of 1.88 ns. The stretch row on the RMS phase error across
+the band was missed at two crossings, 2.88 degrees (tt with wcs passives) and 2.71 degrees (ff at 1.08 V with wcs
+passives), against 2.6. It gates nothing. The table is chosen at the five corners, where process and passives
+move together, so a crossing that splits them sees up to 2.3 times the tt phase error.
+
 Benches
 -------
 
@@ -173,6 +238,11 @@ ss_cold against 49 s at tt for the same number of iterations, 169 s of it in mat
 cell type was slower cold. KLU brought it to 44 s, so the transient decks select it (``.option klu``). The AC
 benches keep the default solver. The wiring bench, which reads only logic levels, runs with a 100 ps
 maximum step and the default relative tolerance.
+
+**Comparison read as a redirection.** In the control block of the vmcodes deck, ``let negative = code < 0`` was
+taken by ngspice as output redirected to a file named ``0``, so every enable level became undefined and each
+``alter`` failed. The deck uses ``lt``, and a code column written beside each transmission lets the post confirm
+that the codes ran from -63 to +63 in order.
 
 **IM3 of the vm against overdrive.** With tones of 0 to 8 dBm the vm's IM3 hardly moved with the gate drive
 (0.16 of the Ron-modulation model's slope), because at those levels a mechanism that the model leaves out

@@ -19,39 +19,57 @@ sums them. A registered decoder turns the 6-bit phase word into the 24 active-lo
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/phovec.toml` on the sources of commit 64c7704
-(2026-12-20), on the schematic: the leaf cells are xschem netlists with estimated wire loads, and no layout is
-drawn yet. The worst corner is given, with the range over the five corners where the row has them. No trim is
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 09fe097 (2026-12-21), which runs
+`signoff run` on signoff/phovec.toml and signoff/vm.toml. The I-path vm is drawn, and its extracted netlist
+(capacitance only, unit switches of each bit merged) serves both paths of every bench, so every row below is
+judged on the extracted vm. The hybrid and combiner are lumped models with Q = 15 and stay schematics by design,
+and the decoder is its synthesised cell netlist. signoff's table marks such rows "met on the schematic" for that
+reason. The worst corner is given, with the range over the five corners where the row has them. No trim is
 applied anywhere.
 
-| Row | Limit | Result | Worst at | Range | Status |
-|---|---|---|---|---|---|
-| RMS phase error, 64 states, 28 GHz | at most 4 deg | 1.72 deg | ss_hot | 0.35 to 1.72 | met |
-| RMS gain error, 64 states, 28 GHz | at most 1.5 dB | 0.22 dB | ss_hot | 0.07 to 0.22 | met |
-| Mean insertion gain, 28 GHz | at least -26 dB | -17.6 dB | ss_hot | -17.6 to -15.3 | met |
-| S11, worst state, 26 to 32 GHz | at most -8 dB | -15.0 dB | ss_cold | -17.0 to -15.0 | met |
-| S22, worst state, 26 to 32 GHz | at most -8 dB | -12.4 dB | ss_hot | -17.4 to -12.4 | met |
-| Input P1dB, worst state, 28 GHz | at least +5 dBm | +8.4 dBm | ss_hot | 8.4 to 14.6 | met |
-| IM3 slope against amplitude, share of the model's | 0.9 to 1.1 | 0.93 | ss_cold | 0.93 to 0.98 | met |
-| IM3 slope against overdrive, share of the model's | 0.8 to 1.2 | 0.50 | ss_cold | 0.50 to 0.82 | missed, pending |
-| Mismatch RMS phase error, 8 states, 16 samples at tt | at most 4 deg | 0.35 deg | sample 15 | 0.19 to 0.35 | met |
-| Mismatch RMS gain error, 8 states, 16 samples at tt | at most 1.5 dB | 0.08 dB | sample 6 | 0.07 to 0.08 | met |
-| Function at tt, worst phase error of 8 words through the decoder | at most 4 deg | 0.36 deg | tt | | met |
-| Function at every corner | at most 4 deg | 2.83 deg | ss_hot | 0.36 to 2.83 | met |
-| Static supply current, drivers and decoder, tt | at most 1000 nA | 56 nA | tt | | met |
-| Enables differing from the table, all 64 words at tt (own row) | 0 | 0 | tt | | met |
-| Model against transistors, RMS phase difference | at most 1 deg | | | | not built, pending |
-| Decoder testbench and reset test | 0 failures, 64 words, 0 unknown bits | | | | not built, pending |
-| Decoder flow: violations, setup and hold slack | 0, at least 0 ns | | | | not built, pending |
-| Stretch: RMS phase error across 26 to 32 GHz | at most 2.6 deg | 2.56 deg | ss_hot | 1.82 to 2.56 | met |
-| Stretch: input P1dB | at least +10 dBm | +8.4 dBm | ss_hot | 8.4 to 14.6 | missed at ss_cold and ss_hot |
+| Row | Limit | Result | Worst at | Range | View | Status |
+|---|---|---|---|---|---|---|
+| RMS phase error, 64 states, 28 GHz | at most 4 deg | 1.57 deg | ss_hot | 0.51 to 1.57 | extracted vm | met |
+| RMS gain error, 64 states, 28 GHz | at most 1.5 dB | 0.20 dB | ff_cold | 0.10 to 0.20 | extracted vm | met |
+| Mean insertion gain, 28 GHz | at least -26 dB | -17.7 dB | ss_hot | -17.7 to -15.3 | extracted vm | met |
+| S11, worst state, 26 to 32 GHz | at most -8 dB | -15.2 dB | ss_cold | -17.0 to -15.2 | extracted vm | met |
+| S22, worst state, 26 to 32 GHz | at most -8 dB | -12.6 dB | ss_hot | -17.8 to -12.6 | extracted vm | met |
+| Input P1dB, worst state, 28 GHz | at least +5 dBm | +8.4 dBm | ss_hot | 8.4 to 14.9 | extracted vm | met |
+| IM3 slope against amplitude, share of the model's | 0.9 to 1.1 | 0.92 | ss_cold | 0.92 to 0.98 | extracted vm | met |
+| IM3 slope against overdrive, share of the model's | 0.8 to 1.2 | 0.34 | ss_cold | 0.34 to 0.70 | extracted vm | missed, pending after three attempts |
+| Mismatch RMS phase error, 8 states, 16 samples at tt | at most 4 deg | 0.51 deg | sample 4 | 0.35 to 0.51 | extracted vm | met |
+| Mismatch RMS gain error, 8 states, 16 samples at tt | at most 1.5 dB | 0.12 dB | sample 10 | 0.11 to 0.12 | extracted vm | met |
+| Function at tt, worst phase error of 8 words through the decoder | at most 4 deg | 0.60 deg | tt | | extracted vm | met |
+| Function at every corner | at most 4 deg | 2.73 deg | ff_cold | 0.60 to 2.73 | extracted vm | met |
+| Static supply current, drivers and decoder, tt | at most 1000 nA | 45 nA | tt | | extracted vm | met |
+| Driver outputs differing from the table, all 64 words at tt (own row) | 0 | 0 | tt | | extracted vm | met |
+| vm function: codes -63 to +63 out of order (signoff/vm.toml) | 0 | 0 | | tt, ss_cold, ff_hot | extracted vm | met |
+| vm DRC and LVS (signoff/vm.toml) | 0 errors, match | 0, match | | | layout | met |
+| Model against transistors, RMS phase difference | at most 1 deg | | | | | not built, pending |
+| Decoder testbench and reset test | 0 failures, 64 words, 0 unknown bits | | | | | not built, pending |
+| Decoder flow: violations, setup and hold slack | 0, at least 0 ns | | | | | not built, pending |
+| Stretch: RMS phase error across 26 to 32 GHz | at most 2.6 deg | 2.78 deg | ss_hot | 1.84 to 2.78 | extracted vm | missed at ss_cold and ss_hot |
+| Stretch: input P1dB | at least +10 dBm | +8.4 dBm | ss_hot | 8.4 to 14.9 | extracted vm | missed at ss_cold and ss_hot |
 
-The Ron-modulation estimate of input P1dB, from a two-tone run of 0 dBm a tone in the same bench, is +10.2 dBm
-at tt against +11.75 dBm from the power ramp, and +7.5 dBm against +8.4 dBm at ss_hot. The run ended `SIGNOFF
-OPEN`: every failing item is on `signoff/pending`. Two faults are planted as patches: the crossed pair of vm
-bit 5 wired straight, which fails function_typical, and the decoder's phase halves swapped in the assembly,
-which fails wiring_all_words. Both were caught in `signoff run signoff/phovec.toml --only faults` on the sources
-of commit 61f665d.
+The IM3 slope against overdrive takes the overdrive from the extrapolated threshold of a Ron sweep of one
+switch finger at the same corner (0.558 V at tt, 0.673 V at ss_cold). Against the constant-current threshold,
+also printed, the same run would read 0.71 at tt. The row is out of reach in situ: the model's own square-law
+switch, placed between the impedances around the vm, reads only 0.61 to 0.71 (design notes, three attempts), so
+it stays on `signoff/pending` with its best figure, 0.70 at ff_cold. The Ron-modulation estimate of input P1dB,
+from a two-tone run of 0 dBm a tone in the p1db bench, is printed beside the ramp figure.
+
+`signoff run signoff/phovec.toml` ended `SIGNOFF OPEN`: every failing item is on `signoff/pending`.
+`signoff run signoff/vm.toml` ended `SIGNOFF PASS`. Four faults are planted as patches, and the run caught each:
+
+| Fault | Patch touches | Caught by |
+|---|---|---|
+| the crossed pair of vm bit 5 wired and drawn straight | xschem/vm.sch and layout/vm.tcl | function_typical |
+| the decoder's phase halves swapped in the assembly | spice/phovec.spice | wiring_all_words |
+| two enables exchanged between the core's pins and the I vm | spice/phovec_core.spice | wiring_all_words |
+| one unit of bit 4 left out of the drawn row | layout/vm.tcl | lvs of signoff/vm.toml |
+
+The crossings of supply, temperature, process and passives (`make crossings`, once, outside CI) and the code
+table's five-corner record (`rtl/code_table_corners.txt`) are in the design notes.
 
 ## Ports
 
@@ -70,8 +88,9 @@ vss. `spice/phovec.spice` adds the decoder.
 
 ## Getting started
 
-You need the tools of this machine's image on PATH: ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, the
-IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off tool, which judges every
+You need the tools of this machine's image on PATH: ngspice 45, xschem, Yosys with read_slang, Icarus Verilog,
+Magic, KLayout and netgen, a Python with the klayout module at `PYTHON_EXE` (default `/opt/eda/bin/python3`),
+the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off tool, which judges every
 row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failure is on the pending list, `signoff/pending`. Python packages (numpy, scipy, scikit-rf, matplotlib,
 pytest) are installed into `build/venv` by the Makefile.
@@ -83,8 +102,12 @@ make characterise   # the 64 states at tt: plots and a Touchstone file per state
 make test           # tests of the measurement code, then signoff run on every configuration
 ```
 
-`make code-table` searches the code table again from simulations of the core (the `codesearch` bench) and installs
-it in `rtl/code_table.mem`. Run it whenever the core changes.
+`make code-table` chooses the code table again over the five corners from simulations of the core (the
+`codesweep` and `codeverify` benches) and installs it in `rtl/code_table.mem` with its record. Run it whenever
+the core changes. Longer runs that no CI row needs are make targets too: `make crossings` (the shortest benches
+at the crossings of the corners, about 7 minutes), `make im3-study` (the IM3 mechanisms, about 40 minutes),
+`make vm-nodes` and `make vm-ports` (the vm's node capacitance and the impedances around it, which set the end
+capacitors and the vmcodes bench), and `make layout-plot`.
 
 ## How it is verified
 
@@ -93,32 +116,41 @@ signoff/phovec.toml` runs each at the corners of its rows and holds every figure
 
 | Bench | Drives | Figures | Longest run |
 |---|---|---|---|
-| sparam | phovec_core, 64 states, S-parameters 26 to 32 GHz, four 50 ohm ports, mixed-mode in scikit-rf | phase_rms_deg gain_rms_db il_mean_db s11_max_db s22_max_db phase_rms_band_deg | 16 s |
-| p1db | phovec_core at 28 GHz, available power ramped from -10 to +25 dBm in states 0, 16 and 8, then two tones | ip1db_dbm and the Ron-model estimate | 131 s |
-| im3 | one vm at code +63, two tones at 27.5 and 28.5 GHz, three amplitudes and three gate drives | amplitude_slope_ratio overdrive_slope_ratio | 24 s |
+| sparam | phovec_core, 64 states, S-parameters 26 to 32 GHz, four 50 ohm ports, mixed-mode in scikit-rf | phase_rms_deg gain_rms_db il_mean_db s11_max_db s22_max_db phase_rms_band_deg | 17 s |
+| p1db | phovec_core at 28 GHz, available power ramped from -10 to +25 dBm in states 0, 16 and 8, then two tones | ip1db_dbm and the Ron-model estimate | 279 s |
+| im3 | one vm at code +63, two tones at 27.5 and 28.5 GHz, three amplitudes and three gate drives, and a Ron sweep of one switch finger | amplitude_slope_ratio overdrive_slope_ratio and both thresholds | 36 s |
 | mismatch | phovec_core, states 0, 8 to 56, 28 GHz, one mismatch sample a run | phase_rms_deg gain_rms_db | 2 s |
-| tran | phovec with the transistor decoder, words 0, 11, 22, 29, 39, 44, 49 and 58, carrier on in each window | phase_error_max_deg, only when every enable equals the table | 294 s |
-| idle | phovec after reset and one load, clock stopped | idd_na | 46 s |
-| wiring | phovec with the transistor decoder, all 64 words, carrier off | enable_mismatches words_loaded | 295 s |
+| tran | phovec with the transistor decoder, words 0, 11, 22, 29, 39, 44, 49 and 58, 3.4 ns apart, carrier on in each window | phase_error_max_deg, only when every enable equals the table and every I vm gate has settled; gate_settle_ns | 377 s |
+| idle | phovec after reset and one load, clock stopped | idd_na | 42 s |
+| wiring | phovec with the transistor decoder, all 64 words, carrier off | enable_mismatches words_loaded | 362 s |
+| vmcodes | one vm between the impedances it sees in the core, codes -63 to +63 at 28 GHz (signoff/vm.toml) | order_errors | 60 s |
 
-Each time is the wall time of the slowest run of that bench, one ngspice thread, in the run of commit 64c7704
-on 8 cores. That run took 700 s of wall time: 427 s for the rows (about 48 CPU minutes) and 270 s for its one
-planted fault, which runs tran at tt again. `.ci/run` on a clean clone of commit 33d0f61, with both faults,
-gave the same figures and took 939 s: 502 s for the rows and 376 s for the faults.
+Each time is the wall time of the slowest run of that bench, one ngspice thread, in the `.ci/run` of commit
+09fe097 on 8 cores with the whole run in parallel. That CI run took 1114 s of wall time and 84 CPU minutes: 644 s
+for the rows of signoff/phovec.toml, 344 s for its three planted faults (tran at tt and wiring at tt twice), and
+about 90 s for signoff/vm.toml with its DRC, LVS, vmcodes at three corners and the layout fault.
 
 The AC benches set the enables from the code table through 1 kohm sources. The tran and wiring benches clock
 the words through the transistor-level decoder, which Yosys maps to sg13g2 cells (`rtl/synth.ys`) and
-`rtl/write_spice.py` writes as SPICE. The wiring bench loads all 64 words and compares every enable at the core's
-pins with the code table, because a swapped phase or enable wire in the assembly can hide from any eight words.
+`rtl/write_spice.py` writes as SPICE. The wiring bench loads all 64 words and compares the output of every gate
+driver inside both vms with the code table, because a swapped phase or enable wire anywhere between the decoder
+and the drivers can hide from any eight words.
+
+The vm layout (`layout/vm.tcl`) is drawn by Magic in batch with the kit's device generators, and
+`layout/layers.py` adds the resistor marker layers that Magic leaves out. `signoff extract` gives Magic's
+extraction, and `layout/parallel.py` merges the unit switches of each bit into one device with the summed
+junction areas, because 294 separate fingers made the transient benches four times slower. signoff checks that
+the merged netlist matches the schematic and holds Magic's capacitance. signoff/vm.toml simulates Magic's own.
 
 ## Files
 
 | Folder | Holds |
 |---|---|
 | xschem/ | qhyb, vm and wcomb schematics and symbols |
+| layout/ | the Magic Tcl script of the vm, the step that adds the resistor layers, the merge of parallel devices and the plot script |
 | spice/ | phovec_core.spice and phovec.spice |
-| rtl/ | decoder.sv, the code table, its search script, the synthesis script and the SPICE writer |
-| benches/ | ngspice decks and their Python measurements |
-| signoff/ | phovec.toml, the locked phovec.limits.toml and the pending list |
-| tests/ | tests of the measurement code, and the planted faults in tests/faults |
-| doc/ | design review, design notes and plots |
+| rtl/ | decoder.sv, the code table and its five-corner record, its search script, the synthesis script and the SPICE writer |
+| benches/ | ngspice decks and their Python measurements, the crossings script and the IM3 study |
+| signoff/ | phovec.toml and vm.toml, the locked phovec.limits.toml and vm.limits.toml, and the pending list |
+| tests/ | tests of the measurement and build code, and the planted faults in tests/faults |
+| doc/ | datasheet, design review, design notes and plots |
