@@ -258,7 +258,8 @@ lower, a narrow-width effect. The overdrive slope ratio on the schematic reads 0
 0.73, 0.50 and 0.82 with the old threshold. Both thresholds are printed.
 
 **IM3 against overdrive, second attempt: mechanisms one at a time.** A study deck of the vm's straight half at code
-+63 in the im3 bench's network varies one mechanism a case (``make im3-study``, on the schematic). Junctions
++63 in the im3 bench's network varies one mechanism a case (``make im3-study`` on the schematic of commit
+8cd4c87, with the gate-wire estimates still in place). Junctions
 scaled by 1e-3, overlap removed and the gate resistor halved or tripled each moved the ratio by 0.02 or less. The
 gate-wire estimates moved it only at ss_cold (0.35 to 0.41). Setting the length terms of the kit's velocity
 saturation to zero raised it from 0.60 to 0.75 at tt, from 0.35 to 0.46 at ss_cold and from 0.71 to 0.83 at
@@ -270,7 +271,7 @@ therefore miss 0.8 in situ. At ss_cold the -8 dBm tones are also large against i
 lower tones lift it to 0.51.
 
 **IM3 against overdrive, third attempt: design changes.** Copies of the vm with changed values were run through
-the project's benches on the schematic. A 0.4 um unit gave 0.69, 0.46 and 0.79 at tt, ss_cold and ff_cold.
+the project's benches on the schematic of commit 8cd4c87. A 0.4 um unit gave 0.69, 0.46 and 0.79 at tt, ss_cold and ff_cold.
 Switches 0.26 um long at the same Ron gave 0.76, 0.67 and 0.78, and with the gate resistors shortened to keep
 ten times the gate reactance 0.75, 0.66 and 0.77, with 1.9 to 3 dB more input P1dB (11.45 dBm at ss_hot), but
 the stretch phase error across the band reached 2.61 degrees at ff_cold, and the fingers left the 0.3 um grid
