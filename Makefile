@@ -96,7 +96,8 @@ plots: build/venv/.done
 # Code table chosen over the five corners from simulations of the core: sweeps of each path alone, a
 # minimax pick, then two rounds of verification, the second corrected by what superposition missed
 TABLE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-SEARCH := build/codesearch
+# The codeverify bench reads build/codesearch/candidate.mem, so the folder is fixed
+override SEARCH := build/codesearch
 code-table: all
 	rm -rf $(SEARCH) && mkdir -p $(SEARCH)
 	signoff sim signoff/phovec.toml codesweep --corner $(TABLE_CORNERS) --out $(SEARCH)/sweep

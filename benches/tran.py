@@ -53,14 +53,14 @@ def gate_settling(time, gates, vdd, tolerance=0.01):
     grid, _ = measure.uniform(time, gates[:, 0], 0.5e-12)
     period = int(round(1 / CARRIER_HZ / 0.5e-12))
     kernel = np.ones(period) / period
+    levels = [np.convolve(np.interp(grid, time, column), kernel, mode="same") for column in gates.T]
     latest = 0.0
     for index, (word, start, stop) in enumerate(windows()):
         edge = (FIRST_CLOCK_NS + index * WORD_NS) * 1e-9
         inside = (grid >= edge) & (grid <= stop)
         if not inside.any() or grid[-1] < stop:
             raise measure.MeasureError(f"the gates are not recorded through the window of word {word}")
-        for column in gates.T:
-            level = np.convolve(np.interp(grid, time, column), kernel, mode="same")
+        for level in levels:
             rail = vdd if level[grid <= stop][-1] > vdd / 2 else 0.0
             away = np.flatnonzero(inside & (np.abs(level - rail) > tolerance * vdd))
             if away.size:
