@@ -72,7 +72,8 @@ diffusions through the middle and ran the gate tracks above. It extracted 19.8 f
 neighbouring gates alternated between straight and crossed, so every gate needed its own stub to a track. Each
 unit is now one vertical diffusion strip (out, crossed p, in_p, straight p, out, crossed n, in_n, straight n,
 out), so each gate row is one poly line across its bit's block. That gave 13.5 fF (in) and 15.3 fF (out) of RF
-wiring and 5.5 fF on the bit 5 gates. The strip's two end regions add junction capacitance to the out nodes, so
+wiring and 5.5 fF on the bit 5 gates (``signoff extract signoff/vm.toml vm`` at commit 08a1c7f, the wiring
+capacitors summed per net). The strip's two end regions add junction capacitance to the out nodes, so
 the outputs carry about 8 fF more than the inputs.
 
 **Upper metals measured worse for the RF buses.** In a trial of the row layout, the out spines were moved to
@@ -81,7 +82,7 @@ contacts needs a via stack, and the landing pads of minimum area cost more than 
 spines stay on Metal1 and Metal2 over their contact rows, and only the centre crossover climbs to Metal3 and
 Metal4.
 
-**Gate wire above the estimates on the small bits.** The extracted gate nets carry 5.3 to 5.7 fF (bit 5), 4.1 to
+**Gate wire above the estimates on the small bits.** In the same extraction, the gate nets carry 5.3 to 5.7 fF (bit 5), 4.1 to
 4.3 fF (bit 4), 3.4 to 3.7 fF (bit 3), 3.3 to 3.5 fF (bit 2), 3.7 to 4.0 fF (bit 1) and 0.7 to 0.8 fF (bit 0),
 against estimates of 6, 6, 3, 1.5, 0.8 and 0.4 fF. The order nests the bits outward from bit 1 at the centre, so
 the bit 5 and bit 4 tracks span only the smaller bits' blocks (23 and 14 um), and the small bits take the long
@@ -98,16 +99,16 @@ short where the bit 0 straight and crossed driver lines met (the straight line n
 were found by the kit's DRC deck through ``signoff run signoff/vm.toml --only drc``.
 
 **Benches four times slower on the extraction.** Magic extracts every 0.3 um finger as its own device, 294 MOS
-devices a vm against 76 in the schematic. sparam at tt took 57 s against 12 s, and p1db at ss_hot did not finish
-in its 10 minutes. ``layout/parallel.py`` now merges the devices that share model, length, finger width and
+devices a vm against 76 in the schematic. sparam at tt took 57 s against 12 s (``signoff sim`` at commit 4d3cc0f), and p1db at ss_hot did not
+finish in its 10 minutes (``signoff sim`` at commit 6a534f2). ``layout/parallel.py`` now merges the devices that share model, length, finger width and
 terminals into one device of the summed width, fingers, junction areas and perimeters, and that netlist holds all
-of Magic's capacitance (``make extracted``). sparam at tt then took 18 s and p1db at ss_hot 244 s. Against Magic's
-own netlist at tt, the merged one moved phase_rms from 0.423 to 0.435 degrees, il_mean from -16.04 to -16.00 dB
+of Magic's capacitance (``make extracted``). sparam at tt then took 18 s and p1db at ss_hot 244 s (``signoff sim`` at commit cdf9118). Against
+Magic's own netlist at tt, in the same sparam runs, the merged one moved phase_rms from 0.423 to 0.435 degrees, il_mean from -16.04 to -16.00 dB
 and the worst S22 from -15.5 to -16.1 dB, because the kit's PSP model treats 32 fingers of one device and 32
 single fingers apart in its edge terms. signoff/vm.toml keeps Magic's own netlist for vm_function.
 
 **Driver outputs of bits 0 and 1 too slow on the drawn lines.** The wiring bench read 122 driver outputs off their
-levels at tt on the extraction, all on bits 0 to 2, 0.5 ns after each clock edge. The drivers of bits 0 and 1
+levels at tt on the extraction (``signoff sim`` at commit cdf9118), all on bits 0 to 2, 0.5 ns after each clock edge. The drivers of bits 0 and 1
 were scaled down from bit 2's by bit weight, although all three drive a 47 kohm resistor, and the drawn lines
 from the driver columns to the resistors load them. Bits 0 and 1 now take bit 2's driver (0.8 um pMOS, 0.3 um
 nMOS). The slowest output then came within 10% of its rail 0.55 ns after the edge, the decoder's delay included,
@@ -115,10 +116,11 @@ and the bench reads the outputs 1.0 ns after each edge.
 
 **Gates settle later on the drawn vm.** The tran post now prints gate_settle_ns, the latest time after a clock
 edge at which an I vm gate, averaged over a carrier period, is more than 1% of vdd from its rail. With the
-windows 1.7 ns after each edge it read 1.81 ns at tt, so the post gave no figure. The slowest gates were bits 1
+windows 1.7 ns after each edge it read 1.81 ns at tt (``signoff sim`` on the sources of commit b7a7fd1), so the post gave no figure. The slowest gates were bits 1
 and 2 (1.8 and 1.7 ns), whose 47 kohm resistors drive the gate wire above. The tran words are now 3.4 ns apart
 and each window starts 3.0 ns after its edge. On the merged netlist gate_settle_ns read 1.79 ns at tt before
-the driver change above, and 2.50 ns at ss_cold after it.
+the driver change above (commit cdf9118), and 2.50 ns at ss_cold after it (commit b79535b), both by ``signoff
+sim``. The CI run of commit 09fe097 gave 1.83 and 2.64 ns.
 
 Decoder
 -------
