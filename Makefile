@@ -91,7 +91,7 @@ characterise: all
 # Datasheet plots from the last whole signoff run
 plots: build/venv/.done
 	$(PYTHON) benches/characterise.py build/signoff/phovec/spec/sparam/tt doc/plots \
-		--tran build/signoff/phovec/spec/tran/tt --plots-only
+		--tran build/signoff/phovec/spec/tran/tt --p1db build/signoff/phovec/spec/p1db/tt --plots-only
 
 # Code table chosen over the five corners from simulations of the core: sweeps of each path alone, a
 # minimax pick, then two rounds of verification, the second corrected by what superposition missed

@@ -65,6 +65,19 @@ def plots(folder, frequency, differential):
     figure.savefig(folder / "errors.png", dpi=90)
     plt.close(figure)
 
+    # Constellation at 28 GHz
+    figure, axis = plt.subplots(figsize=(4.5, 4.5), subplot_kw={"projection": "polar"})
+    centre_transfer = transfer[:, centre] / transfer[0, centre]
+    axis.plot(np.angle(centre_transfer), measure.db(centre_transfer), "o", markersize=3)
+    for state in range(0, 64, 8):
+        axis.annotate(str(state), (np.angle(centre_transfer[state]), measure.db(centre_transfer[state])), fontsize=7)
+    axis.set_rlim(-1.0, 0.6)
+    axis.set_rticks([-0.5, 0.0, 0.5])
+    axis.set_title("States at 28 GHz against state 0 (radius in dB)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(folder / "polar.png", dpi=90)
+    plt.close(figure)
+
     # Worst reflections across the band
     figure, axis = plt.subplots(figsize=(5, 4))
     axis.plot(gigahertz, measure.db(differential[:, :, 0, 0]).max(axis=0), label="Sdd11, worst state")
@@ -104,11 +117,37 @@ def word_change_plot(folder, tran_folder):
     plt.close(figure)
 
 
+def compression_plot(folder, p1db_folder):
+    """Gain against available input power in the states of the p1db bench."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    import p1db
+
+    figure, axis = plt.subplots(figsize=(5, 4))
+    for state in p1db.STATES:
+        time, drive, output = p1db.read_run(p1db_folder / f"p1db_{state}.txt")
+        pin, pout = p1db.sweep(time, drive, output)
+        gain = pout - pin
+        axis.plot(pin, gain - gain[:10].mean(), linewidth=0.8, label=f"state {state}")
+    axis.axhline(-1.0, color="grey", linewidth=0.6)
+    axis.set(xlabel="Available input power (dBm)", ylabel="Gain against small signal (dB)", title="Compression at 28 GHz")
+    axis.set_ylim(-3, 0.5)
+    axis.grid(alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(folder / "compression.png", dpi=90)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Touchstone files and plots from a sparam run")
     parser.add_argument("run_folder", help="folder of one sparam run, holding sparam.txt")
     parser.add_argument("output", help="folder to write")
     parser.add_argument("--tran", help="folder of one tran run, holding gates.txt, for the word-change plot")
+    parser.add_argument("--p1db", help="folder of one p1db run, for the compression plot")
     parser.add_argument("--plots-only", action="store_true", help="write no Touchstone files")
     args = parser.parse_args()
     run, output = Path(args.run_folder), Path(args.output)
@@ -122,13 +161,19 @@ def main():
         touchstone(output / "touchstone", frequency, single)
         print(f"characterise: wrote 64 Touchstone files to {output / 'touchstone'}")
     plots(output, frequency, differential)
-    print(f"characterise: wrote states.png, errors.png and match.png to {output}")
+    print(f"characterise: wrote states.png, errors.png, polar.png and match.png to {output}")
     if args.tran:
         try:
             word_change_plot(output, Path(args.tran))
         except measure.MeasureError as error:
             sys.exit(f"characterise: {error}")
         print(f"characterise: wrote word_change.png to {output}")
+    if args.p1db:
+        try:
+            compression_plot(output, Path(args.p1db))
+        except measure.MeasureError as error:
+            sys.exit(f"characterise: {error}")
+        print(f"characterise: wrote compression.png to {output}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -158,6 +158,18 @@ codes. The search now keeps the largest radius whose worst cost lies within 20% 
 1.57 degrees and 0.10 to 0.20 dB RMS over the five corners, with mean gains of -15.3 to -17.7 dB. The second
 verification round corrected what superposition of the two paths missed (up to 7.4% of a state's transmission).
 
+**Word 0 away from the full-scale I state, and codes that stepped back.** The search placed its targets at
+absolute angles and took the best of eight rotations within one step, so state 0 landed at (I, Q) = (-37, +24),
+146 degrees round the code space. The p1db bench, whose comments take states 0, 16 and 8 as full-scale I,
+full-scale Q and a diagonal, measured three states of mixed codes instead, and the mismatch bench's cardinal and
+diagonal states were not the ones named. The same table broke the decoder testbench's monotonic rule at three
+steps next to the I axis, where |I| rose by 1 or 2 codes past the axis (words 6 to 9 and 38 to 39). Both came
+from the search alone. The targets now follow each corner's full-scale I state, so state k lies at k times 5.625
+degrees in code space, and each state is picked from its 40 best candidates (160 where those admit no path)
+by a cyclic shortest path that keeps the signs of each quadrant, the larger component of |cos| and |sin|, and
+|I| and |Q| monotonic within each quadrant. On the sweeps of the extracted core the predicted worst cost stayed
+at 0.527 against 0.528 for the free search.
+
 Crossings
 ---------
 

@@ -21,6 +21,7 @@ ZERO = int(np.flatnonzero(SIGNED == 0)[0])
 PHASE_LIMIT_DEG = 4.0
 GAIN_LIMIT_DB = 1.5
 RADIUS_SLACK = 0.2
+AXIS_MARGIN_DEG = 3.0
 TABLE_NAME = "code_table.mem"
 RECORD_NAME = "code_table_corners.txt"
 SWEEP_NAME = "sweep.csv"
@@ -204,12 +205,86 @@ class Candidates:
         return np.concatenate(found)
 
 
-def pick(candidates, targets, corrections, weights, window_deg=20.0):
-    """Per state, the candidate whose weighted phase and gain error over the corners is least.
+def code_values(indices):
+    """Signed I and Q codes of candidate indices."""
+    indices = np.asarray(indices)
+    return SIGNED[indices // len(SIGNED)], SIGNED[indices % len(SIGNED)]
+
+
+def quadrants(angle_deg):
+    """Quadrants that a nominal angle lies in, both of them within AXIS_MARGIN_DEG of an axis."""
+    angle = angle_deg % 360
+    found = {int(angle // 90) % 4}
+    nearest = round(angle / 90)
+    if abs(angle - 90 * nearest) <= AXIS_MARGIN_DEG:
+        found |= {(nearest - 1) % 4, nearest % 4}
+    return found
+
+
+def allowed(i_values, q_values, angle_deg):
+    """Codes whose signs follow the quadrant and whose larger component follows the larger of |cos| and |sin|."""
+    angle = np.deg2rad(angle_deg)
+    cosine, sine = np.cos(angle), np.sin(angle)
+    margin = np.sin(np.deg2rad(AXIS_MARGIN_DEG))
+    keep = np.ones(np.shape(i_values), dtype=bool)
+    if abs(cosine) > margin:
+        keep &= (i_values == 0) | (np.sign(i_values) == np.sign(cosine))
+    if abs(sine) > margin:
+        keep &= (q_values == 0) | (np.sign(q_values) == np.sign(sine))
+    if abs(abs(np.rad2deg(angle) % 90) - 45) > AXIS_MARGIN_DEG:
+        keep &= (np.abs(i_values) > np.abs(q_values)) == (abs(cosine) > abs(sine))
+    return keep
+
+
+def monotonic(first, second, angles_deg):
+    """(K, K) mask of the steps from first to second candidates in which |I| and |Q| follow |cos| and |sin|.
+
+    A step whose two states share no quadrant crosses an axis, where either may turn, so any step passes."""
+    shared = quadrants(angles_deg[0]) & quadrants(angles_deg[1])
+    first_i, first_q = (np.abs(each)[:, None] for each in code_values(first))
+    second_i, second_q = (np.abs(each)[None, :] for each in code_values(second))
+    if not shared:
+        return np.ones((len(first), len(second)), dtype=bool)
+    if shared.pop() % 2 == 0:
+        return (second_i <= first_i) & (second_q >= first_q)
+    return (second_i >= first_i) & (second_q <= first_q)
+
+
+def ordered(options, costs, angles_deg):
+    """Per state, one option around the whole circle, of least total cost, with every step monotonic.
+
+    A cyclic shortest path: each option of state 0 starts a path that must come back to it."""
+    states = len(options)
+    count = [len(each) for each in options]
+    total = np.full((count[0], count[0]), np.inf)
+    np.fill_diagonal(total, costs[0])
+    back = []
+    for state in range(1, states + 1):
+        here = state % states
+        steps = monotonic(options[state - 1], options[here], angles_deg[[state - 1, here]])
+        through = total[:, :, None] + np.where(steps, 0.0, np.inf)[None, :, :]
+        back.append(np.argmin(through, axis=1))
+        total = np.min(through, axis=1) + (costs[here] if here else 0.0)
+    closing = np.diagonal(total)
+    start = int(np.argmin(closing))
+    if not np.isfinite(closing[start]):
+        return None
+    path = [start]
+    for state in range(states, 0, -1):
+        path.append(int(back[state - 1][start, path[-1]]))
+    path = path[::-1][:states]
+    return np.array([options[state][path[state]] for state in range(states)])
+
+
+def pick(candidates, targets, corrections, weights, window_deg=20.0, keep_best=40):
+    """Per state, the candidate whose weighted phase and gain error over the corners is least, under the
+    ordering rules of the code space.
 
     targets and corrections are (corners, states), weights (corners). Only candidates within window_deg of
-    the target at the first corner are weighed, to keep the search quick."""
-    chosen = []
+    the target at the first corner are weighed, to keep the search quick. The signs follow the quadrant, the
+    larger component follows the larger of |cos| and |sin|, and |I| and |Q| move monotonically within each
+    quadrant, so that a table error shows in the decoder testbench, which checks exactly these rules."""
+    best, scores = [], []
     for state in range(targets.shape[1]):
         target_logs = np.log(targets[:, state:state + 1])
         near = candidates.near(target_logs[0, 0].imag, np.deg2rad(window_deg))
@@ -221,8 +296,28 @@ def pick(candidates, targets, corrections, weights, window_deg=20.0):
             error = candidates.logs[:, near] - target_logs
         phase = np.rad2deg((error.imag + np.pi) % (2 * np.pi) - np.pi) / PHASE_LIMIT_DEG
         gain = error.real * (20 / np.log(10)) / GAIN_LIMIT_DB
-        chosen.append(int(near[np.argmin(weights @ (phase ** 2 + gain ** 2))]))
-    return np.array(chosen)
+        score = weights @ (phase ** 2 + gain ** 2)
+        best.append(near)
+        scores.append(score)
+
+    # Keep the least-cost options that obey the rules at each state's nominal angle, more of them
+    # where the few best admit no monotonic table
+    angles = np.arange(len(best)) * codetable.STEP_DEG
+    for count in (keep_best, 4 * keep_best):
+        options, costs = [], []
+        for near, score, angle in zip(best, scores, angles):
+            keep = allowed(*code_values(near), angle)
+            if not keep.any():
+                raise SearchError(f"no candidate near {angle:.1f} degrees obeys the sign and order rules")
+            order = np.argsort(score[keep])[:count]
+            options.append(near[keep][order])
+            costs.append(score[keep][order])
+        chosen = ordered(options, costs, angles)
+        if chosen is not None:
+            break
+    else:
+        raise SearchError(f"no monotonic table among the {4 * keep_best} best candidates of each state")
+    return chosen
 
 
 def search(candidates, corrections=None, rounds=12):
@@ -238,7 +333,6 @@ def search(candidates, corrections=None, rounds=12):
     angles = np.deg2rad(np.arange(codetable.STATES) * codetable.STEP_DEG)
     reach = np.abs(candidates).max(axis=1)
     full_scale = candidates[:, (63 + 63) * len(SIGNED) + ZERO]
-    turn = np.angle(full_scale / full_scale[0])
 
     def predicted(chosen):
         return candidates[:, chosen] + corrections
@@ -248,16 +342,12 @@ def search(candidates, corrections=None, rounds=12):
         return np.array([cost(values[corner]) for corner in range(corners)])
 
     equal = np.full(corners, 1.0 / corners)
+    # Put state 0 on the full-scale I state, so that state k lies at k steps in code space too
     by_radius = []
     for radius in np.linspace(0.55, 0.95, 9):
-        best = None
-        for offset in np.deg2rad(np.arange(0, codetable.STEP_DEG, 0.75)):
-            targets = radius * reach[:, None] * np.exp(1j * (offset + turn[:, None] + angles[None, :]))
-            chosen = pick(grid, targets, corrections, equal)
-            costs = corner_costs(chosen)
-            if best is None or costs.max() < best[0].max() - 1e-12:
-                best = (costs, chosen, targets)
-        by_radius.append(best)
+        targets = radius * reach[:, None] * np.exp(1j * (np.angle(full_scale)[:, None] + angles[None, :]))
+        chosen = pick(grid, targets, corrections, equal)
+        by_radius.append((corner_costs(chosen), chosen, targets))
 
     # Take the largest radius within RADIUS_SLACK of the least worst cost, because a smaller
     # constellation buys little phase error with much insertion loss

@@ -108,3 +108,59 @@ def test_the_largest_radius_near_the_least_cost_is_kept(monkeypatch):
     assert np.mean(np.abs(both[0, kept])) > 1.2 * np.mean(np.abs(both[0, tight]))
     assert np.mean(np.abs(both[0, kept])) / reach > 0.6
     assert kept_costs.max() <= 1.2 * tight_costs.max() + 1e-9
+
+
+def rule_breaks(chosen):
+    """Sign, order and monotonic breaks of a table, by the rules of the decoder testbench."""
+    i_values, q_values = code_table.code_values(chosen)
+    angles = np.arange(len(chosen)) * codetable.STEP_DEG
+    breaks = 0
+    for state, angle in enumerate(angles):
+        breaks += not code_table.allowed(i_values[state:state + 1], q_values[state:state + 1], angle)[0]
+        following = (state + 1) % len(chosen)
+        steps = code_table.monotonic(chosen[state:state + 1], chosen[following:following + 1],
+                                     angles[[state, following]])
+        breaks += not steps[0, 0]
+    return breaks
+
+
+def test_a_wobbling_gain_still_gives_a_monotonic_table():
+    # Odd codes 3% strong: the free pick would step |I| back and forth near the axes
+    candidates = grid(MILD)
+    wobble = 1 + 0.03 * (np.abs(code_table.SIGNED) % 2)
+    i_sweep, q_sweep = paths(*MILD)
+    wobbled = code_table.candidate_grid(i_sweep * wobble, q_sweep * wobble)[None, :]
+    for each in (candidates, wobbled):
+        chosen, _ = code_table.search(each, rounds=0)
+        assert rule_breaks(chosen) == 0
+
+
+def test_monotonic_steps_follow_the_quadrant():
+    count = len(code_table.SIGNED)
+    index = lambda i_value, q_value: (i_value + 63) * count + (q_value + 63)
+    # First quadrant: |I| falls and |Q| rises; second: the reverse
+    first = np.array([index(40, 10)])
+    second = np.array([index(38, 12), index(42, 12)])
+    assert list(code_table.monotonic(first, second, np.array([10.0, 15.0]))[0]) == [True, False]
+    assert list(code_table.monotonic(second, first, np.array([100.0, 105.0]))[:, 0]) == [True, False]
+    # A step across an axis is free
+    assert code_table.monotonic(first, second, np.array([357.0 - 5.0, 357.0 + 5.0 - 360])).all() == (
+        not (code_table.quadrants(352.0) & code_table.quadrants(2.0)))
+
+
+def test_signs_and_order_follow_the_angle():
+    assert code_table.allowed(np.array([40, -40, 10]), np.array([10, 10, 40]), 20.0).tolist() == [True, False, False]
+    assert code_table.allowed(np.array([-10, -40]), np.array([-40, -10]), 250.0).tolist() == [True, False]
+    # On an axis the vanishing component may take either sign
+    assert code_table.allowed(np.array([50, 50]), np.array([1, -1]), 0.0).tolist() == [True, True]
+
+
+def test_no_monotonic_path_is_reported():
+    count = len(code_table.SIGNED)
+    index = lambda i_value, q_value: (i_value + 63) * count + (q_value + 63)
+    angles = np.arange(64) * codetable.STEP_DEG
+    # Only |I| = 50 at state 1 and 60 at state 2, in the first quadrant where |I| must fall
+    options = [np.array([index(50, 0)])] + [np.array([index(50, 1)]), np.array([index(60, 2)])] + \
+        [np.array([index(30, 30)])] * 61
+    costs = [np.zeros(1)] * 64
+    assert code_table.ordered(options, costs, angles) is None
