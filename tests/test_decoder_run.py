@@ -1,0 +1,143 @@
+"""Decoder testbench runs: result parsing and known tables"""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import codetable  # noqa: E402
+import run  # noqa: E402
+
+CHECK_LOG = """\
+FAIL rtl word 7 monotonic_i: |I| 60 -> 62 from word 6 while |cos| 1.0000 -> 0.9952
+result rtl failures 3 words_checked 64
+tb/decoder_tb.sv:225: $finish called at 1940000 (1ps)
+"""
+
+RESET_LOG = """\
+result netlist-reset failures 1 unknown_bits 24
+tb/reset_tb.sv:106: $finish called at 71000 (1ps)
+"""
+
+
+def test_check_result_parses():
+    assert run.parse_result(CHECK_LOG, "check", "rtl") == (3, 64)
+
+
+def test_reset_result_parses():
+    assert run.parse_result(RESET_LOG, "reset", "netlist-reset") == (1, 24)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    CHECK_LOG.replace("words_checked 64", "words_checked"),
+    CHECK_LOG.replace("failures 3", "failures three"),
+    CHECK_LOG + "result rtl failures 0 words_checked 64\n",
+])
+def test_missing_or_garbled_result_fails(text):
+    with pytest.raises(run.RunError):
+        run.parse_result(text, "check", "rtl")
+
+
+def test_result_of_another_run_or_kind_fails():
+    with pytest.raises(run.RunError, match="names run"):
+        run.parse_result(CHECK_LOG, "check", "netlist")
+    with pytest.raises(run.RunError, match="does not parse"):
+        run.parse_result(RESET_LOG, "check", "netlist-reset")
+
+
+def test_combine_sums_failures_and_takes_fewest_words():
+    for checks in ([(3, 64), (1, 60)], [(1, 60), (3, 64)]):
+        figures = run.combine(checks, [(2, 5), (0, 7)])
+        assert figures == {"reset_unknown_bits": 12, "failures": 6, "words_checked": 60}
+    assert list(figures)[-2:] == ["failures", "words_checked"]
+
+
+def test_combine_without_runs_fails():
+    with pytest.raises(run.RunError):
+        run.combine([], [(0, 0)])
+
+
+def test_compile_log_keeps_errors_and_drops_ifnone():
+    log = ("/kit/sg13g2_stdcell.v:42: sorry: ifnone with an edge-sensitive path is not supported.\n"
+           "tb/decoder_tb.sv:103: syntax error\n")
+    assert run.compile_problems(log) == ["tb/decoder_tb.sv:103: syntax error"]
+
+
+def test_run_log_flags_table_warnings():
+    log = "WARNING: rtl/decoder.sv:20: $readmemh(t.mem): Not enough words\n" + CHECK_LOG
+    assert run.run_problems(log) == ["WARNING: rtl/decoder.sv:20: $readmemh(t.mem): Not enough words"]
+    assert run.run_problems(CHECK_LOG) == []
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
+    for name in ("tb/decoder_tb.sv", "tb/reset_tb.sv", "rtl/decoder.sv", "rtl/code_table.mem"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text((ROOT / name).read_text())
+    monkeypatch.setattr(run, "ROOT", tmp_path)
+    assert run.main(["--out", str(tmp_path / "out")]) == 1
+    captured = capsys.readouterr()
+    assert "decoder.v: no such file" in captured.err
+    assert "failures =" not in captured.out
+
+
+# Known tables on the RTL
+
+def ideal_codes():
+    codes = []
+    for word in range(64):
+        angle = math.radians(146.25 + 5.625 * word)
+        i_code, q_code = round(60 * math.cos(angle)), round(60 * math.sin(angle))
+        codes.append((int(i_code < 0), abs(i_code), int(q_code < 0), abs(q_code)))
+    return codes
+
+
+def simulate_table(tmp_path, codes):
+    table = tmp_path / "table.mem"
+    codetable.write(table, codes, ["test table"])
+    out = tmp_path / "run"
+    out.mkdir()
+    return run.simulate(out, "decoder_tb", "rtl", "check", [ROOT / run.RTL], table, False)
+
+
+def failed_checks(text):
+    return sorted(line.split()[3:5] for line in text.splitlines() if line.startswith("FAIL"))
+
+
+def test_ideal_table_passes(tmp_path, capsys):
+    assert simulate_table(tmp_path, ideal_codes()) == (0, 64)
+    assert failed_checks(capsys.readouterr().out) == []
+
+
+def test_flipped_sign_fails_once(tmp_path, capsys):
+    codes = ideal_codes()
+    i_sign, i_mag, q_sign, q_mag = codes[40]
+    codes[40] = (1 - i_sign, i_mag, q_sign, q_mag)
+    assert simulate_table(tmp_path, codes) == (1, 64)
+    assert failed_checks(capsys.readouterr().out) == [["40", "sign_i:"]]
+
+
+def test_exchanged_word_fails_order_and_both_steps(tmp_path, capsys):
+    codes = ideal_codes()
+    i_sign, i_mag, q_sign, q_mag = codes[44]
+    codes[44] = (q_sign, q_mag, i_sign, i_mag)
+    assert simulate_table(tmp_path, codes) == (3, 64)
+    assert failed_checks(capsys.readouterr().out) == [["44", "order:"], ["45", "monotonic_i:"], ["45", "monotonic_q:"]]
+
+
+def test_reset_by_clock_only_leaves_stopped_case_unknown(tmp_path, capsys):
+    source = (ROOT / run.RTL).read_text()
+    synchronous = source.replace("@(posedge clk or negedge rst_n)", "@(posedge clk)")
+    assert synchronous != source
+    rtl = tmp_path / "decoder.sv"
+    rtl.write_text(synchronous)
+    out = tmp_path / "run"
+    out.mkdir()
+    result = run.simulate(out, "reset_tb", "rtl", "reset", [rtl], ROOT / run.TABLE, False)
+    assert result == (2, 24)
+    assert "reset case 0 in reset" in capsys.readouterr().out
