@@ -143,7 +143,8 @@ def main(argv=None):
         print(f"tb/run.py: {error}", file=sys.stderr)
         return 1
 
-    # Figures last; words_checked is the smaller count of the two runs
+    # Figures last
+    print("decoder: failures summed over both views and both testbenches, words_checked the smaller of the two views")
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0
