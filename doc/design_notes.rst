@@ -167,8 +167,9 @@ steps next to the I axis, where |I| rose by 1 or 2 codes past the axis (words 6 
 from the search alone. The targets now follow each corner's full-scale I state, so state k lies at k times 5.625
 degrees in code space, and each state is picked from its 40 best candidates (160 where those admit no path)
 by a cyclic shortest path that keeps the signs of each quadrant, the larger component of |cos| and |sin|, and
-|I| and |Q| monotonic within each quadrant. On the sweeps of the extracted core the predicted worst cost stayed
-at 0.527 against 0.528 for the free search.
+|I| and |Q| monotonic within each quadrant. The table installed by ``make code-table`` on the sources of commit
+0d39710 (``rtl/code_table_corners.txt``) verifies at 0.46 to 1.60 degrees and 0.07 to 0.19 dB RMS over the five
+corners, a worst cost of 0.515 against 0.53 for the table it replaced, with the same mean gains.
 
 Crossings
 ---------

@@ -7,8 +7,6 @@ module decoder_tb;
     parameter string TABLE_FILE = "rtl/code_table.mem";
     parameter string RUN = "rtl";
 
-    // Word 0 sits here in code space because the insertion phase of the core puts it there
-    localparam real WORD0_PHASE_DEG = 146.25;
     localparam real STEP_DEG = 5.625;
     localparam real AXIS_MARGIN_DEG = 3.0;
     localparam real DIAGONAL_MARGIN_DEG = 3.0;
@@ -40,7 +38,8 @@ module decoder_tb;
     // Angles in code space
     function automatic real phase_deg(input int word);
         real angle;
-        angle = WORD0_PHASE_DEG + STEP_DEG * word;
+        // Word 0 is the full-scale I state, so word k lies k steps round the code space
+        angle = STEP_DEG * word;
         while (angle >= 360.0) angle -= 360.0;
         return angle;
     endfunction

@@ -91,7 +91,7 @@ def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
 def ideal_codes():
     codes = []
     for word in range(64):
-        angle = math.radians(146.25 + 5.625 * word)
+        angle = math.radians(5.625 * word)
         i_code, q_code = round(60 * math.cos(angle)), round(60 * math.sin(angle))
         codes.append((int(i_code < 0), abs(i_code), int(q_code < 0), abs(q_code)))
     return codes
@@ -122,12 +122,13 @@ def test_flipped_sign_fails_once(tmp_path, capsys):
     assert failed_checks(capsys.readouterr().out) == [["40", "sign_i:"]]
 
 
-def test_exchanged_word_fails_order_and_both_steps(tmp_path, capsys):
+def test_exchanged_word_fails_order_and_the_step_into_it(tmp_path, capsys):
+    # Word 44 lies at 247.5 degrees, where |I| must fall and |Q| rise from word 43
     codes = ideal_codes()
     i_sign, i_mag, q_sign, q_mag = codes[44]
     codes[44] = (q_sign, q_mag, i_sign, i_mag)
     assert simulate_table(tmp_path, codes) == (3, 64)
-    assert failed_checks(capsys.readouterr().out) == [["44", "order:"], ["45", "monotonic_i:"], ["45", "monotonic_q:"]]
+    assert failed_checks(capsys.readouterr().out) == [["44", "monotonic_i:"], ["44", "monotonic_q:"], ["44", "order:"]]
 
 
 def test_reset_by_clock_only_leaves_stopped_case_unknown(tmp_path, capsys):
