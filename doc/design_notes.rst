@@ -140,6 +140,18 @@ subcircuit pin order instead.
 decoder netlist had been synthesised before the searched table was installed. The decoder netlist depends on
 the table in the Makefile, and every bench run starts from ``make all``.
 
+**Unknown bits that were known, in Icarus.** Icarus 13.0 returns 1 from ``$isunknown`` on a bit of an unpacked
+array element whatever its value, so the first reset test counted 96 unknown output bits where 24 were unknown.
+The reset test now copies each case into a packed variable and compares each bit with 0 and 1.
+
+**Decoded codes that read zero, in Icarus.** Icarus 13.0 loses a task's ``output`` argument when it is bound to
+an element of a module array indexed by an argument of the calling automatic task, and the first run of the
+testbench printed 67 false failures. The decode is now a function whose result is assigned directly.
+
+**Specify paths of the kit's cell models.** Icarus prints "sorry: ifnone with an edge-sensitive path is not
+supported" for many specify paths of the kit's Verilog models. The testbench runs without ``-gspecify`` and
+takes no timing from them, so ``tb/run.py`` drops that line alone, and stops on any other ``sorry``.
+
 Code table
 ----------
 

@@ -82,7 +82,12 @@ drawn.
      - The decoder and its testbench read the same table, so a table error cannot fail the testbench.
      - medium-low
      - The testbench checks properties that do not come from the table, and the fault is planted in the table.
-     - Not yet run: the decoder testbench is not built.
+     - The decoder bench (``tb/run.py``) checks signs by quadrant, the larger of |I| and |Q| and monotonic codes
+       within each quadrant, on the RTL and the synthesised netlist. The fault table_quadrant_exchanged
+       (words 16 to 31 with I and Q exchanged, ``tests/faults/table_quadrant_exchanged.patch``) gave 154
+       failures, none from the table comparison, on the sources of commit c9835fb (``tb/run.py`` on a patched
+       copy after ``make decoder``). The first run of these checks found three steps of the table itself
+       that broke the monotonic rule, and the code search was changed (design notes, "Code table").
    * - DR-10
      - Rising and falling gates cross threshold at different times, so old and new enables overlap during a
        word change.
