@@ -16,9 +16,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON := build/venv/bin/python
 
-.PHONY: all venv netlists decoder table layout extracted layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes im3-study clean
+.PHONY: all venv netlists decoder table layout extracted model model-sweep layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes im3-study clean
 
-all: venv netlists decoder table layout extracted
+all: venv netlists decoder table layout extracted model
 
 # Python for the measurements
 venv: build/venv/.done
@@ -61,6 +61,12 @@ extracted: build/extracted/vm_merged.spice
 build/extracted/vm_merged.spice: build/layout/vm.gds build/xschem/vm.spice layout/parallel.py build/venv/.done
 	signoff extract signoff/vm.toml vm
 	$(PYTHON) layout/parallel.py build/extracted/vm.spice $@
+
+# Verilog-A vm for the model bench and the long sweeps
+model: build/model/vm.osdi
+build/model/vm.osdi: model/vm.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Plot of the drawn vm for the documents
 layout-plot: build/layout/vm.gds layout/plot.py
