@@ -1,0 +1,392 @@
+"""Verilog-A vm against the extracted vm"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import codetable  # noqa: E402
+import measure  # noqa: E402
+
+CENTRE_HZ = 28e9
+Z0 = 50.0
+BITS = 6
+KINDS = ("straight", "cross")
+PORTS = ("in_p", "in_n", "out_p", "out_n")
+OSDI = ROOT / "build" / "model" / "vm.osdi"
+MODEL_NAME = "vm_behavioural"
+
+# DC levels of the RF nodes for the Ron-modulation fit, and the bit that it is taken on
+BIAS_VOLTS = (-0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
+MODULATION_BIT = 5
+
+# Pairs of ports (index into PORTS) of each switch: p side, then n side
+SWITCH_PORTS = {"straight": ((0, 2), (1, 3)), "cross": ((0, 3), (1, 2))}
+QUANTITIES = ("gon", "goff", "con", "coff", "cin", "cout", "cgate")
+
+BLOCK_DECK = """* vm alone at {corner}
+.include {header}
+.include {netlist}
+
+vin_p in_p 0 dc 0 ac 1 portnum 1 z0 50
+vin_n in_n 0 dc 0 ac 1 portnum 2 z0 50
+vout_p out_p 0 dc 0 ac 1 portnum 3 z0 50
+vout_n out_n 0 dc 0 ac 1 portnum 4 z0 50
+vsup vdd 0 {{vdd}}
+{sources}
+xdut in_p in_n out_p out_n {enables} vdd 0 vm
+
+.control
+shell rm -f {output}
+set appendwrite
+let high = @vsup[dc]
+{runs}
+.endc
+.end
+"""
+
+CORE_DECK = """* core with the {view} vm at {corner}
+{preamble}
+.include {header}
+.include {netlist}
+.include {root}/spice/phovec_core.spice
+.include {root}/benches/enables.spice
+.include {codes}
+
+vpa_p rf_a_p 0 dc 0 ac 1 portnum 1 z0 50
+vpa_n rf_a_n 0 dc 0 ac 1 portnum 2 z0 50
+vpb_p rf_b_p 0 dc 0 ac 1 portnum 3 z0 50
+vpb_n rf_b_n 0 dc 0 ac 1 portnum 4 z0 50
+vsup vdd 0 {{vdd}}
+xdut rf_a_p rf_a_n rf_b_p rf_b_n {enables} vdd 0 phovec_core
+
+.control
+shell rm -f {output}
+set appendwrite
+let vsupply = @vsup[dc]
+let state = 0
+while state < {count}
+  foreach enable $table_enables
+    let level = table_{{$enable}}[state] * vsupply
+    alter ve_{{$enable}} dc = level
+  end
+  sp lin {points} {start} {stop}
+  wrdata {output} S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+  let state = state + 1
+end
+.endc
+.end
+"""
+
+OSDI_PREAMBLE = """.control
+pre_osdi {osdi}
+.endc"""
+
+
+class ModelError(ValueError):
+    pass
+
+
+def enable_names():
+    return [f"{kind}_n_{bit}" for kind in KINDS for bit in range(BITS - 1, -1, -1)]
+
+
+# Block simulation of the vm alone
+
+def block_states():
+    """(name, enabled switch or None, RF bias) of every block run."""
+    states = [("off", None, 0.0)]
+    states += [(f"{kind}_{bit}", (kind, bit), 0.0) for kind in KINDS for bit in range(BITS)]
+    for volts in BIAS_VOLTS:
+        states.append((f"off_bias_{volts:+.2f}", None, volts))
+        states.append((f"straight_{MODULATION_BIT}_bias_{volts:+.2f}", ("straight", MODULATION_BIT), volts))
+    return states
+
+
+def block_deck(states, header, netlist, output, corner):
+    sources = "\n".join(f"ve_{name} source_{name} 0 dc 0\nre_{name} source_{name} {name} 1k" for name in enable_names())
+    runs = []
+    for _, switch, volts in states:
+        lines = []
+        for name in enable_names():
+            on = switch is not None and name == f"{switch[0]}_n_{switch[1]}"
+            lines.append(f"alter ve_{name} dc = {'0' if on else 'high'}")
+        lines += [f"alter v{port} dc = {volts:.4g}" for port in PORTS]
+        lines.append(f"sp lin 1 {CENTRE_HZ:.6g} {CENTRE_HZ:.6g}")
+        lines.append(f"wrdata {output} S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 "
+                     "S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4")
+        runs.append("\n".join(lines))
+    return BLOCK_DECK.format(corner=corner, header=header, netlist=netlist, sources=sources,
+                             enables=" ".join(enable_names()), output=output, runs="\n".join(runs))
+
+
+def admittance(scattering, z0=Z0):
+    """Y (S) of an S matrix, or of a stack of them, with equal real reference impedances."""
+    scattering = np.asarray(scattering, dtype=complex)
+    if scattering.shape[-2:] != (len(PORTS), len(PORTS)) or not np.all(np.isfinite(scattering)):
+        raise ModelError("admittance needs finite 4x4 S matrices")
+    unit = np.eye(len(PORTS))
+    return np.linalg.solve((unit + scattering).swapaxes(-1, -2), (unit - scattering).swapaxes(-1, -2)).swapaxes(-1, -2) / z0
+
+
+def branches(admittance_matrix):
+    """Branch admittance between each pair of nodes and shunt admittance of each node to ground."""
+    y = np.asarray(admittance_matrix, dtype=complex)
+    return -y + np.diag(np.diag(y)), y.sum(axis=1)
+
+
+def switch_basis(kind):
+    """Y (4x4) of a unit series branch, input node, output node and gate coupling of one pair of switches."""
+    (in_p, out_p), (in_n, out_n) = SWITCH_PORTS[kind]
+    series = np.zeros((len(PORTS), len(PORTS)))
+    for a, b in SWITCH_PORTS[kind]:
+        series[[a, b], [a, b]] += 1
+        series[[a, b], [b, a]] -= 1
+    node_in = np.zeros_like(series)
+    node_in[[in_p, in_n], [in_p, in_n]] = 1
+    node_out = np.zeros_like(series)
+    node_out[[out_p, out_n], [out_p, out_n]] = 1
+    middle = np.zeros(len(PORTS))
+    middle[[in_p, out_p]] = 0.5
+    middle[[in_n, out_n]] = -0.5
+    return np.array([series, node_in, node_out, np.outer(middle, middle)])
+
+
+def fit_switch(kind, change):
+    """Series, input node, output node and gate coupling admittances of a pair of switches turned on,
+    fitted to the change in Y, with the share of that change that they leave unexplained."""
+    change = np.asarray(change, dtype=complex)
+    basis = switch_basis(kind).reshape(4, -1).T
+    values, _, _, _ = np.linalg.lstsq(basis, change.ravel(), rcond=None)
+    left = np.linalg.norm(change.ravel() - basis @ values) / np.linalg.norm(change)
+    return values, float(left)
+
+
+def fit_parameters(y_off, y_on, frequency=CENTRE_HZ):
+    """Model parameters from the vm's Y with every switch off and with each pair on alone.
+
+    y_on maps (kind, bit) to Y. The off conductance and capacitance of a pair are only seen as a sum
+    over the bits, so they are shared out in proportion to each bit's on conductance."""
+    omega = 2 * np.pi * frequency
+    y_off = np.asarray(y_off, dtype=complex)
+    off_branch, off_shunt = branches(y_off)
+    if set(y_on) != {(kind, bit) for kind in KINDS for bit in range(BITS)}:
+        raise ModelError("every pair of every bit needs its own on state")
+    parameters = {
+        "gnode_in": np.mean(off_shunt[:2].real), "cnode_in": np.mean(off_shunt[:2].imag) / omega,
+        "gnode_out": np.mean(off_shunt[2:].real), "cnode_out": np.mean(off_shunt[2:].imag) / omega,
+        "gpair_in": off_branch[0, 1].real, "cpair_in": off_branch[0, 1].imag / omega,
+        "gpair_out": off_branch[2, 3].real, "cpair_out": off_branch[2, 3].imag / omega,
+    }
+    unexplained = {}
+    for kind in KINDS:
+        total_off = np.mean([off_branch[a, b] for a, b in SWITCH_PORTS[kind]])
+        fitted = {}
+        for bit in range(BITS):
+            fitted[bit], unexplained[(kind, bit)] = fit_switch(kind, np.asarray(y_on[(kind, bit)]) - y_off)
+        conductance = np.array([fitted[bit][0].real for bit in range(BITS)])
+        if np.any(conductance <= 0):
+            raise ModelError(f"a {kind} pair conducts no better on than off: {conductance}")
+        share = conductance / conductance.sum()
+        for bit in range(BITS):
+            series, node_in, node_out, gate = fitted[bit]
+            goff = share[bit] * total_off.real
+            coff = share[bit] * total_off.imag / omega
+            parameters[f"gon_{kind}_{bit}"] = goff + series.real
+            parameters[f"goff_{kind}_{bit}"] = goff
+            parameters[f"con_{kind}_{bit}"] = coff + series.imag / omega
+            parameters[f"coff_{kind}_{bit}"] = coff
+            parameters[f"cin_{kind}_{bit}"] = node_in.imag / omega
+            parameters[f"cout_{kind}_{bit}"] = node_out.imag / omega
+            parameters[f"cgate_{kind}_{bit}"] = gate.imag / omega
+    return {name: float(value) for name, value in parameters.items()}, unexplained
+
+
+def fit_modulation(volts, conductance):
+    """(linear, square) of the on conductance's share 1 + linear v + square v^2 over RF bias v."""
+    volts = np.asarray(volts, dtype=float)
+    conductance = np.asarray(conductance, dtype=float)
+    if volts.size < 3 or volts.shape != conductance.shape or not np.all(np.isfinite(conductance)):
+        raise ModelError("the modulation fit needs three biases or more, each with its conductance")
+    if not np.any(np.isclose(volts, 0.0)) or np.any(conductance <= 0):
+        raise ModelError("the modulation fit needs a positive conductance at zero bias")
+    share = conductance / conductance[np.flatnonzero(np.isclose(volts, 0.0))[0]]
+    square, linear, _ = np.polyfit(volts, share, 2)
+    return float(linear), float(square)
+
+
+def model_card(parameters):
+    unknown = set(parameters) - set(parameter_names())
+    if unknown:
+        raise ModelError(f"not parameters of the model: {sorted(unknown)}")
+    values = " ".join(f"{name}={parameters[name]:.6e}" for name in parameter_names() if name in parameters)
+    ports = "in_p in_n out_p out_n " + " ".join(enable_names()) + " vdd vss"
+    return (f".model {MODEL_NAME} vm_va {values}\n"
+            f".subckt vm {ports}\n"
+            f"nvm {ports} {MODEL_NAME}\n"
+            ".ends vm\n")
+
+
+def parameter_names():
+    names = ["gnode_in", "cnode_in", "gnode_out", "cnode_out", "gpair_in", "cpair_in", "gpair_out", "cpair_out",
+             "modulation_linear", "modulation_square", "enable_width"]
+    for kind in KINDS:
+        for bit in range(BITS):
+            names += [f"{quantity}_{kind}_{bit}" for quantity in QUANTITIES]
+    return names
+
+
+def without_subckt(text, name):
+    """A netlist with one subcircuit left out, which must be there once."""
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n?", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise ModelError(f"the netlist holds {len(found)} definitions of {name}, not one")
+    return pattern.sub("", text)
+
+
+# Simulation
+
+def run_ngspice(folder, deck_name, text):
+    folder = Path(folder)
+    deck = folder / deck_name
+    deck.write_text(text)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if done.returncode or re.search(r"\berror\b", output, re.IGNORECASE):
+        raise RuntimeError(f"ngspice failed on {deck}; see {log}")
+
+
+def characterise(folder, header, netlist, corner):
+    """Fitted parameters of the vm at this corner, and the Y of every block run."""
+    states = block_states()
+    output = "block.txt"
+    print(f"model: simulating the vm alone in {len(states)} states", file=sys.stderr)
+    run_ngspice(folder, "block.sp", block_deck(states, header, netlist, output, corner))
+    _, single = measure.read_sparameters(Path(folder) / output, len(states))
+    admittances = {name: admittance(each[0]) for (name, _, _), each in zip(states, single)}
+    y_on = {(kind, bit): admittances[f"{kind}_{bit}"] for kind in KINDS for bit in range(BITS)}
+    parameters, unexplained = fit_parameters(admittances["off"], y_on)
+    worst = max(unexplained, key=unexplained.get)
+    print(f"model: the fit leaves {unexplained[worst]:.2%} of a pair's change in Y unexplained at most "
+          f"({worst[0]} bit {worst[1]})", file=sys.stderr)
+
+    # Ron modulation from the on conductance of one bit against the RF nodes' DC level
+    conductance = []
+    for volts in BIAS_VOLTS:
+        change, _ = branches(admittances[f"straight_{MODULATION_BIT}_bias_{volts:+.2f}"]
+                             - admittances[f"off_bias_{volts:+.2f}"])
+        conductance.append(np.mean([change[a, b].real for a, b in SWITCH_PORTS["straight"]]))
+    parameters["modulation_linear"], parameters["modulation_square"] = fit_modulation(BIAS_VOLTS, conductance)
+    return parameters, admittances
+
+
+def model_netlist(folder, netlist, parameters):
+    """Cells of the run with the extracted vm replaced by the Verilog-A vm."""
+    path = Path(folder) / "cells_model.spice"
+    text = without_subckt(Path(netlist).read_text(), "vm")
+    path.write_text(f"* {Path(netlist).name} with the Verilog-A vm\n" + model_card(parameters) + text)
+    return path
+
+
+def core_states(folder, view, header, netlist, codes, start=CENTRE_HZ, stop=CENTRE_HZ, points=1):
+    """Differential S (state, frequency, 2, 2) of the core in each state of codes."""
+    folder = Path(folder)
+    codes_path = folder / f"core_{view}_codes.spice"
+    codes_path.write_text(codetable.spice_vectors(codes))
+    preamble = OSDI_PREAMBLE.format(osdi=OSDI) if view == "model" else ""
+    output = f"core_{view}.txt"
+    enables = " ".join(codetable.node(each) for each in codetable.enable_names())
+    print(f"model: simulating the core with the {view} vm in {len(codes)} states", file=sys.stderr)
+    run_ngspice(folder, f"core_{view}.sp", CORE_DECK.format(
+        view=view, corner=os.environ.get("SIGNOFF_CORNER", "?"), preamble=preamble, header=header, netlist=netlist,
+        root=ROOT, codes=codes_path, enables=enables, output=output, count=len(codes), points=points,
+        start=f"{start:.6g}", stop=f"{stop:.6g}"))
+    frequency, single = measure.read_sparameters(folder / output, len(codes))
+    if len(frequency) != points:
+        raise ModelError(f"{output}: {len(frequency)} frequencies a state, not {points}")
+    return frequency, np.array([measure.mixed_mode(each) for each in single])
+
+
+# Figures
+
+def comparison(model, transistors):
+    """Phase difference (deg) and gain difference (dB) of the model's transfer against the transistors'."""
+    model = np.asarray(model, dtype=complex)
+    transistors = np.asarray(transistors, dtype=complex)
+    if model.shape != transistors.shape or model.size == 0:
+        raise ModelError("the model and the transistors need one transfer each per state")
+    if np.any(model == 0) or np.any(transistors == 0) or not np.all(np.isfinite(model * transistors)):
+        raise ModelError("a transfer is zero or not finite")
+    ratio = model / transistors
+    phase = np.rad2deg(np.angle(ratio))
+    gain = 20 * np.log10(np.abs(ratio))
+    worst = int(np.argmax(np.abs(phase)))
+    return {
+        "phase_diff_rms_deg": measure.rms(phase),
+        "phase_diff_mean_deg": float(np.mean(phase)),
+        "phase_diff_max_deg": float(np.abs(phase[worst])),
+        "phase_diff_worst_state": worst,
+        "gain_diff_rms_db": measure.rms(gain),
+        "gain_diff_max_db": float(np.max(np.abs(gain))),
+    }
+
+
+def report_parameters(parameters, stream=sys.stderr):
+    print("model: fitted parameters (S, fF)", file=stream)
+    for kind in KINDS:
+        for bit in range(BITS):
+            values = [parameters[f"{quantity}_{kind}_{bit}"] for quantity in QUANTITIES]
+            print(f"model:   {kind:8s} bit {bit}  gon {values[0] * 1e3:8.3f} mS  goff {values[1] * 1e6:8.3f} uS"
+                  f"  con {values[2] * 1e15:6.2f}  coff {values[3] * 1e15:6.2f}  cin {values[4] * 1e15:5.2f}"
+                  f"  cout {values[5] * 1e15:5.2f}  cgate {values[6] * 1e15:5.2f}", file=stream)
+    print(f"model:   nodes  in {parameters['gnode_in'] * 1e3:.3f} mS {parameters['cnode_in'] * 1e15:.2f} fF"
+          f"  out {parameters['gnode_out'] * 1e3:.3f} mS {parameters['cnode_out'] * 1e15:.2f} fF"
+          f"  pairs in {parameters['cpair_in'] * 1e15:.2f} fF out {parameters['cpair_out'] * 1e15:.2f} fF", file=stream)
+    print(f"model:   modulation {parameters['modulation_linear']:+.4f} /V {parameters['modulation_square']:+.4f} /V2",
+          file=stream)
+
+
+def run_bench(table):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    if not OSDI.is_file():
+        raise ModelError(f"{OSDI} is missing; run make model")
+    codes = codetable.read(table)
+
+    parameters, _ = characterise(folder, header, netlist, corner)
+    report_parameters(parameters)
+    model_cells = model_netlist(folder, netlist, parameters)
+
+    _, model = core_states(folder, "model", header, model_cells, codes)
+    _, transistors = core_states(folder, "extracted", header, netlist, codes)
+    figures = comparison(model[:, 0, 1, 0], transistors[:, 0, 1, 0])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Compare the Verilog-A vm with the extracted vm in the core")
+    parser.add_argument("--table", default=str(ROOT / "rtl" / "code_table.mem"))
+    args = parser.parse_args(argv)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if name not in os.environ:
+            sys.exit(f"model: {name} is not set; run this through its signoff bench")
+    try:
+        run_bench(args.table)
+    except (codetable.TableError, measure.MeasureError, ModelError, RuntimeError) as error:
+        sys.exit(f"model: {error}")
+
+
+if __name__ == "__main__":
+    main()
