@@ -79,7 +79,7 @@ build/table/enables.spice: rtl/code_table.mem benches/codetable.py build/venv/.d
 	$(PYTHON) benches/codetable.py rtl/code_table.mem $@
 
 # Measurement code
-unit: build/venv/.done
+unit: build/venv/.done build/model/vm.osdi
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole, then the open items

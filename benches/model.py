@@ -163,6 +163,8 @@ def fit_switch(kind, change):
     """Series, input node, output node and gate coupling admittances of a pair of switches turned on,
     fitted to the change in Y, with the share of that change that they leave unexplained."""
     change = np.asarray(change, dtype=complex)
+    if not np.all(np.isfinite(change)) or not np.any(change):
+        raise ModelError(f"a {kind} pair changes nothing when it turns on")
     basis = switch_basis(kind).reshape(4, -1).T
     values, _, _, _ = np.linalg.lstsq(basis, change.ravel(), rcond=None)
     left = np.linalg.norm(change.ravel() - basis @ values) / np.linalg.norm(change)
