@@ -193,9 +193,10 @@ def fit_parameters(y_off, y_on, frequency=CENTRE_HZ):
         fitted = {}
         for bit in range(BITS):
             fitted[bit], unexplained[(kind, bit)] = fit_switch(kind, np.asarray(y_on[(kind, bit)]) - y_off)
-        conductance = np.array([fitted[bit][0].real for bit in range(BITS)])
-        if np.any(conductance <= 0):
-            raise ModelError(f"a {kind} pair conducts no better on than off: {conductance}")
+        # A pair that conducts no better on than off takes no share of the off branch
+        conductance = np.clip([fitted[bit][0].real for bit in range(BITS)], 0.0, None)
+        if conductance.sum() <= 0:
+            raise ModelError(f"no {kind} pair conducts better on than off")
         share = conductance / conductance.sum()
         for bit in range(BITS):
             series, node_in, node_out, gate = fitted[bit]

@@ -139,6 +139,18 @@ def test_fit_refuses_a_missing_pair_or_a_dead_switch():
         model.fit_parameters(y_off, y_on)
 
 
+def test_fit_gives_a_dead_pair_no_share_of_the_off_branch():
+    parameters = known_parameters()
+    parameters["gon_straight_2"] = parameters["goff_straight_2"] = parameters["coff_straight_2"] = 0.0
+    parameters["con_straight_2"] = 0.02e-15
+    y_off = vm_admittance(parameters)
+    y_on = {(kind, bit): vm_admittance(parameters, (kind, bit)) for kind in model.KINDS for bit in range(model.BITS)}
+    fitted, _ = model.fit_parameters(y_off, y_on)
+    assert fitted["gon_straight_2"] == pytest.approx(0.0, abs=1e-12)
+    assert fitted["coff_straight_2"] == pytest.approx(0.0, abs=1e-21)
+    assert fitted["gon_straight_3"] == pytest.approx(parameters["gon_straight_3"], rel=1e-6)
+
+
 def test_admittance_refuses_a_garbled_matrix():
     with pytest.raises(model.ModelError):
         model.admittance(np.zeros((3, 3)))
