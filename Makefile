@@ -131,6 +131,14 @@ JOBS ?= 3
 crossings: all
 	$(PYTHON) benches/crossings.py -j $(JOBS) $(if $(ONLY),--only "$(ONLY)") $(if $(SCHEMATIC),--schematic)
 
+# Every state of the table across the band with the Verilog-A vm at the five corners, recorded
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+model-sweep: all
+	rm -rf build/model_sweep
+	signoff sim signoff/phovec.toml modelsweep --corner $(MODEL_CORNERS) --out build/model_sweep
+	$(PYTHON) benches/model.py record build/model_sweep doc/model_sweep.txt doc/plots/model_sweep.png \
+		--corners $(MODEL_CORNERS)
+
 # IM3 against overdrive, one mechanism at a time, at three corners (about 40 minutes)
 im3-study: all
 	$(PYTHON) benches/im3_study.py tt ss_cold ff_cold --out build/im3_study

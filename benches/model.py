@@ -23,6 +23,15 @@ PORTS = ("in_p", "in_n", "out_p", "out_n")
 OSDI = ROOT / "build" / "model" / "vm.osdi"
 MODEL_NAME = "vm_behavioural"
 
+# Band of the long sweeps, and the specification's limits that their record is read against
+SWEEP_START_HZ = 26e9
+SWEEP_STOP_HZ = 32e9
+SWEEP_POINTS = 25
+SWEEP_NAME = "sweep.csv"
+PHASE_LIMIT_DEG = 4.0
+GAIN_LIMIT_DB = 1.5
+PHASE_BAND_LIMIT_DEG = 2.6
+
 # DC levels of the RF nodes for the Ron-modulation fit, and the bit that it is taken on
 BIAS_VOLTS = (-0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
 MODULATION_BIT = 5
@@ -359,18 +368,23 @@ def report_parameters(parameters, stream=sys.stderr):
           file=stream)
 
 
-def run_bench(table):
+def bench_inputs(table):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
     if not OSDI.is_file():
         raise ModelError(f"{OSDI} is missing; run make model")
-    codes = codetable.read(table)
+    return folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], codetable.read(table)
 
-    parameters, _ = characterise(folder, header, netlist, corner)
+
+def fitted_model(folder, header, netlist):
+    parameters, _ = characterise(folder, header, netlist, os.environ.get("SIGNOFF_CORNER", "?"))
     report_parameters(parameters)
-    model_cells = model_netlist(folder, netlist, parameters)
+    return model_netlist(folder, netlist, parameters)
 
+
+def run_compare(table):
+    """The 64 states at 28 GHz with the Verilog-A vm and with the extracted vm."""
+    folder, header, netlist, codes = bench_inputs(table)
+    model_cells = fitted_model(folder, header, netlist)
     _, model = core_states(folder, "model", header, model_cells, codes)
     _, transistors = core_states(folder, "extracted", header, netlist, codes)
     figures = comparison(model[:, 0, 1, 0], transistors[:, 0, 1, 0])
@@ -378,15 +392,150 @@ def run_bench(table):
         print(f"{name} = {value:.6g}")
 
 
+# Long sweeps with the model
+
+def band_errors(frequency, transfer):
+    """Phase RMS (deg, mean offset removed), gain RMS (dB, against the mean) and mean gain (dB) at each
+    frequency, from the transfer (state, frequency) of the 64 states."""
+    transfer = np.asarray(transfer, dtype=complex)
+    if transfer.ndim != 2 or transfer.shape[0] != codetable.STATES or transfer.shape[1] != len(frequency):
+        raise ModelError("band errors need one transfer per state and frequency")
+    states = np.arange(codetable.STATES)
+    rows = []
+    for index, hertz in enumerate(frequency):
+        column = transfer[:, index]
+        rows.append((float(hertz), measure.rms(measure.phase_errors_deg(column, states)),
+                     measure.rms(measure.gain_errors_db(column)), float(np.mean(measure.db(column)))))
+    return rows
+
+
+def write_band(path, rows):
+    lines = ["frequency_hz,phase_rms_deg,gain_rms_db,gain_mean_db"]
+    lines += [f"{hertz:.6g},{phase:.6g},{gain:.6g},{mean:.6g}" for hertz, phase, gain, mean in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_band(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != "frequency_hz,phase_rms_deg,gain_rms_db,gain_mean_db":
+        raise ModelError(f"{path}: not a band record")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            row = tuple(float(value) for value in line.split(","))
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unreadable row '{line}'") from None
+        if len(row) != 4 or not np.all(np.isfinite(row)):
+            raise ModelError(f"{path}:{number}: unreadable row '{line}'")
+        rows.append(row)
+    if len(rows) < 2 or np.any(np.diff([row[0] for row in rows]) <= 0):
+        raise ModelError(f"{path}: needs two rising frequencies or more")
+    return rows
+
+
+def run_sweep(table):
+    """The 64 states across the band with the Verilog-A vm."""
+    folder, header, netlist, codes = bench_inputs(table)
+    model_cells = fitted_model(folder, header, netlist)
+    frequency, model = core_states(folder, "model", header, model_cells, codes, SWEEP_START_HZ, SWEEP_STOP_HZ,
+                                   SWEEP_POINTS)
+    rows = band_errors(frequency, model[:, :, 1, 0])
+    write_band(folder / SWEEP_NAME, rows)
+    centre = min(rows, key=lambda row: abs(row[0] - CENTRE_HZ))
+    print(f"sweep_phase_rms_centre_deg = {centre[1]:.6g}")
+    print(f"sweep_gain_rms_centre_db = {centre[2]:.6g}")
+    print(f"sweep_phase_rms_band_deg = {max(row[1] for row in rows):.6g}")
+    print(f"sweep_gain_rms_band_db = {max(row[2] for row in rows):.6g}")
+
+
+def verdict(value, limit):
+    return "meets" if value <= limit else "MISSES"
+
+
+def record(run_folder, corners, text_path, plot_path, command):
+    """Text record and plot of the sweeps of every corner, read against the specification's limits."""
+    bands = {}
+    for corner in corners:
+        path = Path(run_folder) / "spec" / "modelsweep" / corner / SWEEP_NAME
+        bands[corner] = read_band(path)
+    frequencies = [row[0] for row in bands[corners[0]]]
+    for corner in corners:
+        if not np.allclose([row[0] for row in bands[corner]], frequencies):
+            raise ModelError(f"{corner}: the sweep's frequencies differ from {corners[0]}'s")
+
+    lines = [f"# Generated by benches/model.py ({command}); do not edit.",
+             "# The Verilog-A vm in both paths of the core, its parameters fitted at each corner, every state of",
+             "# the code table. Phase RMS removes the mean offset; gain RMS is taken against the mean gain.",
+             "",
+             "Worst of the band and the centre, against the specification's limits:",
+             "",
+             f"{'corner':8s}  {'phase 28 GHz':>12s}  {'gain 28 GHz':>11s}  {'phase band':>10s}  {'at GHz':>6s}"
+             f"  {'gain band':>9s}  {'at GHz':>6s}  verdict"]
+    for corner in corners:
+        rows = bands[corner]
+        centre = min(rows, key=lambda row: abs(row[0] - CENTRE_HZ))
+        phase_worst = max(rows, key=lambda row: row[1])
+        gain_worst = max(rows, key=lambda row: row[2])
+        verdicts = (f"phase {verdict(centre[1], PHASE_LIMIT_DEG)} {PHASE_LIMIT_DEG:g} deg, "
+                    f"gain {verdict(centre[2], GAIN_LIMIT_DB)} {GAIN_LIMIT_DB:g} dB, "
+                    f"band {verdict(phase_worst[1], PHASE_BAND_LIMIT_DEG)} {PHASE_BAND_LIMIT_DEG:g} deg (stretch)")
+        lines.append(f"{corner:8s}  {centre[1]:12.3f}  {centre[2]:11.3f}  {phase_worst[1]:10.3f}  "
+                     f"{phase_worst[0] / 1e9:6.2f}  {gain_worst[2]:9.3f}  {gain_worst[0] / 1e9:6.2f}  {verdicts}")
+    lines += ["", "Phase RMS (deg) and gain RMS (dB) against frequency:", ""]
+    lines.append(f"{'GHz':>6s}  " + "  ".join(f"{corner + ' deg':>12s}  {corner + ' dB':>11s}" for corner in corners))
+    for index, hertz in enumerate(frequencies):
+        lines.append(f"{hertz / 1e9:6.2f}  " + "  ".join(
+            f"{bands[corner][index][1]:12.3f}  {bands[corner][index][2]:11.3f}" for corner in corners))
+    Path(text_path).write_text("\n".join(lines) + "\n")
+    print(f"model: wrote {text_path}", file=sys.stderr)
+
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (phase_axis, gain_axis) = plt.subplots(1, 2, figsize=(10, 3.6))
+    gigahertz = np.array(frequencies) / 1e9
+    for corner in corners:
+        phase_axis.plot(gigahertz, [row[1] for row in bands[corner]], label=corner)
+        gain_axis.plot(gigahertz, [row[2] for row in bands[corner]], label=corner)
+    phase_axis.axhline(PHASE_BAND_LIMIT_DEG, color="grey", linestyle="--", linewidth=0.8)
+    gain_axis.axhline(GAIN_LIMIT_DB, color="grey", linestyle="--", linewidth=0.8)
+    phase_axis.set(xlabel="frequency (GHz)", ylabel="RMS phase error (deg)", title="Model, 64 states")
+    gain_axis.set(xlabel="frequency (GHz)", ylabel="RMS gain error (dB)", title="Model, 64 states")
+    phase_axis.set_ylim(bottom=0)
+    gain_axis.set_ylim(bottom=0)
+    phase_axis.legend(fontsize=8)
+    figure.tight_layout()
+    Path(plot_path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(plot_path, dpi=80)
+    print(f"model: wrote {plot_path}", file=sys.stderr)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Compare the Verilog-A vm with the extracted vm in the core")
-    parser.add_argument("--table", default=str(ROOT / "rtl" / "code_table.mem"))
+    parser = argparse.ArgumentParser(description="Verilog-A vm: comparison with the extracted vm and long sweeps")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, text in (("compare", "run inside the model bench"), ("sweep", "run inside the modelsweep bench")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--table", default=str(ROOT / "rtl" / "code_table.mem"))
+    recording = commands.add_parser("record", help="write the record of the modelsweep runs")
+    recording.add_argument("run_folder")
+    recording.add_argument("text")
+    recording.add_argument("plot")
+    recording.add_argument("--corners", required=True)
+    recording.add_argument("--command", default="make model-sweep")
     args = parser.parse_args(argv)
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if name not in os.environ:
-            sys.exit(f"model: {name} is not set; run this through its signoff bench")
     try:
-        run_bench(args.table)
+        if args.command == "record":
+            record(args.run_folder, args.corners.split(","), args.text, args.plot, args.command)
+            return
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if name not in os.environ:
+                sys.exit(f"model: {name} is not set; run this through its signoff bench")
+        run_compare(args.table) if args.command == "compare" else run_sweep(args.table)
     except (codetable.TableError, measure.MeasureError, ModelError, RuntimeError) as error:
         sys.exit(f"model: {error}")
 
