@@ -517,7 +517,7 @@ def record(run_folder, corners, text_path, plot_path, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Verilog-A vm: comparison with the extracted vm and long sweeps")
-    commands = parser.add_subparsers(dest="command", required=True)
+    commands = parser.add_subparsers(dest="action", required=True)
     for name, text in (("compare", "run inside the model bench"), ("sweep", "run inside the modelsweep bench")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--table", default=str(ROOT / "rtl" / "code_table.mem"))
@@ -529,13 +529,13 @@ def main(argv=None):
     recording.add_argument("--command", default="make model-sweep")
     args = parser.parse_args(argv)
     try:
-        if args.command == "record":
+        if args.action == "record":
             record(args.run_folder, args.corners.split(","), args.text, args.plot, args.command)
             return
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if name not in os.environ:
                 sys.exit(f"model: {name} is not set; run this through its signoff bench")
-        run_compare(args.table) if args.command == "compare" else run_sweep(args.table)
+        run_compare(args.table) if args.action == "compare" else run_sweep(args.table)
     except (codetable.TableError, measure.MeasureError, ModelError, RuntimeError) as error:
         sys.exit(f"model: {error}")
 

@@ -289,3 +289,57 @@ set appendwrite
     _, single = measure.read_sparameters(tmp_path / "s.txt", 3)
     for (on, each) in zip((None, ("cross", 3), ("straight", 5)), single):
         assert np.allclose(model.admittance(each[0]), vm_admittance(parameters, on), rtol=1e-6, atol=1e-9), on
+
+
+# Long sweeps
+
+def band_transfer(errors_deg, frequencies=3):
+    states = np.arange(64)
+    angles = np.deg2rad(states * 5.625 + 17.0 + np.asarray(errors_deg))
+    return np.repeat((0.1 * np.exp(1j * angles))[:, None], frequencies, axis=1)
+
+
+def test_band_errors_of_a_known_phase_error():
+    errors = np.zeros(64)
+    errors[[3, 40]] = [2.0, -2.0]
+    rows = model.band_errors([27e9, 28e9, 29e9], band_transfer(errors))
+    assert [row[0] for row in rows] == [27e9, 28e9, 29e9]
+    assert rows[1][1] == pytest.approx(np.sqrt(8 / 64), rel=1e-6)
+    assert rows[1][2] == pytest.approx(0.0, abs=1e-9)
+    assert rows[1][3] == pytest.approx(-20.0, abs=1e-9)
+
+
+def test_band_errors_refuse_a_short_table():
+    with pytest.raises(model.ModelError):
+        model.band_errors([28e9], band_transfer(np.zeros(64), 1)[:63])
+
+
+def write_sweep(folder, corner, rows):
+    path = folder / "spec" / "modelsweep" / corner / model.SWEEP_NAME
+    path.parent.mkdir(parents=True)
+    model.write_band(path, rows)
+
+
+def test_record_takes_the_worst_frequency_of_each_corner(tmp_path):
+    write_sweep(tmp_path, "tt", [(26e9, 3.0, 0.2, -20), (28e9, 0.5, 0.1, -19), (30e9, 1.0, 0.4, -19)])
+    write_sweep(tmp_path, "ss_hot", [(26e9, 1.0, 0.4, -21), (28e9, 4.5, 0.1, -20), (30e9, 2.0, 0.2, -20)])
+    text = tmp_path / "record.txt"
+    model.record(tmp_path, ["tt", "ss_hot"], text, tmp_path / "record.png", "test")
+    lines = {line.split()[0]: line.split() for line in text.read_text().splitlines()[7:9]}
+    assert lines["tt"][1:7] == ["0.500", "0.100", "3.000", "26.00", "0.400", "30.00"]
+    assert lines["ss_hot"][1:7] == ["4.500", "0.100", "4.500", "28.00", "0.400", "26.00"]
+    assert "phase meets" in " ".join(lines["tt"]) and "band MISSES" in " ".join(lines["tt"])
+    assert "phase MISSES" in " ".join(lines["ss_hot"])
+    assert (tmp_path / "record.png").stat().st_size > 1000
+
+
+def test_record_of_a_missing_or_garbled_corner_fails(tmp_path):
+    write_sweep(tmp_path, "tt", [(26e9, 3.0, 0.2, -20), (28e9, 0.5, 0.1, -19)])
+    with pytest.raises(model.ModelError):
+        model.record(tmp_path, ["tt", "ff_hot"], tmp_path / "r.txt", tmp_path / "r.png", "test")
+    path = tmp_path / "spec" / "modelsweep" / "ff_hot" / model.SWEEP_NAME
+    path.parent.mkdir(parents=True)
+    path.write_text("frequency_hz,phase_rms_deg,gain_rms_db,gain_mean_db\n26e9,1.0,0.1\n28e9,x,0.1,-20\n")
+    with pytest.raises(model.ModelError):
+        model.record(tmp_path, ["tt", "ff_hot"], tmp_path / "r.txt", tmp_path / "r.png", "test")
+    assert not (tmp_path / "r.txt").exists()
