@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import codetable  # noqa: E402
 import measure  # noqa: E402
+import p1db  # noqa: E402
 
 CENTRE_HZ = 28e9
 Z0 = 50.0
@@ -28,6 +29,8 @@ SWEEP_START_HZ = 26e9
 SWEEP_STOP_HZ = 32e9
 SWEEP_POINTS = 25
 SWEEP_NAME = "sweep.csv"
+COMPRESSION_NAME = "compression.csv"
+P1DB_LIMIT_DBM = 5.0
 PHASE_LIMIT_DEG = 4.0
 GAIN_LIMIT_DB = 1.5
 PHASE_BAND_LIMIT_DEG = 2.6
@@ -89,6 +92,42 @@ while state < {count}
   sp lin {points} {start} {stop}
   wrdata {output} S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
   let state = state + 1
+end
+.endc
+.end
+"""
+
+COMPRESSION_DECK = """* core with the model vm, input compression at 28 GHz at {corner}
+{preamble}
+.include {header}
+.include {netlist}
+.include {root}/spice/phovec_core.spice
+.include {root}/benches/enables.spice
+.include {codes}
+
+* Available power rises from -10 to +25 dBm over 5 ns, as in the p1db bench
+.param ramp_start_volts=0.2828 ramp_decades=1.75 ramp_seconds=5n
+bdrive drive 0 v = ramp_start_volts * pwr(10, ramp_decades * time / ramp_seconds) * sin(2 * pi * 28e9 * time)
+bcarrier_p carrier_p 0 v = 0.5 * v(drive)
+bcarrier_n carrier_n 0 v = -0.5 * v(drive)
+rsource_p carrier_p rf_a_p 50
+rsource_n carrier_n rf_a_n 50
+rload_p rf_b_p 0 50
+rload_n rf_b_n 0 50
+vsup vdd 0 {{vdd}}
+xdut rf_a_p rf_a_n rf_b_p rf_b_n {enables} vdd 0 phovec_core
+
+.control
+shell rm -f compression_*.txt
+let vsupply = @vsup[dc]
+save drive rf_b_p rf_b_n
+foreach state {states}
+  foreach enable $table_enables
+    let level = table_{{$enable}}[$state] * vsupply
+    alter ve_{{$enable}} dc = level
+  end
+  tran 0.5p 5.2n 0 1p
+  wrdata compression_{{$state}}.txt v(drive) v(rf_b_p) v(rf_b_n)
 end
 .endc
 .end
@@ -444,11 +483,63 @@ def run_sweep(table):
                                    SWEEP_POINTS)
     rows = band_errors(frequency, model[:, :, 1, 0])
     write_band(folder / SWEEP_NAME, rows)
+    points, top = run_compression(folder, header, model_cells, codes)
+    write_compression(folder / COMPRESSION_NAME, points, top)
+    compressed = {state: value for state, value in points.items() if value is not None}
+    if compressed:
+        worst = min(compressed, key=compressed.get)
+        print(f"sweep_ip1db_worst_dbm = {compressed[worst]:.6g}")
+        print(f"sweep_ip1db_worst_state = {worst}")
+    print(f"sweep_uncompressed_states = {len(points) - len(compressed)}")
     centre = min(rows, key=lambda row: abs(row[0] - CENTRE_HZ))
     print(f"sweep_phase_rms_centre_deg = {centre[1]:.6g}")
     print(f"sweep_gain_rms_centre_db = {centre[2]:.6g}")
     print(f"sweep_phase_rms_band_deg = {max(row[1] for row in rows):.6g}")
     print(f"sweep_gain_rms_band_db = {max(row[2] for row in rows):.6g}")
+
+
+def run_compression(folder, header, model_cells, codes):
+    """Input P1dB (dBm) of every state, or None where the ramp does not compress it by 1 dB."""
+    folder = Path(folder)
+    codes_path = folder / "compression_codes.spice"
+    codes_path.write_text(codetable.spice_vectors(codes))
+    enables = " ".join(codetable.node(each) for each in codetable.enable_names())
+    states = range(len(codes))
+    print(f"model: input compression of {len(codes)} states with the model vm", file=sys.stderr)
+    run_ngspice(folder, "compression.sp", COMPRESSION_DECK.format(
+        corner=os.environ.get("SIGNOFF_CORNER", "?"), preamble=OSDI_PREAMBLE.format(osdi=OSDI), header=header,
+        netlist=model_cells, root=ROOT, codes=codes_path, enables=enables, states=" ".join(map(str, states))))
+    points = {}
+    for state in states:
+        pin, pout = p1db.sweep(*p1db.read_run(folder / f"compression_{state}.txt"))
+        points[state] = measure.compression_point(pin, pout)
+    return points, float(pin[-1])
+
+
+def write_compression(path, points, top_dbm):
+    lines = ["state,ip1db_dbm"]
+    lines += [f"{state},{'above ' + format(top_dbm, '.2f') if value is None else format(value, '.4g')}"
+              for state, value in sorted(points.items())]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_compression(path):
+    """{state: P1dB} of a compression record, with the top of the ramp as text where a state did not compress."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != "state,ip1db_dbm":
+        raise ModelError(f"{path}: not a compression record")
+    points = {}
+    for number, line in enumerate(lines[1:], 2):
+        match = re.fullmatch(r"(\d+),(above )?(-?[0-9.eE+-]+)", line)
+        if not match or not np.isfinite(float(match.group(3))):
+            raise ModelError(f"{path}:{number}: unreadable row '{line}'")
+        points[int(match.group(1))] = (float(match.group(3)), bool(match.group(2)))
+    if sorted(points) != list(range(codetable.STATES)):
+        raise ModelError(f"{path}: lacks states")
+    return points
 
 
 def verdict(value, limit):
@@ -457,10 +548,11 @@ def verdict(value, limit):
 
 def record(run_folder, corners, text_path, plot_path, command):
     """Text record and plot of the sweeps of every corner, read against the specification's limits."""
-    bands = {}
+    bands, compression = {}, {}
     for corner in corners:
-        path = Path(run_folder) / "spec" / "modelsweep" / corner / SWEEP_NAME
-        bands[corner] = read_band(path)
+        folder = Path(run_folder) / "spec" / "modelsweep" / corner
+        bands[corner] = read_band(folder / SWEEP_NAME)
+        compression[corner] = read_compression(folder / COMPRESSION_NAME)
     frequencies = [row[0] for row in bands[corners[0]]]
     for corner in corners:
         if not np.allclose([row[0] for row in bands[corner]], frequencies):
@@ -489,6 +581,31 @@ def record(run_folder, corners, text_path, plot_path, command):
     for index, hertz in enumerate(frequencies):
         lines.append(f"{hertz / 1e9:6.2f}  " + "  ".join(
             f"{bands[corner][index][1]:12.3f}  {bands[corner][index][2]:11.3f}" for corner in corners))
+
+    lines += ["", "Input P1dB at 28 GHz, every state, from an available-power ramp to +25 dBm. The model's Ron",
+              "modulation is fitted to the on conductance against the DC level of the RF nodes, with the gate held",
+              "at its driver, so it leaves out the gate's following of the channel at 28 GHz.", "",
+              f"{'corner':8s}  {'worst dBm':>9s}  {'state':>5s}  {'median dBm':>10s}  {'not compressed':>14s}  verdict"]
+    for corner in corners:
+        points = compression[corner]
+        compressed = {state: value for state, (value, above) in points.items() if not above}
+        if compressed:
+            worst = min(compressed, key=compressed.get)
+            worst_text = f"{compressed[worst]:9.2f}  {worst:5d}"
+            verdicts = f"p1db {'meets' if compressed[worst] >= P1DB_LIMIT_DBM else 'MISSES'} {P1DB_LIMIT_DBM:g} dBm"
+        else:
+            worst_text = f"{'none':>9s}  {'-':>5s}"
+            verdicts = f"p1db meets {P1DB_LIMIT_DBM:g} dBm"
+        median = np.median([value for value, _ in points.values()])
+        lines.append(f"{corner:8s}  {worst_text}  {median:10.2f}  {len(points) - len(compressed):14d}  {verdicts}")
+    lines += ["", "Input P1dB (dBm) of each state; 'above' marks the top of the ramp where a state did not compress:", ""]
+    lines.append(f"{'state':>5s}  " + "  ".join(f"{corner:>13s}" for corner in corners))
+    for state in range(codetable.STATES):
+        cells = []
+        for corner in corners:
+            value, above = compression[corner][state]
+            cells.append(f"{('above ' if above else '') + format(value, '.2f'):>13s}")
+        lines.append(f"{state:5d}  " + "  ".join(cells))
     Path(text_path).write_text("\n".join(lines) + "\n")
     print(f"model: wrote {text_path}", file=sys.stderr)
 
@@ -497,11 +614,15 @@ def record(run_folder, corners, text_path, plot_path, command):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (phase_axis, gain_axis) = plt.subplots(1, 2, figsize=(10, 3.6))
+    figure, (phase_axis, gain_axis, compression_axis) = plt.subplots(1, 3, figsize=(13, 3.6))
     gigahertz = np.array(frequencies) / 1e9
+    states = np.arange(codetable.STATES)
     for corner in corners:
         phase_axis.plot(gigahertz, [row[1] for row in bands[corner]], label=corner)
         gain_axis.plot(gigahertz, [row[2] for row in bands[corner]], label=corner)
+        compression_axis.plot(states, [compression[corner][state][0] for state in states], ".", label=corner)
+    compression_axis.axhline(P1DB_LIMIT_DBM, color="grey", linestyle="--", linewidth=0.8)
+    compression_axis.set(xlabel="state", ylabel="input P1dB at 28 GHz (dBm)", title="Model, every state")
     phase_axis.axhline(PHASE_BAND_LIMIT_DEG, color="grey", linestyle="--", linewidth=0.8)
     gain_axis.axhline(GAIN_LIMIT_DB, color="grey", linestyle="--", linewidth=0.8)
     phase_axis.set(xlabel="frequency (GHz)", ylabel="RMS phase error (deg)", title="Model, 64 states")

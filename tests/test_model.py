@@ -314,15 +314,22 @@ def test_band_errors_refuse_a_short_table():
         model.band_errors([28e9], band_transfer(np.zeros(64), 1)[:63])
 
 
-def write_sweep(folder, corner, rows):
+def write_sweep(folder, corner, rows, points=None):
     path = folder / "spec" / "modelsweep" / corner / model.SWEEP_NAME
     path.parent.mkdir(parents=True)
     model.write_band(path, rows)
+    points = points or {state: 12.0 + 0.01 * state for state in range(64)}
+    model.write_compression(path.parent / model.COMPRESSION_NAME, points, 25.0)
 
 
 def test_record_takes_the_worst_frequency_of_each_corner(tmp_path):
-    write_sweep(tmp_path, "tt", [(26e9, 3.0, 0.2, -20), (28e9, 0.5, 0.1, -19), (30e9, 1.0, 0.4, -19)])
-    write_sweep(tmp_path, "ss_hot", [(26e9, 1.0, 0.4, -21), (28e9, 4.5, 0.1, -20), (30e9, 2.0, 0.2, -20)])
+    tt_points = {state: 15.0 for state in range(64)}
+    tt_points.update({5: 4.0, 60: None})
+    hot_points = {state: 15.0 for state in range(64)}
+    hot_points.update({5: 9.0, 60: 6.5})
+    write_sweep(tmp_path, "tt", [(26e9, 3.0, 0.2, -20), (28e9, 0.5, 0.1, -19), (30e9, 1.0, 0.4, -19)], tt_points)
+    write_sweep(tmp_path, "ss_hot", [(26e9, 1.0, 0.4, -21), (28e9, 4.5, 0.1, -20), (30e9, 2.0, 0.2, -20)],
+                hot_points)
     text = tmp_path / "record.txt"
     model.record(tmp_path, ["tt", "ss_hot"], text, tmp_path / "record.png", "test")
     lines = {line.split()[0]: line.split() for line in text.read_text().splitlines()[7:9]}
@@ -330,7 +337,31 @@ def test_record_takes_the_worst_frequency_of_each_corner(tmp_path):
     assert lines["ss_hot"][1:7] == ["4.500", "0.100", "4.500", "28.00", "0.400", "26.00"]
     assert "phase meets" in " ".join(lines["tt"]) and "band MISSES" in " ".join(lines["tt"])
     assert "phase MISSES" in " ".join(lines["ss_hot"])
+    compression = {line.split()[0]: line.split() for line in text.read_text().splitlines()
+                   if line.split()[:1] in (["tt"], ["ss_hot"]) and "p1db" in line}
+    assert compression["tt"][1:3] == ["4.00", "5"] and compression["tt"][4] == "1"
+    assert "p1db MISSES" in " ".join(compression["tt"])
+    assert compression["ss_hot"][1:3] == ["6.50", "60"] and compression["ss_hot"][4] == "0"
+    assert "p1db meets" in " ".join(compression["ss_hot"])
     assert (tmp_path / "record.png").stat().st_size > 1000
+
+
+def test_compression_record_round_trip_and_garbled_rows(tmp_path):
+    points = {state: 10.0 + state / 10 for state in range(64)}
+    points[7] = None
+    path = tmp_path / "compression.csv"
+    model.write_compression(path, points, 24.8)
+    found = model.read_compression(path)
+    assert found[3] == (10.3, False)
+    assert found[7] == (24.8, True)
+    path.write_text(path.read_text().replace("\n12,", "\n12,x"))
+    with pytest.raises(model.ModelError):
+        model.read_compression(path)
+    model.write_compression(path, {state: 10.0 for state in range(63)}, 24.8)
+    with pytest.raises(model.ModelError):
+        model.read_compression(path)
+    with pytest.raises(model.ModelError):
+        model.read_compression(tmp_path / "missing.csv")
 
 
 def test_record_of_a_missing_or_garbled_corner_fails(tmp_path):
