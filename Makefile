@@ -135,7 +135,7 @@ crossings: all
 MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 model-sweep: all
 	rm -rf build/model_sweep
-	signoff sim signoff/phovec.toml modelsweep --corner $(MODEL_CORNERS) --out build/model_sweep
+	signoff sim -j 1 signoff/phovec.toml modelsweep --corner $(MODEL_CORNERS) --out build/model_sweep
 	$(PYTHON) benches/model.py record build/model_sweep doc/model_sweep.txt doc/plots/model_sweep.png \
 		--corners $(MODEL_CORNERS)
 

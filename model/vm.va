@@ -32,7 +32,9 @@ module vm_va(in_p, in_n, out_p, out_n,
     electrical cross_n_5, cross_n_4, cross_n_3, cross_n_2, cross_n_1, cross_n_0;
 
     // Each switch: on and off conductance (S) and capacitance (F) across it, the capacitance that it
-    // adds to its input and output node when on, and the gate coupling of its pair when on
+    // adds to its input and output node when on, and the gate coupling of its pair when on. goff is
+    // negative, because the off switch's path through its gate and rhigh to the driver is a T network,
+    // whose equivalent branch across the switch has a negative real part.
     parameter real gon_straight_0 = 0, goff_straight_0 = 0, con_straight_0 = 0, coff_straight_0 = 0, cin_straight_0 = 0, cout_straight_0 = 0, cgate_straight_0 = 0;
     parameter real gon_straight_1 = 0, goff_straight_1 = 0, con_straight_1 = 0, coff_straight_1 = 0, cin_straight_1 = 0, cout_straight_1 = 0, cgate_straight_1 = 0;
     parameter real gon_straight_2 = 0, goff_straight_2 = 0, con_straight_2 = 0, coff_straight_2 = 0, cin_straight_2 = 0, cout_straight_2 = 0, cgate_straight_2 = 0;
