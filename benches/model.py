@@ -585,8 +585,8 @@ def record(run_folder, corners, text_path, plot_path, command):
     lines += ["", "Input P1dB at 28 GHz, every state, from an available-power ramp to +25 dBm. The model's Ron",
               "modulation is fitted to the on conductance against the DC level of the RF nodes, with the gate held",
               "at its driver. The model leaves out the off switches turning on and the junctions at large swing,",
-              "so these figures rank the states but do not stand for the product, whose P1dB rows come from the",
-              "p1db bench on the extracted vm.", "",
+              "so these figures are not the product's input P1dB, which the p1db bench gives on the extracted vm.",
+              "",
               f"{'corner':8s}  {'worst dBm':>9s}  {'state':>5s}  {'median dBm':>10s}  {'not compressed':>14s}  verdict"]
     for corner in corners:
         points = compression[corner]
