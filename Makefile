@@ -16,9 +16,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON := build/venv/bin/python
 
-.PHONY: all venv netlists decoder table layout extracted layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes im3-study clean
+.PHONY: all venv netlists decoder table layout extracted model model-sweep layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes im3-study clean
 
-all: venv netlists decoder table layout extracted
+all: venv netlists decoder table layout extracted model
 
 # Python for the measurements
 venv: build/venv/.done
@@ -62,6 +62,12 @@ build/extracted/vm_merged.spice: build/layout/vm.gds build/xschem/vm.spice layou
 	signoff extract signoff/vm.toml vm
 	$(PYTHON) layout/parallel.py build/extracted/vm.spice $@
 
+# Verilog-A vm for the model bench and the long sweeps
+model: build/model/vm.osdi
+build/model/vm.osdi: model/vm.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # Plot of the drawn vm for the documents
 layout-plot: build/layout/vm.gds layout/plot.py
 	@command -v $(PYTHON_EXE) >/dev/null || { echo "layout-plot: no Python with klayout at PYTHON_EXE=$(PYTHON_EXE)"; exit 1; }
@@ -73,7 +79,7 @@ build/table/enables.spice: rtl/code_table.mem benches/codetable.py build/venv/.d
 	$(PYTHON) benches/codetable.py rtl/code_table.mem $@
 
 # Measurement code
-unit: build/venv/.done
+unit: build/venv/.done build/model/vm.osdi
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole, then the open items
@@ -124,6 +130,14 @@ vm-ports: all
 JOBS ?= 3
 crossings: all
 	$(PYTHON) benches/crossings.py -j $(JOBS) $(if $(ONLY),--only "$(ONLY)") $(if $(SCHEMATIC),--schematic)
+
+# Every state of the table across the band with the Verilog-A vm at the five corners, recorded
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+model-sweep: all
+	rm -rf build/model_sweep
+	signoff sim -j 1 signoff/phovec.toml modelsweep --corner $(MODEL_CORNERS) --out build/model_sweep
+	$(PYTHON) benches/model.py record build/model_sweep doc/model_sweep.txt doc/plots/model_sweep.png \
+		--corners $(MODEL_CORNERS)
 
 # IM3 against overdrive, one mechanism at a time, at three corners (about 40 minutes)
 im3-study: all
