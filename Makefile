@@ -16,7 +16,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON := build/venv/bin/python
 
-.PHONY: all venv netlists decoder table layout extracted layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes im3-study clean
+.PHONY: all venv netlists decoder table layout extracted layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes im3-study flow clean
 
 all: venv netlists decoder table layout extracted
 
@@ -66,6 +66,10 @@ build/extracted/vm_merged.spice: build/layout/vm.gds build/xschem/vm.spice layou
 layout-plot: build/layout/vm.gds layout/plot.py
 	@command -v $(PYTHON_EXE) >/dev/null || { echo "layout-plot: no Python with klayout at PYTHON_EXE=$(PYTHON_EXE)"; exit 1; }
 	$(PYTHON_EXE) layout/plot.py build/layout/vm.gds doc/plots/vm_layout.png
+
+# Decoder through the stock OpenROAD flow, as the flow bench runs it (about 3 minutes)
+flow:
+	python3 flow/run.py build/flow
 
 # Code table for the AC benches
 table: build/table/enables.spice
