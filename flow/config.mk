@@ -20,7 +20,7 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # Floorplan
-# The power ring needs a core of 100 um a side or more, which the logic fills to a few percent.
+# The power ring needs a core of 100 um a side or more, about three times what the logic needs.
 # The core edges sit on whole sites (0.48 um) and rows (3.78 um), because the floorplan moves
 # them inward to the next ones.
 export DIE_AREA = 0 0 140 140
