@@ -65,6 +65,14 @@ def corner_slacks(sta_log, corner):
     return slacks["setup"], slacks["hold"]
 
 
+def worst_slacks(slacks):
+    """Worst setup and hold slack over the corners, each given as (setup, hold)"""
+    missing = [corner for corner in CORNERS if corner not in slacks]
+    if missing:
+        raise FlowError(f"no slacks at {', '.join(missing)}")
+    return min(setup for setup, _ in slacks.values()), min(hold for _, hold in slacks.values())
+
+
 def core_size(sta_log):
     match = re.search(r"(?m)^sta-core (\d+\.\d+) (\d+\.\d+)$", sta_log)
     if not match:
@@ -185,22 +193,27 @@ def main():
     violations = route_violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
 
     # Time each corner alone
-    setup, hold = [], []
+    slacks = {}
     for corner in CORNERS:
         print(f"flow: timing at the {corner} corner", flush=True)
         log = run_sta(run, flow_home, results, corner)
-        corner_setup, corner_hold = corner_slacks(log, corner)
-        print(f"flow: {corner} setup slack {corner_setup:.3f} ns, hold slack {corner_hold:.3f} ns", flush=True)
-        setup.append(corner_setup)
-        hold.append(corner_hold)
+        slacks[corner] = corner_slacks(log, corner)
+        print(f"flow: {corner} setup slack {slacks[corner][0]:.3f} ns, "
+              f"hold slack {slacks[corner][1]:.3f} ns", flush=True)
+    setup, hold = worst_slacks(slacks)
+
+    # Check the core
+    # The platform's power ring does not fit a core under 100 um a side.
     width, height = core_size(log)
+    if min(width, height) < 100:
+        raise FlowError(f"the core is {width:.2f} um by {height:.2f} um, under 100 um a side")
 
     # Figures
     print(f"flow: {cells} cells, {registers} registers, core {width:.2f} um by {height:.2f} um, "
           f"{time.monotonic() - start:.0f} s")
     print(f"route_violations = {violations}")
-    print(f"setup_slack_ns = {min(setup):.4f}")
-    print(f"hold_slack_ns = {min(hold):.4f}")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
 
 
 if __name__ == "__main__":

@@ -80,9 +80,15 @@ def test_constraint_warning_fails():
 def test_worst_of_both_corners_in_either_order():
     slow = run.corner_slacks(sta_log("slow", "0.5050", "0.1833"), "slow")
     fast = run.corner_slacks(sta_log("fast", "1.0166", "0.1228"), "fast")
-    for first, second in ((slow, fast), (fast, slow)):
-        assert min(first[0], second[0]) == 0.5050
-        assert min(first[1], second[1]) == 0.1228
+    assert run.worst_slacks({"slow": slow, "fast": fast}) == (0.5050, 0.1228)
+    assert run.worst_slacks({"fast": fast, "slow": slow}) == (0.5050, 0.1228)
+    assert run.worst_slacks({"slow": (1.0, -0.2), "fast": (-0.3, 0.4)}) == (-0.3, -0.2)
+    assert run.worst_slacks({"slow": (-0.3, 0.4), "fast": (1.0, -0.2)}) == (-0.3, -0.2)
+
+
+def test_missing_corner_fails():
+    with pytest.raises(run.FlowError, match="no slacks at fast"):
+        run.worst_slacks({"slow": (0.5, 0.1)})
 
 
 def test_core_size():
