@@ -141,7 +141,7 @@ model-sweep: all
 	rm -rf build/model_sweep
 	signoff sim -j 1 signoff/phovec.toml modelsweep --corner $(MODEL_CORNERS) --out build/model_sweep
 	$(PYTHON) benches/model.py record build/model_sweep doc/model_sweep.txt doc/plots/model_sweep.png \
-		--corners $(MODEL_CORNERS)
+		--corners $(MODEL_CORNERS) --command "make model-sweep on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
 
 # IM3 against overdrive, one mechanism at a time, at three corners (about 40 minutes)
 im3-study: all

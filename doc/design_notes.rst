@@ -152,6 +152,16 @@ testbench printed 67 false failures. The decode is now a function whose result i
 supported" for many specify paths of the kit's Verilog models. The testbench runs without ``-gspecify`` and
 takes no timing from them, so ``tb/run.py`` drops that line alone, and stops on any other ``sorry``.
 
+**Core under 100 um in the flow.** The first flow run, with ``CORE_AREA = 20 20 120 120``, gave a core of 99.84 by
+94.50 um, under the 100 um that the kit's power ring needs, because the floorplan moves the core edges inward to
+whole sites (0.48 um) and rows (3.78 um). The core edges now lie on that grid (19.2 18.9 120 120.96), which gives
+100.80 by 102.06 um, and ``flow/run.py`` refuses a core under 100 um a side.
+
+**Phase path longer in the flow than in the transistor bench.** The routed decoder's worst path from ``phase`` to a
+register is about 2.0 ns at the slow Liberty corner, against the 1.38 ns (1.17 ns path plus 0.21 ns setup) of the
+transient bench, because the flow's pins sit round a 140 um die and placement adds buffers. At the 3.4 ns clock of
+the transient benches it still leaves 1.28 ns of slack (``make flow`` on the sources of commit 02e2523).
+
 Code table
 ----------
 
@@ -182,6 +192,40 @@ by a cyclic shortest path that keeps the signs of each quadrant, the larger comp
 |I| and |Q| monotonic within each quadrant. The table installed by ``make code-table`` on the sources of commit
 0d39710 (``rtl/code_table_corners.txt``) verifies at 0.46 to 1.60 degrees and 0.07 to 0.19 dB RMS over the five
 corners, a worst cost of 0.515 against 0.53 for the table it replaced, with the same mean gains.
+
+Model
+-----
+
+**Gate coupling of an on pair.** The first fit of the Verilog-A vm treated each pair as a series branch with node
+shunts, and left a 0.197 degree RMS difference from the transistors at tt, almost all of it a common offset of
+0.195 degrees. An on switch's channel couples to its gate, and the p and n gates of a pair meet at their driver
+through their rhigh resistors, so a pair that is on adds capacitance between the p and n sides, about 0.3 fF
+between the outputs with every straight pair on. A 0.1 fF error there turns the whole constellation by 0.05
+degrees. Each pair now has a coupling ``cgate`` between the middles of its two channels, fitted with the other
+terms by least squares, and the difference fell to 0.016 degrees at tt (model bench at tt on the sources of
+commit c51286e).
+
+**A pair that does not conduct.** With the gate nets of bits 2 and 3 shorted (the model fault), bit 2 enabled alone
+leaves the shared gate at a third of vdd, and at ss_cold that pair conducts no better on than off, so the fit
+stopped with an error. Such a pair now takes no share of the off branch, and the bench measures the faulted vm.
+The fit still refuses a pair whose admittance does not change at all.
+
+**Where the model fault's short must sit.** Shorting the driver outputs of bits 2 and 3 would leave model_phase
+met, because the stronger driver sets both gates, the vm stays additive and the single-pair runs describe it
+exactly. The planted short joins the gate nets after their rhigh resistors, where each driver pulls through its
+own resistor, so one bit enabled alone sets the shared gate to a third or two thirds of vdd and the sum of the
+single-pair runs no longer matches both bits on. It gave 3.63 degrees at tt and 5.16 at ss_cold, against 0.016
+and 0.012 without it (model bench on a patched copy of the sources of commit 575fc1b).
+
+**Negative off conductance.** The fitted off conductance of each pair is negative (about -16 uS for bit 5). The
+off switch's path through its gate and rhigh to the driver is a T network, whose equivalent branch across the
+switch has a negative real part. The model keeps the fitted value.
+
+**Compression of the model is 5 dB too high.** The model carries only the on switches' Ron modulation, fitted at
+DC with the gate held at its driver. At tt it gives an input P1dB of 17.1 to 17.2 dBm in states 0, 16 and 8,
+against 11.8 to 15.0 dBm on the transistors, because it leaves out the off switches turning on and the junctions
+at large swing. The compression record of ``make model-sweep`` ranks the states and says so, and no figure of the
+datasheet's compression comes from it.
 
 Crossings
 ---------
