@@ -1,5 +1,6 @@
 """Decoder testbench runs: result parsing and known tables"""
 
+import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -7,11 +8,14 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import codetable  # noqa: E402
-import run  # noqa: E402
+
+# Load by path, because the flow and the decoder bench both name their script run.py
+spec = importlib.util.spec_from_file_location("decoder_run", ROOT / "tb" / "run.py")
+run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run)
 
 CHECK_LOG = """\
 FAIL rtl word 7 monotonic_i: |I| 60 -> 62 from word 6 while |cos| 1.0000 -> 0.9952

@@ -1,14 +1,16 @@
 """Reading the decoder flow's reports"""
 
-import sys
+import importlib.util
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "flow"))
 
-import run  # noqa: E402
+# Load by path, because the flow and the decoder bench both name their script run.py
+spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
+run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run)
 
 ROUTE_LOG = """\
 [INFO DRT-0195] Start 0th optimization iteration.
