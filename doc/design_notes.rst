@@ -120,7 +120,9 @@ windows 1.7 ns after each edge it read 1.81 ns at tt (``signoff sim`` on the sou
 and 2 (1.8 and 1.7 ns), whose 47 kohm resistors drive the gate wire above. The tran words are now 3.4 ns apart
 and each window starts 3.0 ns after its edge. On the merged netlist gate_settle_ns read 1.79 ns at tt before
 the driver change above (commit cdf9118), and 2.50 ns at ss_cold after it (commit b79535b), both by ``signoff
-sim``. The CI run of commit 09fe097 gave 1.83 and 2.64 ns.
+sim``. The CI run of commit 09fe097 gave 1.83 and 2.64 ns, and that of commit 07fd1e7, with the present table,
+whose words switch other bits, 1.97 and 2.88 ns. The margin to the window at ss_cold is 0.12 ns, and the post
+withholds its figure if a gate is still moving there.
 
 Decoder
 -------
