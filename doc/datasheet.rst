@@ -202,6 +202,10 @@ the row cannot be met in the circuit. The README gives the range of every figure
 Phase and gain of the 64 states
 -------------------------------
 
+The curves below are drawn by ``benches/characterise.py`` (``make plots``) from the tt runs of the sparam, p1db and
+tran benches in the CI run of commit 07fd1e7, and the layout by ``layout/plot.py`` (``make layout-plot``) from the
+drawn GDS. Draw them again after a change that moves a figure.
+
 .. image:: plots/states.png
 
 The left plot gives the phase of each state against state 0 from 26 to 32 GHz, and the right plot its
