@@ -11,6 +11,40 @@ BITS = 6
 PATHS = ("i", "q")
 GROUPS = ("i_straight_n", "i_cross_n", "q_straight_n", "q_cross_n")
 
+# Core in each state of a code file, S-parameters at four 50 ohm ports, for the command benches
+CORE_DECK = """* {title}
+{preamble}
+.include {header}
+.include {netlist}
+.include {root}/spice/phovec_core.spice
+.include {root}/benches/enables.spice
+.include {codes}
+
+vpa_p rf_a_p 0 dc 0 ac 1 portnum 1 z0 50
+vpa_n rf_a_n 0 dc 0 ac 1 portnum 2 z0 50
+vpb_p rf_b_p 0 dc 0 ac 1 portnum 3 z0 50
+vpb_n rf_b_n 0 dc 0 ac 1 portnum 4 z0 50
+vsup vdd 0 {{vdd}}
+xdut rf_a_p rf_a_n rf_b_p rf_b_n {enables} vdd 0 phovec_core
+
+.control
+shell rm -f {output}
+set appendwrite
+let vsupply = @vsup[dc]
+let state = 0
+while state < {count}
+  foreach enable $table_enables
+    let level = table_{{$enable}}[state] * vsupply
+    alter ve_{{$enable}} dc = level
+  end
+  sp lin {points} {start} {stop}
+  wrdata {output} S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+  let state = state + 1
+end
+.endc
+.end
+"""
+
 
 class TableError(ValueError):
     pass

@@ -64,39 +64,6 @@ let high = @vsup[dc]
 .end
 """
 
-CORE_DECK = """* core with the {view} vm at {corner}
-{preamble}
-.include {header}
-.include {netlist}
-.include {root}/spice/phovec_core.spice
-.include {root}/benches/enables.spice
-.include {codes}
-
-vpa_p rf_a_p 0 dc 0 ac 1 portnum 1 z0 50
-vpa_n rf_a_n 0 dc 0 ac 1 portnum 2 z0 50
-vpb_p rf_b_p 0 dc 0 ac 1 portnum 3 z0 50
-vpb_n rf_b_n 0 dc 0 ac 1 portnum 4 z0 50
-vsup vdd 0 {{vdd}}
-xdut rf_a_p rf_a_n rf_b_p rf_b_n {enables} vdd 0 phovec_core
-
-.control
-shell rm -f {output}
-set appendwrite
-let vsupply = @vsup[dc]
-let state = 0
-while state < {count}
-  foreach enable $table_enables
-    let level = table_{{$enable}}[state] * vsupply
-    alter ve_{{$enable}} dc = level
-  end
-  sp lin {points} {start} {stop}
-  wrdata {output} S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
-  let state = state + 1
-end
-.endc
-.end
-"""
-
 COMPRESSION_DECK = """* core with the model vm, input compression at 28 GHz at {corner}
 {preamble}
 .include {header}
@@ -358,10 +325,10 @@ def core_states(folder, view, header, netlist, codes, start=CENTRE_HZ, stop=CENT
     output = f"core_{view}.txt"
     enables = " ".join(codetable.node(each) for each in codetable.enable_names())
     print(f"model: simulating the core with the {view} vm in {len(codes)} states", file=sys.stderr)
-    run_ngspice(folder, f"core_{view}.sp", CORE_DECK.format(
-        view=view, corner=os.environ.get("SIGNOFF_CORNER", "?"), preamble=preamble, header=header, netlist=netlist,
-        root=ROOT, codes=codes_path, enables=enables, output=output, count=len(codes), points=points,
-        start=f"{start:.6g}", stop=f"{stop:.6g}"))
+    run_ngspice(folder, f"core_{view}.sp", codetable.CORE_DECK.format(
+        title=f"core with the {view} vm at {os.environ.get('SIGNOFF_CORNER', '?')}", preamble=preamble,
+        header=header, netlist=netlist, root=ROOT, codes=codes_path, enables=enables, output=output,
+        count=len(codes), points=points, start=f"{start:.6g}", stop=f"{stop:.6g}"))
     frequency, single = measure.read_sparameters(folder / output, len(codes))
     if len(frequency) != points:
         raise ModelError(f"{output}: {len(frequency)} frequencies a state, not {points}")

@@ -27,38 +27,6 @@ RECORD_NAME = "code_table_corners.txt"
 SWEEP_NAME = "sweep.csv"
 VERIFY_NAME = "verify.csv"
 
-DECK = """* code table simulation at {corner}
-.include {header}
-.include {netlist}
-.include {root}/spice/phovec_core.spice
-.include {root}/benches/enables.spice
-.include {codes}
-
-vpa_p rf_a_p 0 dc 0 ac 1 portnum 1 z0 50
-vpa_n rf_a_n 0 dc 0 ac 1 portnum 2 z0 50
-vpb_p rf_b_p 0 dc 0 ac 1 portnum 3 z0 50
-vpb_n rf_b_n 0 dc 0 ac 1 portnum 4 z0 50
-vsup vdd 0 {{vdd}}
-xdut rf_a_p rf_a_n rf_b_p rf_b_n {enables} vdd 0 phovec_core
-
-.control
-shell rm -f {output}
-set appendwrite
-let vsupply = @vsup[dc]
-let state = 0
-while state < {count}
-  foreach enable $table_enables
-    let level = table_{{$enable}}[state] * vsupply
-    alter ve_{{$enable}} dc = level
-  end
-  sp lin 1 {frequency} {frequency}
-  wrdata {output} S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
-  let state = state + 1
-end
-.endc
-.end
-"""
-
 
 class SearchError(ValueError):
     pass
@@ -83,9 +51,10 @@ def simulate(folder, name, codes):
     enables = " ".join(codetable.node(each) for each in codetable.enable_names())
     deck = folder / f"{name}.sp"
     output = f"{name}.txt"
-    deck.write_text(DECK.format(corner=os.environ.get("SIGNOFF_CORNER", "?"), header=os.environ["SIGNOFF_HEADER"],
-                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, codes=codes_path, enables=enables,
-                                output=output, count=len(codes), frequency=CENTRE_HZ))
+    deck.write_text(codetable.CORE_DECK.format(
+        title=f"code table simulation at {os.environ.get('SIGNOFF_CORNER', '?')}", preamble="",
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, codes=codes_path,
+        enables=enables, output=output, count=len(codes), points=1, start=CENTRE_HZ, stop=CENTRE_HZ))
     print(f"code_table: simulating {len(codes)} code pairs ({name})", file=sys.stderr)
     log = folder / f"{name}.log"
     with open(log, "w") as handle:

@@ -46,13 +46,7 @@ module reset_tb;
         forever #(PERIOD_NS / 2) clk[3] = ~clk[3];
     end
 
-    function automatic logic [23:0] table_enables(input logic [13:0] code);
-        logic       i_sign, q_sign;
-        logic [5:0] i_mag, q_mag;
-        {i_sign, i_mag, q_sign, q_mag} = code;
-        return {~(i_mag & {6{~i_sign}}), ~(i_mag & {6{i_sign}}),
-                ~(q_mag & {6{~q_sign}}), ~(q_mag & {6{q_sign}})};
-    endfunction
+    `include "table_enables.svh"
 
     // Note unknown bits and any known bit that differs from word 0
     // Each case is copied out first, because Icarus gives $isunknown of a bit of an unpacked array

@@ -83,7 +83,7 @@ def simulate(out, top, run, kind, sources, table, netlist):
     """Compile and run one testbench on one view; returns (failures, count)."""
     name = f"{top}_{run}"
     image = out / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image), "-s", top,
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(image), "-s", top,
                "-P", f'{top}.TABLE_FILE="{table}"', "-P", f'{top}.RUN="{run}"']
     if netlist:
         command.append("-DNETLIST")
