@@ -86,10 +86,11 @@ low the enables hold, and the clock may stop, because the decoder and drivers dr
 The settling times are gate_settle_ns of the tran bench in the CI run of commit 07fd1e7. The transient benches
 load a word every 3.4 ns and measure the phase 3.0 ns after each edge, and the decoder is timed in the stock
 OpenROAD flow for the same 3.4 ns clock, with ``phase`` and ``load`` changing 0.1 to 0.2 ns after an edge.
-In transistor simulation the decoder needs 1.38 ns from ``phase`` to the clock edge at the slow Liberty corner
-(1.17 ns of path and 0.21 ns of setup). In the routed decoder the path from ``phase`` to a register is about
-2.0 ns at the slow corner, because the flow's pins sit round a 140 um die, and the worst setup slack is still
-0.50 ns. During a word change the old and new enables overlap for part of the settling time, so the phase passes
+On the unplaced synthesised netlist the decoder needs 1.38 ns from ``phase`` to the clock edge at the slow Liberty
+corner (1.17 ns of path and 0.21 ns of setup, OpenSTA, design notes). In the routed decoder the path from
+``phase`` to a register is about 2.0 ns at the slow corner, because the flow's pins sit round a 140 um die
+(``make flow`` on the sources of commit 02e2523), and the worst setup slack of the flow bench is 0.50 ns (CI run
+of commit 07fd1e7). Keep ``phase`` and ``load`` steady from 0.2 ns after one edge to the next edge. During a word change the old and new enables overlap for part of the settling time, so the phase passes
 through other states before it settles. Do not transmit or receive in that time.
 
 Results

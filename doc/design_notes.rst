@@ -159,9 +159,10 @@ takes no timing from them, so ``tb/run.py`` drops that line alone, and stops on 
 whole sites (0.48 um) and rows (3.78 um). The core edges now lie on that grid (19.2 18.9 120 120.96), which gives
 100.80 by 102.06 um, and ``flow/run.py`` refuses a core under 100 um a side.
 
-**Phase path longer in the flow than in the transistor bench.** The routed decoder's worst path from ``phase`` to a
-register is about 2.0 ns at the slow Liberty corner, against the 1.38 ns (1.17 ns path plus 0.21 ns setup) of the
-transient bench, because the flow's pins sit round a 140 um die and placement adds buffers. At the 3.4 ns clock of
+**Phase path longer in the flow than in the synthesised netlist.** The routed decoder's worst path from ``phase`` to
+a register is about 2.0 ns at the slow Liberty corner, against the 1.38 ns (1.17 ns path plus 0.21 ns setup) that
+OpenSTA gave on the unplaced synthesised netlist (see "Setup time of the decoder"), because the flow's pins sit
+round a 140 um die and placement adds buffers. At the 3.4 ns clock of
 the transient benches it still leaves 1.28 ns of slack (``make flow`` on the sources of commit 02e2523).
 
 Code table
