@@ -90,7 +90,8 @@ On the unplaced synthesised netlist the decoder needs 1.38 ns from ``phase`` to 
 corner (1.17 ns of path and 0.21 ns of setup, OpenSTA, design notes). In the routed decoder the path from
 ``phase`` to a register is about 2.0 ns at the slow corner, because the flow's pins sit round a 140 um die
 (``make flow`` on the sources of commit 02e2523), and the worst setup slack of the flow bench is 0.50 ns (CI run
-of commit 07fd1e7). Keep ``phase`` and ``load`` steady from 0.2 ns after one edge to the next edge. During a word change the old and new enables overlap for part of the settling time, so the phase passes
+of commit 07fd1e7). Change ``phase`` and ``load`` between 0.1 and 0.2 ns after a rising edge, as the flow's
+constraints assume. During a word change the old and new enables overlap for part of the settling time, so the phase passes
 through other states before it settles. Do not transmit or receive in that time.
 
 Results
