@@ -233,9 +233,10 @@ datasheet's compression comes from it.
 Crossings
 ---------
 
-``make crossings`` on the sources of commit 09fe097, once, ran sparam and vmcodes at the four AC crossings and
-tran at the decoder's, each as its own ``signoff sim`` (build/crossings/summary.md). Every binding row held, so no
-block needed mending and no row was added:
+``make crossings`` ran sparam and vmcodes at the four AC crossings and tran at the decoder's, each as its own
+``signoff sim`` (build/crossings/summary.md), first on the sources of commit 09fe097 and again on those of
+commit 28ef904, after the code table was chosen with state 0 on the I axis. Every binding row held both times, so
+no block needed mending and no row was added. The second run gave:
 
 .. list-table::
    :header-rows: 1
@@ -247,35 +248,35 @@ block needed mending and no row was added:
      - S11, S22 worst
      - vm order errors
    * - ss MOS, -40 C, 1.32 V, bcs passives
-     - 1.18 deg
-     - 0.18 dB
+     - 1.14 deg
+     - 0.16 dB
      - -15.7 dB
-     - -16.6, -17.4 dB
+     - -16.3, -17.4 dB
      - 0
    * - ff MOS, 85 C, 1.08 V, wcs passives
-     - 1.14 deg
+     - 1.15 deg
      - 0.11 dB
      - -16.8 dB
-     - -15.2, -13.4 dB
+     - -15.1, -13.2 dB
      - 0
    * - tt MOS, 27 C, 1.2 V, wcs passives
-     - 1.16 deg
-     - 0.15 dB
+     - 1.15 deg
+     - 0.13 dB
      - -15.8 dB
-     - -14.8, -14.2 dB
+     - -14.6, -13.9 dB
      - 0
    * - tt MOS, 27 C, 1.2 V, bcs passives
-     - 0.81 deg
-     - 0.15 dB
+     - 0.77 deg
+     - 0.14 dB
      - -16.5 dB
-     - -17.1, -17.6 dB
+     - -16.8, -17.4 dB
      - 0
 
-The decoder's crossing (ss MOS, -40 C, 1.08 V, bcs passives) gave a worst tran phase error of 1.92 degrees with
-every enable at its table level, and gate_settle_ns of 1.88 ns. The stretch row on the RMS phase error across
-the band was missed at two crossings, 2.88 degrees (tt with wcs passives) and 2.71 degrees (ff at 1.08 V with wcs
+The decoder's crossing (ss MOS, -40 C, 1.08 V, bcs passives) gave a worst tran phase error of 2.08 degrees with
+every enable at its table level, and gate_settle_ns of 2.01 ns. The stretch row on the RMS phase error across
+the band was missed at two crossings, 2.85 degrees (tt with wcs passives) and 2.69 degrees (ff at 1.08 V with wcs
 passives), against 2.6. It gates nothing. The table is chosen at the five corners, where process and passives
-move together, so a crossing that splits them sees up to 2.3 times the tt phase error.
+move together, so a crossing that splits them sees up to 2.5 times the tt phase error.
 
 Benches
 -------

@@ -75,9 +75,9 @@ the run caught each:
 | one quadrant of the code table with its I and Q codes exchanged | rtl/code_table.mem | decoder_failures (154) |
 | one unit of bit 4 left out of the drawn row | layout/vm.tcl | lvs of signoff/vm.toml |
 
-The crossings of supply, temperature, process and passives (`make crossings`, once, outside CI) are in the design
-notes, and they ran on the code table that preceded the present one. The code table's five-corner record is
-`rtl/code_table_corners.txt`, and the model's record of every state across the band at the five corners is
+The crossings of supply, temperature, process and passives (`make crossings`, outside CI, on the sources of
+commit 28ef904) are in the design notes. The code table's five-corner record is `rtl/code_table_corners.txt`,
+and the model's record of every state across the band at the five corners is
 `doc/model_sweep.txt`.
 
 ## Ports
