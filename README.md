@@ -20,7 +20,8 @@ sums them. A registered decoder turns the 6-bit phase word into the 24 active-lo
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit 07fd1e7 (2026-12-21), which runs
-`signoff run` on signoff/phovec.toml and signoff/vm.toml. The I-path vm is drawn, and its extracted netlist
+`signoff run` on signoff/phovec.toml and signoff/vm.toml. The `.ci/run` of commit 373c71c, after a refactor of
+the command benches' decks and the crossings, gave every figure again unchanged, in 1207 s. The I-path vm is drawn, and its extracted netlist
 (capacitance only, unit switches of each bit merged) serves both paths of every bench, so every analog row below
 is judged on the extracted vm. The hybrid and combiner are lumped models with Q = 15 and stay schematics by
 design, and the decoder is its synthesised cell netlist. signoff's table marks such rows "met on the schematic"
