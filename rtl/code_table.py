@@ -224,8 +224,7 @@ def ordered(options, costs, angles_deg):
 
     A cyclic shortest path: each option of state 0 starts a path that must come back to it."""
     states = len(options)
-    count = [len(each) for each in options]
-    total = np.full((count[0], count[0]), np.inf)
+    total = np.full((len(options[0]), len(options[0])), np.inf)
     np.fill_diagonal(total, costs[0])
     back = []
     for state in range(1, states + 1):
