@@ -119,6 +119,7 @@ def shifter_figures(frequency, differential, states, centre=28e9):
     differential = np.asarray(differential)
     transfer = np.array([at_frequency(frequency, each[:, 1, 0], centre) for each in differential])
     band = [rms(phase_errors_deg(differential[:, index, 1, 0], states)) for index in range(len(frequency))]
+    forward, reverse = differential[:, :, 1, 0], differential[:, :, 0, 1]
     return {
         "phase_rms_deg": rms(phase_errors_deg(transfer, states)),
         "gain_rms_db": rms(gain_errors_db(transfer)),
@@ -126,6 +127,7 @@ def shifter_figures(frequency, differential, states, centre=28e9):
         "s11_max_db": float(np.max(db(differential[:, :, 0, 0]))),
         "s22_max_db": float(np.max(db(differential[:, :, 1, 1]))),
         "phase_rms_band_deg": max(band),
+        "reciprocity_error_max": float(np.max(np.abs(forward - reverse) / np.abs(forward))),
     }
 
 

@@ -127,6 +127,17 @@ def test_band_figure_takes_the_worst_frequency_in_either_order():
         assert measure.shifter_figures(frequency, differential, STATES)["phase_rms_band_deg"] == pytest.approx(4.0, rel=1e-6)
 
 
+def test_reciprocity_takes_the_worst_state_in_either_order():
+    frequency = np.array([26e9, 28e9])
+    for bad in (0, 63):
+        differential = np.full((64, 2, 2, 2), 0.01, dtype=complex)
+        differential[:, :, 1, 0] = 0.1 * np.exp(1j * np.deg2rad(STATES * 5.625))[:, None]
+        differential[:, :, 0, 1] = differential[:, :, 1, 0]
+        differential[bad, 1, 0, 1] *= 1 + 0.02j
+        differential[31, 0, 0, 1] *= 1.005
+        assert measure.shifter_figures(frequency, differential, STATES)["reciprocity_error_max"] == pytest.approx(0.02)
+
+
 # Files
 
 def test_missing_sparameter_file(tmp_path):
