@@ -9,6 +9,8 @@ import numpy as np
 import measure
 
 STATES = (0, 16, 8)
+# file prefix of each input port
+PORTS = {"a": "p1db", "b": "p1db_reverse"}
 CARRIER_HZ = 28e9
 TONES_HZ = (27.5e9, 28.5e9)
 PRODUCTS_HZ = (26.5e9, 29.5e9)
@@ -53,10 +55,21 @@ def im3_dbc(time, output, window=2e-9, settle=0.3e-9):
 
 
 def worst_state(points):
-    """The state of lowest input P1dB."""
+    """The state of lowest input P1dB, keyed as the points are."""
     if not points:
         raise measure.MeasureError("no compression points")
     return min(points, key=points.get)
+
+
+def compression(folder, prefix, state):
+    """Input P1dB of one ramp run, or the top of the sweep where it does not compress by 1 dB."""
+    pin, pout = sweep(*read_run(folder / f"{prefix}_{state}.txt"))
+    point = measure.compression_point(pin, pout)
+    if point is None:
+        print(f"p1db: {prefix} state {state} is not compressed by 1 dB at {pin[-1]:.1f} dBm, the top of the sweep, "
+              "which stands as its figure", file=sys.stderr)
+        return float(pin[-1])
+    return point
 
 
 def main():
@@ -64,22 +77,20 @@ def main():
     print(f"p1db: reading {folder}", file=sys.stderr)
     try:
         points = {}
-        for state in STATES:
-            pin, pout = sweep(*read_run(folder / f"p1db_{state}.txt"))
-            point = measure.compression_point(pin, pout)
-            if point is None:
-                print(f"p1db: state {state} is not compressed by 1 dB at {pin[-1]:.1f} dBm, the top of the sweep, "
-                      "which stands as its figure", file=sys.stderr)
-                point = float(pin[-1])
-            print(f"p1db: state {state} input P1dB {point:.2f} dBm", file=sys.stderr)
-            points[state] = point
+        for port, prefix in PORTS.items():
+            for state in STATES:
+                points[port, state] = compression(folder, prefix, state)
+                print(f"p1db: state {state} from port {port}, input P1dB {points[port, state]:.2f} dBm", file=sys.stderr)
         time, _, output = read_run(folder / "twotone.txt")
         im3 = im3_dbc(time, output)
     except measure.MeasureError as error:
         sys.exit(f"p1db: {error}")
-    worst = worst_state(points)
-    print(f"ip1db_dbm = {points[worst]:.4g}")
-    print(f"worst_state = {worst}")
+    port, state = worst_state(points)
+    print(f"p1db: worst is state {state} from port {port}", file=sys.stderr)
+    print(f"ip1db_dbm = {points[port, state]:.4g}")
+    print(f"worst_state = {state}")
+    for each in PORTS:
+        print(f"ip1db_port_{each}_dbm = {min(points[each, state] for state in STATES):.4g}")
     print(f"im3_dbc = {im3:.4g}")
     print(f"ip1db_ron_model_dbm = {measure.ron_model_ip1db(TONE_DBM, im3):.4g}")
 

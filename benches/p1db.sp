@@ -10,12 +10,18 @@ vramp_on ramp_on 0 dc 1
 vtone_on tone_on 0 dc 0
 bdrive drive 0 v = v(ramp_on) * ramp_start_volts * pwr(10, ramp_decades * time / ramp_seconds) * sin(2 * pi * 28e9 * time)
 + + v(tone_on) * tone_volts * (sin(2 * pi * 27.5e9 * time) + sin(2 * pi * 28.5e9 * time))
-bcarrier_p carrier_p 0 v = 0.5 * v(drive)
-bcarrier_n carrier_n 0 v = -0.5 * v(drive)
-rsource_p carrier_p rf_a_p 50
-rsource_n carrier_n rf_a_n 50
-rload_p rf_b_p 0 50
-rload_n rf_b_n 0 50
+
+* A source at each port, so that either can be the input. The idle one is a 50 ohm load.
+vport_a port_a 0 dc 1
+vport_b port_b 0 dc 0
+bcarrier_a_p carrier_a_p 0 v = 0.5 * v(port_a) * v(drive)
+bcarrier_a_n carrier_a_n 0 v = -0.5 * v(port_a) * v(drive)
+bcarrier_b_p carrier_b_p 0 v = 0.5 * v(port_b) * v(drive)
+bcarrier_b_n carrier_b_n 0 v = -0.5 * v(port_b) * v(drive)
+rsource_a_p carrier_a_p rf_a_p 50
+rsource_a_n carrier_a_n rf_a_n 50
+rsource_b_p carrier_b_p rf_b_p 50
+rsource_b_n carrier_b_n rf_b_n 50
 
 vsup vdd 0 {vdd}
 xdut rf_a_p rf_a_n rf_b_p rf_b_n
@@ -25,9 +31,9 @@ xdut rf_a_p rf_a_n rf_b_p rf_b_n
 .control
 shell rm -f p1db_*.txt twotone.txt
 let vsupply = @vsup[dc]
-save drive rf_b_p rf_b_n
+save drive rf_a_p rf_a_n rf_b_p rf_b_n
 
-* full-scale I, full-scale Q and a diagonal state
+* full-scale I, full-scale Q and a diagonal state, from port A
 foreach state 0 16 8
   foreach enable $table_enables
     let level = table_{$enable}[$state] * vsupply
@@ -36,6 +42,20 @@ foreach state 0 16 8
   tran 0.5p 5.2n 0 1p
   wrdata p1db_{$state}.txt v(drive) v(rf_b_p) v(rf_b_n)
 end
+
+* the same states from port B, because transmit may enter either port
+alter vport_a dc = 0
+alter vport_b dc = 1
+foreach state 0 16 8
+  foreach enable $table_enables
+    let level = table_{$enable}[$state] * vsupply
+    alter ve_{$enable} dc = level
+  end
+  tran 0.5p 5.2n 0 1p
+  wrdata p1db_reverse_{$state}.txt v(drive) v(rf_a_p) v(rf_a_n)
+end
+alter vport_a dc = 1
+alter vport_b dc = 0
 
 * two tones of 0 dBm each, full-scale I, for the Ron-modulation estimate
 alter vramp_on dc = 0

@@ -209,6 +209,40 @@ def test_p1db_worst_state_in_either_order():
         p1db.worst_state({})
 
 
+def test_p1db_worst_port_in_either_order():
+    assert p1db.worst_state({("a", 0): 11.7, ("b", 0): 9.2, ("a", 8): 12.5}) == ("b", 0)
+    assert p1db.worst_state({("b", 8): 12.5, ("a", 16): 9.0, ("b", 16): 13.0}) == ("a", 16)
+
+
+def write_p1db_folder(folder, ports, state_points):
+    for port in ports:
+        for state, point in state_points.items():
+            time, drive, output = compressing_run(point)
+            write_columns(folder / f"{p1db.PORTS[port]}_{state}.txt", time, [drive, output, -output])
+    time = np.arange(0, 2.5e-9, 0.5e-12)
+    tones = np.sin(2 * np.pi * 27.5e9 * time) + np.sin(2 * np.pi * 28.5e9 * time)
+    write_columns(folder / "twotone.txt", time, [tones, tones / 2, -tones / 2])
+
+
+def test_p1db_figures_from_both_ports(tmp_path, monkeypatch, capsys):
+    write_p1db_folder(tmp_path, "a", {0: 12.0, 16: 12.0, 8: 12.0})
+    write_p1db_folder(tmp_path, "b", {0: 12.0, 16: 7.0, 8: 12.0})
+    monkeypatch.setattr(sys, "argv", ["p1db.py", str(tmp_path)])
+    p1db.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["ip1db_dbm"]) == pytest.approx(7.0, abs=0.3)
+    assert figures["worst_state"] == "16"
+    assert float(figures["ip1db_port_a_dbm"]) == pytest.approx(12.0, abs=0.3)
+    assert float(figures["ip1db_port_b_dbm"]) == pytest.approx(7.0, abs=0.3)
+
+
+def test_p1db_without_the_port_b_runs_fails(tmp_path, monkeypatch):
+    write_p1db_folder(tmp_path, "a", {0: 12.0, 16: 12.0, 8: 12.0})
+    monkeypatch.setattr(sys, "argv", ["p1db.py", str(tmp_path)])
+    with pytest.raises(SystemExit, match="p1db_reverse_0"):
+        p1db.main()
+
+
 def test_im3_of_known_cubic():
     time = np.arange(0, 2.5e-9, 0.5e-12)
     tones = np.sin(2 * np.pi * 27.5e9 * time) + np.sin(2 * np.pi * 28.5e9 * time)
