@@ -127,16 +127,18 @@ def compression_plot(folder, p1db_folder):
     import p1db
 
     figure, axis = plt.subplots(figsize=(5, 4))
-    for state in p1db.STATES:
-        time, drive, output = p1db.read_run(p1db_folder / f"p1db_{state}.txt")
-        pin, pout = p1db.sweep(time, drive, output)
-        gain = pout - pin
-        axis.plot(pin, gain - gain[:10].mean(), linewidth=0.8, label=f"state {state}")
+    for (port, prefix), style in zip(p1db.PORTS.items(), ("-", "--")):
+        for state, colour in zip(p1db.STATES, ("C0", "C1", "C2")):
+            time, drive, output = p1db.read_run(p1db_folder / f"{prefix}_{state}.txt")
+            pin, pout = p1db.sweep(time, drive, output)
+            gain = pout - pin
+            axis.plot(pin, gain - gain[:10].mean(), style, color=colour, linewidth=0.8,
+                      label=f"state {state}, port {port.upper()}")
     axis.axhline(-1.0, color="grey", linewidth=0.6)
     axis.set(xlabel="Available input power (dBm)", ylabel="Gain against small signal (dB)", title="Compression at 28 GHz")
     axis.set_ylim(-3, 0.5)
     axis.grid(alpha=0.3)
-    axis.legend()
+    axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(folder / "compression.png", dpi=90)
     plt.close(figure)
