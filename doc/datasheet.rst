@@ -3,7 +3,8 @@ phovec datasheet
 
 phovec shifts the phase of a 28 GHz signal in 64 states of 5.625 degrees between two 100 ohm differential ports,
 on IHP SG13G2. It is meant for the beamforming element of a TDD phased array. The network is passive and
-reciprocal, so one cell serves transmit and receive and either port can be the input.
+reciprocal, so one cell serves transmit and receive and either port can be the input. Port A takes about
+3 dB more power before it compresses, so connect the direction of higher power, normally transmit, to port A.
 
 Design
 ------
@@ -136,9 +137,9 @@ No trim is applied. The limits are the specification's.
      - -12.5 dB
      - ss_hot
      - extracted
-   * - Input P1dB, worst state, 28 GHz
+   * - Input P1dB, worst state, from either port, 28 GHz
      - at least +5 dBm
-     - +8.9 dBm
+     - +6.2 dBm (port B)
      - ss_hot
      - extracted
    * - IM3 slope against amplitude, share of the Ron-modulation model's
@@ -191,11 +192,17 @@ No trim is applied. The limits are the specification's.
      - 2.78 deg (missed)
      - ss_hot
      - extracted
-   * - Stretch: input P1dB
+   * - Stretch: input P1dB, from either port
      - at least +10 dBm
-     - +8.9 dBm (missed)
+     - +6.2 dBm (missed)
      - ss_hot
      - extracted
+
+The input P1dB figures come from ``signoff sim signoff/phovec.toml p1db --corner CORNER`` on commit 40cae6d, one
+run a corner, which ramp each state from port A and then from port B. Port B is worst at every corner, at +6.2
+dBm (ss_hot) to +12.2 dBm (ff_cold), and port A gives +8.9 dBm (ss_hot) to +15.0 dBm (ff_cold). The stretch
+limit is missed at tt, ss_cold and ss_hot. The network is reciprocal: abs(Sdd21 - Sdd12) stays below 3.4e-5 of
+abs(Sdd21) over the 64 states and the band at tt (``signoff sim`` of sparam on commit 2b7981f).
 
 The IM3 slope against overdrive stays unmet after three recorded attempts (design notes): the model's own
 square-law switch, placed between the impedances around the vm, reads only 0.61 to 0.71 of the model's slope, so
@@ -204,8 +211,8 @@ the row cannot be met in the circuit. The README gives the range of every figure
 Phase and gain of the 64 states
 -------------------------------
 
-The curves below are drawn by ``benches/characterise.py`` (``make plots``) from the tt runs of the sparam, p1db and
-tran benches in the CI run of commit 07fd1e7, and the layout by ``layout/plot.py`` (``make layout-plot``) from the
+The curves below are drawn by ``benches/characterise.py`` (``make plots``) from the tt runs of the sparam and
+tran benches in the CI run of commit 07fd1e7 and the tt run of the p1db bench on commit 40cae6d, and the layout by ``layout/plot.py`` (``make layout-plot``) from the
 drawn GDS. Draw them again after a change that moves a figure.
 
 .. image:: plots/states.png
@@ -237,8 +244,10 @@ Compression
 .. image:: plots/compression.png
 
 Gain against available input power at 28 GHz, tt, in the full-scale I state (0), the full-scale Q state (16) and
-a diagonal state (8), from the p1db bench's power ramp. The diagonal state compresses first at every corner,
-and gives the worst input P1dB, +12.3 dBm at tt and +8.9 dBm at ss_hot.
+a diagonal state (8), from the p1db bench's power ramp into port A (solid) and into port B (dashed). The
+diagonal state compresses first at every corner. From port A its input P1dB is +12.3 dBm at tt and +8.9 dBm at
+ss_hot, and from port B +9.4 dBm and +6.2 dBm. Port B compresses 2.5 to 3.0 dB earlier, because the vm's
+output nodes carry 100 ohm terminations against 50 ohm at its inputs and swing more for the same power.
 
 Word changes
 ------------

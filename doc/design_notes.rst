@@ -319,6 +319,18 @@ taken by ngspice as output redirected to a file named ``0``, so every enable lev
 ``alter`` failed. The deck uses ``lt``, and a code column written beside each transmission lets the post confirm
 that the codes ran from -63 to +63 in order.
 
+**Compression measured from one port only.** The p1db bench drove port A alone, while the datasheet offered
+either port as the input of a reciprocal cell. Driven from port B, every state compresses 2.5 to 3.0 dB earlier
+at every corner, and the worst input P1dB falls from +8.9 to +6.2 dBm (state 8, ss_hot), still above the
+specification's +5 dBm (``signoff sim`` of p1db at each corner on commit 40cae6d). An AC deck made from the
+p1db run at ss_hot, and not kept, gives the cause. Per volt of source, the I vm's driven nodes swing 0.291 V
+from port A (its inputs) and 0.364 V from port B (its outputs) in state 8, and 0.338 V and 0.459 V in state 16,
+because the vm's output terminations are 100 ohm against 50 ohm at its inputs, sized apart for S22. The bench
+now has a source behind 50 ohm at each port, ramps the three states from port A and then from port B, and
+takes the worst of the six. The datasheet asks you to connect the direction of higher power to port A. The
+sparam post prints reciprocity_error_max, the largest of abs(Sdd21 - Sdd12) / abs(Sdd21) over the states and
+the band (3.4e-5 at tt, ``signoff sim`` of sparam on commit 2b7981f).
+
 **IM3 of the vm against overdrive.** With tones of 0 to 8 dBm the vm's IM3 hardly moved with the gate drive
 (0.16 of the Ron-modulation model's slope), because at those levels a mechanism that the model leaves out
 dominates. The tones were lowered to -12 to -4 dBm. The slope against amplitude then is 0.97 of the model's,

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work against the requirements alone, by reviewers who had no part in
 it. They worked concrete cases through it and reported only faults that they could show. A second reading of
-the plan and the specification added the case R-12, and a review of the first circuit added R-13 to R-19. The
+the plan and the specification added the case R-12, a review of the first circuit added R-13 to R-19, and a
+reading of the finished IP against its datasheet added R-20. The
 table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it,
 with what that run has shown so far. Runs named
 ``signoff sim`` were made with ``signoff sim signoff/phovec.toml BENCH --corner CORNER``. "The CI run of commit
@@ -28,8 +29,8 @@ drawn.
      - AC run of bit 5 at 28 GHz and ff_hot, from a deck of the vm alone at code +63 made while sizing it and not
        kept in the project (with the first gate resistors of bits 0 and 1): the gate follows 0.74 of the channel swing
        of an on switch and 0.55 of an off switch with the gate-wire estimate, 0.98 and 0.86 without it. p1db
-       at ff_hot and ss_cold and im3 overdrive slope: in the CI run of commit 07fd1e7, p1db_in is +8.9 dBm at ss_hot,
-       +9.3 dBm at ss_cold and +13.9 dBm at ff_hot (met); im3_slope_overdrive is 0.34 to 0.70 of the model's (missed,
+       at ff_hot and ss_cold and im3 overdrive slope: in the CI run of commit 07fd1e7, p1db_in from port A is +8.9 dBm at ss_hot,
+       +9.3 dBm at ss_cold and +13.9 dBm at ff_hot (met), and from port B 2.5 to 3.0 dB less (R-20); im3_slope_overdrive is 0.34 to 0.70 of the model's (missed,
        pending, R-13 and R-14).
    * - DR-2
      - In the near-diagonal states S22 is one vm's whole reflection, -7.4 dB at 32 GHz with the first sizing.
@@ -101,7 +102,7 @@ drawn.
      - Sized for ten times the gate reactance at 26 GHz at ff_hot (10.5 to 11.5 times for bits 2 to 5). Bits 0
        and 1 take bit 2's resistor, 3 and 6 times, because a longer rhigh loads its gate with more capacitance
        than the gate has (design notes).
-     - p1db and im3 at ff_hot: p1db_in +13.9 dBm at ff_hot, met; im3 amplitude slope 0.97 and overdrive slope
+     - p1db and im3 at ff_hot: p1db_in +13.9 dBm from port A and +11.2 dBm from port B (R-20) at ff_hot, met; im3 amplitude slope 0.97 and overdrive slope
        0.68 of the model's at ff_hot, in the CI run of commit 07fd1e7.
    * - R-12
      - The eight tran words 0, 9, 18 to 63 all have phase[5:3] equal to phase[2:0], so phase bits swapped
@@ -175,3 +176,13 @@ drawn.
        ``spice/phovec_core.spice``.
      - wiring_all_words: 0 in the CI run of commit 07fd1e7 (met), and the planted patch failed it (34) in the
        faults check of the same run.
+   * - R-20
+     - The datasheet offers either port as the input of the reciprocal cell, but the p1db bench drove port A
+       alone. From port B every state compresses 2.5 to 3.0 dB earlier, because the vm's output nodes carry
+       100 ohm terminations against 50 ohm at its inputs and swing more for the same power.
+     - medium
+     - The p1db bench ramps each state from port A and then from port B and takes the worst. The datasheet asks
+       you to connect the direction of higher power to port A. The sparam post prints the reciprocity error.
+     - p1db at every corner, ``signoff sim`` on commit 40cae6d: +6.2 dBm at ss_hot to +12.2 dBm at ff_cold,
+       state 8 from port B (met), against +8.9 to +15.0 dBm from port A. reciprocity_error_max 3.4e-5 at tt
+       (``signoff sim`` of sparam on commit 2b7981f).

@@ -2,8 +2,9 @@
 
 phovec is a phase shifter IP for the beamforming element of a 28 GHz TDD phased array on IHP SG13G2. It gives 64
 states in 5.625 degree steps between two 100 ohm differential ports, draws no bias current in the RF path, and is
-reciprocal, so one cell serves transmit and receive. A differential quadrature hybrid splits the signal into I and
-Q, two X-type switch vector modulators weight each with a signed 6-bit code, and a differential Wilkinson combiner
+reciprocal, so one cell serves transmit and receive. Port A takes about 3 dB more power before it compresses, so
+it should face the direction of higher power. A differential quadrature hybrid splits the signal into I and Q,
+two X-type switch vector modulators weight each with a signed 6-bit code, and a differential Wilkinson combiner
 sums them. A registered decoder turns the 6-bit phase word into the 24 active-low enables of the two modulators.
 
 ```
@@ -35,7 +36,7 @@ is applied anywhere.
 | Mean insertion gain, 28 GHz | at least -26 dB | -17.7 dB | ss_hot | -17.7 to -15.3 | extracted vm | met |
 | S11, worst state, 26 to 32 GHz | at most -8 dB | -15.1 dB | ss_cold | -16.7 to -15.1 | extracted vm | met |
 | S22, worst state, 26 to 32 GHz | at most -8 dB | -12.5 dB | ss_hot | -17.6 to -12.5 | extracted vm | met |
-| Input P1dB, worst state, 28 GHz | at least +5 dBm | +8.9 dBm | ss_hot | 8.9 to 15.0 | extracted vm | met |
+| Input P1dB, worst state, from either port, 28 GHz | at least +5 dBm | +6.2 dBm | ss_hot | 6.2 to 12.2 | extracted vm | met |
 | IM3 slope against amplitude, share of the model's | 0.9 to 1.1 | 0.92 | ss_cold | 0.92 to 0.98 | extracted vm | met |
 | IM3 slope against overdrive, share of the model's | 0.8 to 1.2 | 0.34 | ss_cold | 0.34 to 0.70 | extracted vm | missed, pending after three attempts |
 | Mismatch RMS phase error, 8 states, 16 samples at tt | at most 4 deg | 0.45 deg | sample 13 | 0.26 to 0.45 | extracted vm | met |
@@ -54,7 +55,7 @@ is applied anywhere.
 | vm function: codes -63 to +63 out of order (signoff/vm.toml) | 0 | 0 | | tt, ss_cold, ff_hot | extracted vm | met |
 | vm DRC and LVS (signoff/vm.toml) | 0 errors, match | 0, match | | | layout | met |
 | Stretch: RMS phase error across 26 to 32 GHz | at most 2.6 deg | 2.78 deg | ss_hot | 1.83 to 2.78 | extracted vm | missed at ss_cold and ss_hot |
-| Stretch: input P1dB | at least +10 dBm | +8.9 dBm | ss_hot | 8.9 to 15.0 | extracted vm | missed at ss_cold and ss_hot |
+| Stretch: input P1dB, from either port | at least +10 dBm | +6.2 dBm | ss_hot | 6.2 to 12.2 | extracted vm | missed at tt, ss_cold and ss_hot |
 
 The IM3 slope against overdrive takes the overdrive from the extrapolated threshold of a Ron sweep of one
 switch finger at the same corner (0.558 V at tt, 0.673 V at ss_cold). Against the constant-current threshold,
@@ -62,6 +63,11 @@ also printed, the same run would read 0.71 at tt. The row is out of reach in sit
 switch, placed between the impedances around the vm, reads only 0.61 to 0.71 (design notes, three attempts), so
 it stays on `signoff/pending` with its best figure, 0.70 at ff_cold. The Ron-modulation estimate of input P1dB,
 from a two-tone run of 0 dBm a tone in the p1db bench, is printed beside the ramp figure (13.8 dBm at tt).
+
+The two input P1dB rows are the exception to the run named above. They come from `signoff sim
+signoff/phovec.toml p1db --corner CORNER` on commit 40cae6d, one run a corner, which ramps each state from port A
+and then from port B and takes the worst. Port B is worst at every corner, because the vm's output nodes carry
+100 ohm terminations against 50 ohm at its inputs. From port A alone the range is 8.9 to 15.0 dBm.
 
 `signoff run signoff/phovec.toml` ended `SIGNOFF OPEN`: the one failing item, im3_slope_overdrive, is on
 `signoff/pending`. `signoff run signoff/vm.toml` ended `SIGNOFF PASS`. Six faults are planted as patches, and
@@ -130,8 +136,8 @@ every figure to the specification.
 
 | Bench | Drives | Figures | Longest run |
 |---|---|---|---|
-| sparam | phovec_core, 64 states, S-parameters 26 to 32 GHz, four 50 ohm ports, mixed-mode in scikit-rf | phase_rms_deg gain_rms_db il_mean_db s11_max_db s22_max_db phase_rms_band_deg | 25 s |
-| p1db | phovec_core at 28 GHz, available power ramped from -10 to +25 dBm in states 0, 16 and 8, then two tones | ip1db_dbm and the Ron-model estimate | 317 s |
+| sparam | phovec_core, 64 states, S-parameters 26 to 32 GHz, four 50 ohm ports, mixed-mode in scikit-rf | phase_rms_deg gain_rms_db il_mean_db s11_max_db s22_max_db phase_rms_band_deg reciprocity_error_max | 25 s |
+| p1db | phovec_core at 28 GHz, available power ramped from -10 to +25 dBm in states 0, 16 and 8 from each port, then two tones | ip1db_dbm, the worst of each port and the Ron-model estimate | 522 s |
 | im3 | one vm at code +63, two tones at 27.5 and 28.5 GHz, three amplitudes and three gate drives, and a Ron sweep of one switch finger | amplitude_slope_ratio overdrive_slope_ratio and both thresholds | 56 s |
 | mismatch | phovec_core, states 0, 8 to 56, 28 GHz, one mismatch sample a run | phase_rms_deg gain_rms_db | 3 s |
 | tran | phovec with the transistor decoder, words 0, 11, 22, 29, 39, 44, 49 and 58, 3.4 ns apart, carrier on in each window | phase_error_max_deg, only when every enable equals the table and every I vm gate has settled; gate_settle_ns | 415 s |
@@ -145,7 +151,8 @@ every figure to the specification.
 Each time is the wall time of the slowest run of that bench, one ngspice thread, in the `.ci/run` of commit
 07fd1e7 on 8 cores with the whole run in parallel. That CI run took 1269 s of wall time and 99 CPU minutes: 719 s
 for the rows of signoff/phovec.toml, 384 s for its five planted faults, and about 90 s for signoff/vm.toml with
-its DRC, LVS, vmcodes at three corners and the layout fault.
+its DRC, LVS, vmcodes at three corners and the layout fault. The p1db time is its slowest run alone, at tt on
+commit 40cae6d, which ramps both ports. Driving port B as well added about 200 s to each p1db run.
 
 The AC benches set the enables from the code table through 1 kohm sources. The tran and wiring benches clock
 the words through the transistor-level decoder, which Yosys maps to sg13g2 cells (`rtl/synth.ys`) and
