@@ -165,8 +165,9 @@ drawn.
      - Capacitance only, and the unit switches of each bit merged into one device (294 MOS devices to 49),
        which signoff checks against the schematic and Magic's capacitance.
      - The CI run of commit 07fd1e7 took 1269 s on 8 cores (99 CPU minutes), with the model, decoder and flow
-       benches and five faults, and the slowest runs tran (415 s) and wiring at tt (353 s). Times of each bench in
-       the README.
+       benches and five faults, and the slowest runs tran (415 s) and wiring at tt (353 s). With p1db ramping
+       both ports (R-20), the CI run of commit dfa37e8 took 1555 s (128 CPU minutes), and p1db became the slowest
+       run (633 s at ss_hot). Times of each bench in the README.
    * - R-19
      - Two enable wires exchanged between the core's pins and one vm pass every row, because the wiring bench and
        the tran enable check read the enables at the core's pins.

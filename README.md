@@ -137,7 +137,7 @@ every figure to the specification.
 | Bench | Drives | Figures | Longest run |
 |---|---|---|---|
 | sparam | phovec_core, 64 states, S-parameters 26 to 32 GHz, four 50 ohm ports, mixed-mode in scikit-rf | phase_rms_deg gain_rms_db il_mean_db s11_max_db s22_max_db phase_rms_band_deg reciprocity_error_max | 25 s |
-| p1db | phovec_core at 28 GHz, available power ramped from -10 to +25 dBm in states 0, 16 and 8 from each port, then two tones | ip1db_dbm, the worst of each port and the Ron-model estimate | 522 s |
+| p1db | phovec_core at 28 GHz, available power ramped from -10 to +25 dBm in states 0, 16 and 8 from each port, then two tones | ip1db_dbm, the worst of each port and the Ron-model estimate | 633 s |
 | im3 | one vm at code +63, two tones at 27.5 and 28.5 GHz, three amplitudes and three gate drives, and a Ron sweep of one switch finger | amplitude_slope_ratio overdrive_slope_ratio and both thresholds | 56 s |
 | mismatch | phovec_core, states 0, 8 to 56, 28 GHz, one mismatch sample a run | phase_rms_deg gain_rms_db | 3 s |
 | tran | phovec with the transistor decoder, words 0, 11, 22, 29, 39, 44, 49 and 58, 3.4 ns apart, carrier on in each window | phase_error_max_deg, only when every enable equals the table and every I vm gate has settled; gate_settle_ns | 415 s |
@@ -151,8 +151,10 @@ every figure to the specification.
 Each time is the wall time of the slowest run of that bench, one ngspice thread, in the `.ci/run` of commit
 07fd1e7 on 8 cores with the whole run in parallel. That CI run took 1269 s of wall time and 99 CPU minutes: 719 s
 for the rows of signoff/phovec.toml, 384 s for its five planted faults, and about 90 s for signoff/vm.toml with
-its DRC, LVS, vmcodes at three corners and the layout fault. The p1db time is its slowest run alone, at tt on
-commit 40cae6d, which ramps both ports. Driving port B as well added about 200 s to each p1db run.
+its DRC, LVS, vmcodes at three corners and the layout fault. The p1db bench now ramps both ports, and its time
+is from the `.ci/run` of commit dfa37e8 (633 s at ss_hot, from its deck's start to its post's end). That CI run
+took 1555 s of wall time and 128 CPU minutes: 1014 s for the rows of signoff/phovec.toml, 379 s for its faults,
+and the rest for signoff/vm.toml. Every figure of that run equals the one given above.
 
 The AC benches set the enables from the code table through 1 kohm sources. The tran and wiring benches clock
 the words through the transistor-level decoder, which Yosys maps to sg13g2 cells (`rtl/synth.ys`) and
