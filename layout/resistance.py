@@ -30,7 +30,7 @@ def net_of(node):
 
 
 def read(lines):
-    """Wire resistors {(a, b): ohms summed as conductance} and switch fingers
+    """Wire resistors [(a, b, ohms)] of the RF nets and switch fingers
     [(gate net, terminal a, terminal b, width)] of a flat extracted vm."""
     resistors = []
     switches = []
