@@ -2,17 +2,45 @@
 
 # Each unit X-quad is one vertical strip of diffusion with five contact rows and
 # four gates: out, cp, in_p, sp, out, cn, in_n, sn, out from the top. Units stand
-# side by side, so each gate row is one poly line across a bit's block, and each
-# contact row is collected by one spine. The right half is the left half turned
-# 180 degrees about the centre, so every differential path sees the same wiring.
+# side by side, so each gate row is one poly line across a bit's block. The right
+# half is the left half turned 180 degrees about the centre, so every
+# differential path sees the same wiring.
+#
+# Every contact climbs to the bus of its row at its own unit. The in rows rise on
+# Metal2 teeth to a Metal3 bus over the outer rows, the centre row climbs to a
+# Metal5 line and a TopMetal1 bus over itself, and each outer row reaches a
+# Metal2 bus beyond the in bus on a Metal1 finger. Only one Metal2 line fits in
+# a column at this pitch, so the teeth take it and the outer rows keep to
+# Metal1 under the in bus. Pads of neighbouring rows face each other only over
+# the device's own contacts, because the extraction counts long parallel runs at
+# this pitch as several femtofarads.
 
 set ROW 0.51
 set GAP 1.35
-set HEAD 1.5
-set LEVEL0 2.6
+set INNER 7.4
+set HEAD 4.3
+set LEVEL0 5.4
 set LEVELSTEP 1.0
-set TAPY 18.6
-set VDDY -19.8
+set TAPY 21.4
+set VDDY -22.6
+
+# Buses a side of the row, as y ranges
+set INLO 0.9
+set INHI 2.2
+set OUTLO 2.6
+set OUTHI 3.9
+
+# Centre: out straps at +-STRAP, arms of width ARMW round +-ARMY to the centre rows
+# of the other half at +-LAND, in feeds along INFOOT, TopMetal1 trunks of width TRUNK
+set STRAP 5.5
+set STRAPW 1.4
+set NOTCH 1.4
+set ARMY 5.0
+set ARMW 1.3
+set LAND 8.9
+set TRUNK 1.64
+set INFOOT {-4.0 0.3}
+set FOOTHI 3.0
 
 # Paint and label in um
 proc um {v} {return [format %.3fum $v]}
@@ -38,8 +66,7 @@ proc via {n x y} {
     rect [lindex {x via1 via2 via3 via4} $n] [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
 
-# Stack from metal a up to metal b, with a pad on each metal. The Metal1 pad is
-# only the via's enclosure, because the contact rows are 0.51 um apart.
+# Stack from metal a up to metal b, with a pad on each metal
 proc stack {a b x y} {
     set metals {x m1 m2 m3 m4 m5}
     for {set n $a} {$n <= $b} {incr n} {
@@ -49,6 +76,20 @@ proc stack {a b x y} {
             rect [lindex $metals $n] [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
         }
         if {$n < $b} {via $n $x $y}
+    }
+}
+
+# Array of cuts from metal a up to metal b over a rectangle. Magic fills each via
+# area with cuts; the metals reach 0.05 um past it, and TopMetal1 0.32 um, which
+# with the 0.1 um border of a TopVia1 area gives the 0.42 um enclosure.
+proc cuts {s a b x1 y1 x2 y2} {
+    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
+    set metals {x m1 m2 m3 m4 m5 m6}
+    set vias {x via1 via2 via3 via4 via5}
+    for {set n $a} {$n <= $b} {incr n} {
+        set grow [expr {$n == 6 ? 0.32 : 0.05}]
+        rot $s [lindex $metals $n] [expr {$x1-$grow}] [expr {$y1-$grow}] [expr {$x2+$grow}] [expr {$y2+$grow}]
+        if {$n < $b} {rot $s [lindex $vias $n] $x1 $y1 $x2 $y2}
     }
 }
 
@@ -94,15 +135,14 @@ proc contacts {cell nf} {
     return [list $columns $y1 $y2 $found(polycont)]
 }
 
-# Unit order, nested from the centre: bit 1 next to the centre, then the blocks of
-# bits 2 to 5 outwards, with bit 0 split into its p half at the left end and its n
-# half at the right end, and dummies beyond. Every bit keeps its centroid at the
-# centre. A bit's gate lines reach the next bit's block only at the block's inner
-# end, so the track that joins the two halves of bit k is about as long as the
-# blocks of the bits below it, and the long tracks belong to the large gates.
+# Unit order, nested from the centre: bit 1 next to the centre gap, then the
+# blocks of bits 2 to 5 outwards, with bit 0 split into its p half at the left end
+# and its n half at the right end, and dummies beyond. Every bit keeps its
+# centroid at the centre. A bit's gate lines reach the next bit's block only at
+# the block's inner end, so the long gate tracks belong to the large gates.
 proc blocks {} {
-    global ROW GAP
-    set x [expr {-1.1}]
+    global ROW GAP INNER
+    set x [expr {-$INNER}]
     set found {}
     for {set k 1} {$k <= 5} {incr k} {
         set strips {}
@@ -131,7 +171,7 @@ proc levely {t} {
     return [expr {$LEVEL0 + $t*$LEVELSTEP}]
 }
 
-# Gate line ending in a riser to a contact head outside the strips, where the
+# Gate line ending in a riser to a contact head outside the buses, where the
 # riser stands dx inward of the block's first strip
 proc riser {s xs dx yg yh net k} {
     global heads
@@ -145,6 +185,36 @@ proc riser {s xs dx yg yh net k} {
     lappend heads($net$k) [list [expr {$s*$xr}] [expr {$s*$up*$yh}]]
 }
 
+# Contacts of one strip, in the frame of its half. The in rows lift their via
+# 0.05 um and shift it right, the centre row shifts its via left, so that pads of
+# neighbouring rows overlap only over the device's own contacts.
+proc inrow {s x dir} {
+    global INLO
+    rot $s m1 [expr {$x-0.08}] [expr {$dir*0.35}] [expr {$x+0.21}] [expr {$dir*0.67}]
+    rot $s via1 [expr {$x-0.035}] [expr {$dir*0.46}] [expr {$x+0.165}] [expr {$dir*0.66}]
+    rot $s m2 [expr {$x-0.035}] [expr {$dir*0.415}] [expr {$x+0.165}] [expr {$dir*($INLO+0.25)}]
+    rot $s via2 [expr {$x-0.035}] [expr {$dir*($INLO+0.005)}] [expr {$x+0.165}] [expr {$dir*($INLO+0.205)}]
+}
+
+proc centrerow {s x} {
+    rot $s m1 [expr {$x-0.21}] -0.16 [expr {$x+0.08}] 0.16
+    rot $s via1 [expr {$x-0.165}] -0.1 [expr {$x+0.035}] 0.1
+    foreach v {via2 via3 via4} {
+        rot $s $v [expr {$x-0.475}] -0.1 [expr {$x+0.035}] 0.1
+    }
+    foreach m {m3 m4} {
+        rot $s $m [expr {$x-0.525}] -0.19 [expr {$x+0.085}] 0.19
+    }
+}
+
+proc outerrow {s x dir} {
+    global OUTLO OUTHI
+    set ym [expr {($OUTLO+$OUTHI)/2}]
+    rot $s m1 [expr {$x-0.08}] [expr {$dir*1.1}] [expr {$x+0.08}] [expr {$dir*($ym+0.25)}]
+    rot $s m1 [expr {$x-0.145}] [expr {$dir*($ym-0.25)}] [expr {$x+0.145}] [expr {$dir*($ym+0.25)}]
+    rot $s via1 [expr {$x-0.1}] [expr {$dir*($ym-0.2)}] [expr {$x+0.1}] [expr {$dir*($ym+0.2)}]
+}
+
 # Start the top cell
 cellname create vm
 load vm
@@ -156,11 +226,7 @@ set layout [blocks]
 set outer [lindex [lindex $layout end] end]
 set x0 [expr {$outer - 0.84}]
 set xd [expr {$x0 - 1.36}]
-
-# Terminations, their vss rail and the driver columns beyond the dummies
-set TERMX [expr {5.54 - $xd}]
-set VSSX [expr {$TERMX + 4.0}]
-set X0 [expr {-$TERMX - 17.0}]
+set X0 [expr {$xd - 14.5}]
 
 # Strips, contacts and gate risers of each half
 foreach s {1 -1} {
@@ -168,10 +234,11 @@ foreach s {1 -1} {
     foreach {k strips} $layout {
         foreach x $strips {
             place $strip [expr {$s*$x}] 0 [expr {$s > 0 ? 90 : 270}]
-            foreach y {0.51 -0.51} {
-                rot $s m1 [expr {$x-0.145}] [expr {$y-0.16}] [expr {$x+0.145}] [expr {$y+0.16}]
-                rot $s via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-            }
+            inrow $s $x 1
+            inrow $s $x -1
+            centrerow $s $x
+            outerrow $s $x 1
+            outerrow $s $x -1
         }
         set xs [lindex $strips 0]
         riser $s $xs 0.3 0.765 $HEAD [dict get $net 0.765] $k
@@ -182,25 +249,50 @@ foreach s {1 -1} {
 
     # bit 0: the upper half strip at the outer end, its risers outward
     place $half [expr {$s*$x0}] [expr {$s*0.51}] [expr {$s > 0 ? 90 : 270}]
-    rot $s m1 [expr {$x0-0.145}] 0.35 [expr {$x0+0.145}] 0.67
-    rot $s via1 [expr {$x0-0.1}] 0.41 [expr {$x0+0.1}] 0.61
+    inrow $s $x0 1
+    centrerow $s $x0
+    outerrow $s $x0 1
     riser $s $x0 -0.3 0.765 $HEAD [dict get $net 0.765] 0
     riser $s $x0 -0.75 0.255 [expr {$HEAD+0.5}] [dict get $net 0.255] 0
 
-    # out spines on Metal1 over their contact rows, up to the crossover at the centre
-    set near [expr {$s > 0 ? 0.12 : -0.48}]
-    set mid [expr {$s > 0 ? -0.48 : 0.12}]
-    rot $s m1 [expr {$x0-0.75}] 0.94 $near 1.10
-    rot $s m1 [expr {$x0-0.75}] -1.10 $near -0.94
-    rot $s m1 $x0 -0.08 $mid 0.08
+    set first [lindex [lindex $layout 1] 0]
 
-    # outer rows step up to Metal2 past bit 0 and run to the termination
-    set xj [expr {$x0-0.6}]
-    foreach y {1.02 -1.02} {
-        stack 1 3 [expr {$s*$xj}] [expr {$s*$y}]
+    # in buses on Metal3, continuous through the centre; where they pass the strap's
+    # stack they move out by the notch and keep their width. The upper rows reach
+    # bit 0, the lower ones end with bit 5.
+    set busends [list 1 [expr {$x0-0.3}] -1 [expr {$outer-0.3}]]
+    set notch [list [expr {-$STRAP-1.5}] [expr {-$STRAP+1.5}]]
+    foreach {dir end} $busends {
+        rot $s m3 $end [expr {$dir*$INLO}] [lindex $notch 0] [expr {$dir*$INHI}]
+        rot $s m3 [lindex $notch 0] [expr {$dir*$NOTCH}] [lindex $notch 1] [expr {$dir*($INHI+$NOTCH-$INLO)}]
+        rot $s m3 [lindex $notch 1] [expr {$dir*$INLO}] 0 [expr {$dir*$INHI}]
     }
-    rot $s m3 [expr {$xj-0.1}] -1.02 [expr {$xj+0.1}] 1.02
-    rot $s m2 [expr {-$TERMX}] -1.12 [expr {$xj+0.19}] -0.92
+
+    # outer buses on Metal2, joined by the strap in the centre gap
+    set inner [expr {-$STRAP+$STRAPW/2}]
+    set outside [expr {-$STRAP-$STRAPW/2}]
+    set stack [list [expr {-$STRAP-1.2}] [expr {-$STRAP+1.2}]]
+    foreach {dir end} $busends {
+        rot $s m2 $end [expr {$dir*$OUTLO}] $inner [expr {$dir*$OUTHI}]
+    }
+    rot $s m2 $outside [expr {-$OUTHI}] $inner $OUTHI
+
+    # strap up to Metal5 between the in buses at its midpoint, then the arm on
+    # Metal5 round the far side to the centre row of the other half
+    cuts $s 2 5 [expr {[lindex $stack 0]+0.05}] [expr {-$INLO+0.26}] [expr {[lindex $stack 1]-0.05}] [expr {$INLO-0.26}]
+    set arm [expr {$ARMW/2}]
+    set leg [lindex $stack 0]
+    rot $s m5 $leg [expr {-$ARMY-$arm}] [expr {$leg+$ARMW}] 0
+    rot $s m5 $leg [expr {-$ARMY-$arm}] [expr {$LAND+$arm}] [expr {-$ARMY+$arm}]
+    rot $s m5 [expr {$LAND-$arm}] [expr {-$ARMY-$arm}] [expr {$LAND+$arm}] 0.31
+    rot $s m6 [expr {$LAND-$arm-0.32}] [expr {-$ARMY-$arm-0.32}] [expr {$LAND+$arm+0.32}] 0.82
+    rot $s via5 [expr {$LAND-$arm}] [expr {-$ARMY-$arm}] [expr {$LAND+$arm}] 0.31
+
+    # centre row: Metal2 line, Metal5 line and TopMetal1 bus over it
+    rot $s m2 [expr {$x0-0.6}] -0.1 [expr {$first+0.1}] 0.1
+    rot $s m5 [expr {$x0-0.3}] -0.31 [expr {$first+0.3}] 0.31
+    rot $s via5 [expr {$x0-0.3}] -0.31 [expr {$first+0.3}] 0.31
+    rot $s m6 [expr {$x0-0.65}] -0.82 [expr {$first+0.65}] 0.82
 
     # dummy strip at the end: gates, contacts and a substrate tap on one net
     place $strip [expr {$s*$xd}] 0 [expr {$s > 0 ? 90 : 270}]
@@ -217,25 +309,34 @@ foreach s {1 -1} {
     sg13g2::subconn_draw
 }
 
-# in spines on Metal2, each over its own contact row from end to end
-rect m2 [expr {-$TERMX}] 0.41 [expr {-$outer+0.15}] 0.61
-rect m2 [expr {$outer-0.15}] -0.61 $TERMX -0.41
-text in_p metal2 [expr {-$TERMX+0.3}] 0.51
-text in_n metal2 [expr {$TERMX-0.3}] -0.51
+# Substrate tap in the centre gap, within the latch-up distance of the inner bits
+box values [um -0.6] [um -0.3] [um 0.6] [um 0.3]
+sg13g2::subconn_draw
 
-# Crossover at the centre: out_p climbs to Metal3 and out_n to Metal4
-stack 1 3 -0.6 0
-rect m3 -0.7 -1.63 -0.5 1.63
-foreach y {1.53 -1.53} {
-    rect m3 -0.7 [expr {$y-0.1}] 0.7 [expr {$y+0.1}]
+# in feeds: each bus climbs through a foot along it, inside the arm of its side,
+# to a TopMetal1 trunk to the north edge
+lassign $INFOOT fx1 fx2
+foreach s {1 -1} name {in_p in_n} {
+    cuts $s 3 5 [expr {$fx1+0.05}] [expr {$INLO+0.05}] [expr {$fx2-0.05}] [expr {$INHI-0.05}]
+    rot $s m5 $fx1 $INLO $fx2 $FOOTHI
+    rot $s via5 [expr {$fx1+0.32}] [expr {$INLO+0.24}] [expr {$fx2-0.32}] $FOOTHI
+    rot $s m6 $fx1 [expr {$INLO-0.08}] $fx2 [expr {$FOOTHI+0.32}]
+    set tx $fx1
+    set top [expr {$TAPY+0.2}]
+    rect m6 [expr {$s*$tx}] [expr {$s*($INLO-0.08)}] [expr {$s*($tx+$TRUNK)}] $top
+    set pin($name) [expr {$s*($tx+$TRUNK/2)}]
+    text $name metal6 $pin($name) [expr {$top-0.2}]
 }
-foreach y {1.02 -1.02} {
-    rect m3 0.5 [expr {min($y, 1.53*$y/abs($y))-0.1}] 0.7 [expr {max($y, 1.53*$y/abs($y))+0.1}]
-    stack 1 3 0.6 $y
-    stack 1 4 0 $y
-}
-rect m4 -0.1 -1.17 0.1 1.17
-stack 1 4 0 0
+
+# out trunks to the south edge: out_n below its landing, out_p below the centre
+# bus of the left half
+set bottom [expr {$VDDY-0.3}]
+rect m6 [expr {$LAND-$TRUNK/2}] $bottom [expr {$LAND+$TRUNK/2}] [expr {-$ARMY-$ARMW/2}]
+rect m6 [expr {-$LAND-$TRUNK/2}] $bottom [expr {-$LAND+$TRUNK/2}] -0.82
+set pin(out_n) $LAND
+set pin(out_p) [expr {-$LAND}]
+text out_n metal6 $LAND [expr {$bottom+0.2}]
+text out_p metal6 [expr {-$LAND}] [expr {$bottom+0.2}]
 
 # Gate tracks on Metal2 above (p) and below (n) the strips, bit 5 nearest, each
 # joining the heads of a bit's two blocks. The rhigh stands in line at the track's
@@ -310,21 +411,44 @@ foreach net [lsort [array names heads]] {
     set ends($net) [list $far $y]
 }
 
-# Terminations: rppd from each RF net's end to vss, in_p and out_n on the left
-foreach s {1 -1} {
-    set rin [device rppd w 6 l 0.9 bar 0 guard 0 doports 0]
-    set rout [device rppd w 3 l 0.9 bar 0 guard 0 doports 0]
-    foreach cell [list $rin $rout] y [list 0.51 -1.02] half {2.93 1.43} dir {1 -1} {
-        set x [expr {-$TERMX}]
-        set low $y
-        set high [expr {$y + $dir*1.38}]
-        place $cell [expr {$s*$x}] [expr {$s*($y + $dir*0.69)}] [expr {$s > 0 ? 0 : 180}]
-        rot $s m2 [expr {$x-$half}] [expr {$low-0.19}] [expr {$x+$half}] [expr {$low+0.19}]
-        rot $s m2 [expr {$x-$half}] [expr {$high-0.19}] [expr {$x+$half}] [expr {$high+0.19}]
-        rot $s m2 [expr {$x}] [expr {$high-0.19}] [expr {-$VSSX-0.3}] [expr {$high+0.19}]
-        rot $s via2 [expr {-$VSSX-0.1}] [expr {$high-0.1}] [expr {-$VSSX+0.1}] [expr {$high+0.1}]
+# Terminations near the pins: the in rppds below the north tap strip and the out
+# rppds above the south one, each with its RF head stacked up to its trunk and its
+# other head strapped on Metal1 to the tap strip
+set rin [device rppd w 6 l 0.9 bar 0 guard 0 doports 0]
+set rout [device rppd w 3 l 0.9 bar 0 guard 0 doports 0]
+foreach name {in_p in_n out_p out_n} {
+    set xt $pin($name)
+    if {[string match in* $name]} {
+        set cell $rin
+        set half 2.98
+        set yc 17.5
+        set dir -1
+    } else {
+        set cell $rout
+        set half 1.48
+        set yc -17.5
+        set dir 1
     }
-    text [expr {$s > 0 ? "out_n" : "out_p"}] metal2 [expr {-$s*($TERMX-0.3)}] [expr {-$s*1.02}]
+    set xc [expr {$xt + ($xt < 0 ? -1 : 1)*($half-$TRUNK/2)}]
+    place $cell $xc $yc
+    set hy [expr {$yc+$dir*0.69}]
+
+    # the in heads hold 14 cuts a row, the out heads 7, so those get a second row
+    set rows [expr {$half > 2 ? 0 : 0.41}]
+    if {$rows > 0} {
+        rect m1 [expr {$xc-$half}] $hy [expr {$xc+$half}] [expr {$hy+$dir*0.6}]
+        cuts 1 1 2 [expr {$xc-$half+0.05}] [expr {$hy+$dir*0.31}] [expr {$xc+$half-0.05}] [expr {$hy+$dir*0.51}]
+    }
+    cuts 1 2 5 [expr {$xc-$half+0.05}] [expr {$hy-$dir*0.1}] [expr {$xc+$half-0.05}] [expr {$hy+$dir*(0.1+$rows)}]
+    set tv [expr {$half > 2 ? 1.68 : 1.26}]
+    set yv1 [expr {$hy-$dir*0.31}]
+    set yv2 [expr {$hy+$dir*($rows > 0 ? 1.15 : 0.31)}]
+    rect m5 [expr {$xt-$tv}] $yv1 [expr {$xt+$tv}] $yv2
+    rect via5 [expr {$xt-$tv}] $yv1 [expr {$xt+$tv}] $yv2
+    set ys [list [expr {$yv1-$dir*0.32}] [expr {$yv2+$dir*0.32}] [expr {$hy-0.82}] [expr {$hy+0.82}]]
+    rect m6 [expr {$xt-$tv-0.32}] [tcl::mathfunc::min {*}$ys] [expr {$xt+$tv+0.32}] [tcl::mathfunc::max {*}$ys]
+    set yv [expr {$dir > 0 ? -$TAPY+0.1 : $TAPY-0.1}]
+    rect m1 [expr {$xc-$half-0.2}] [expr {$yc-$dir*0.545}] [expr {$xc+$half+0.2}] $yv
 }
 
 # Driver columns: straight inverters on the left, cross inverters on the right
@@ -413,8 +537,6 @@ foreach fx {1 -1} kind {straight cross} {
     rect m3 [expr {$vddrail-0.3}] [expr {$VDDY-0.3}] [expr {$vddrail+0.3}] 11.0
     foreach y [list [expr {-$TAPY}] $TAPY] {stack 1 3 $vssrail $y}
     stack 3 4 $vddrail $VDDY
-    rect m3 [expr {-$fx*$VSSX-0.3}] [expr {-$TAPY-0.2}] [expr {-$fx*$VSSX+0.3}] [expr {$TAPY+0.2}]
-    foreach y [list [expr {-$TAPY}] $TAPY] {stack 1 3 [expr {-$fx*$VSSX}] $y}
 }
 
 # Substrate tap strips above and below, which are vss, and the vdd strap
