@@ -16,7 +16,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON := build/venv/bin/python
 
-.PHONY: all venv netlists decoder table layout extracted model model-sweep layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes im3-study flow clean
+.PHONY: all venv netlists decoder table layout extracted model model-sweep layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes currents im3-study flow clean
 
 all: venv netlists decoder table layout extracted model
 
@@ -129,6 +129,11 @@ vm-nodes: all
 # Impedances that the I vm sees in the core, typed into benches/vmcodes.sp
 vm-ports: all
 	signoff sim signoff/phovec.toml vmports --corner tt --out build/vmports
+
+# RMS current of every vm pin, termination and switch array at +10 dBm from either port, at the
+# typical and hot corners, for the widths of the RF wiring
+currents: all
+	signoff sim -j 2 signoff/phovec.toml currents --corner tt,ss_hot,ff_hot --out build/currents
 
 # Shortest benches at the crossing corners, once before the corners close (JOBS runs at once)
 JOBS ?= 3
