@@ -124,6 +124,101 @@ sim``. The CI run of commit 09fe097 gave 1.83 and 2.64 ns, and that of commit 07
 whose words switch other bits, 1.97 and 2.88 ns. The margin to the window at ss_cold is 0.12 ns, and the post
 withholds its figure if a gate is still moving there.
 
+**Terminations and their heads above the kit's current rating.** ``make currents`` drives +10 dBm of available
+power at 28 GHz into port A and then into port B, from a 100 ohm differential source with 100 ohm at the other
+port, in each of the 64 states. It prints the worst RMS current into each pin of both vms, into that pin's
+termination and into its switch array, with the state where it occurs. A 0 V source in series with each pin gives
+the pin's current. The termination's current is the rppd's admittance matrix, measured in the same run on replicas
+of the same size, applied to the voltages of the termination's own three nets in the extraction. In the run below
+it agrees with the current that the kit's rppd model computes in its own head branch within 1e-10 in every state,
+port and corner. The switch array's current is the difference of the two phasors. The analysis is linear, so every
+current is the small-signal one scaled to +10 dBm, which over-states it once the circuit compresses.
+``make currents`` on commit 8c1a238 gave, worst over both vms, both sides and both ports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - RMS current, mA
+     - tt
+     - ss_hot
+     - ff_hot
+   * - vm input pin, from port A
+     - 7.78
+     - 7.39
+     - 8.05
+   * - Input termination, from port A
+     - 5.34
+     - 5.17
+     - 5.66
+   * - Input switch array, from port A
+     - 3.82
+     - 3.54
+     - 3.87
+   * - vm output pin, from port B
+     - 6.99
+     - 6.59
+     - 7.19
+   * - Output termination, from port B
+     - 3.73
+     - 3.56
+     - 3.90
+   * - Output switch array, from port B
+     - 4.36
+     - 4.10
+     - 4.38
+
+Each termination in the table is worst in a state where its own vm is at code 0 (state 16 for the I vm, 0 or 32
+for the Q vm), because all the current of its pin then flows into it. The SG13G2 Process Specification rates rppd
+at 1.2 mA per um of width (section Rppd), a contact at 0.3 mA and a Via1 cut at 0.4 mA (section Maximum Current
+Densities, 11 years at 105 C). Magic's rppd generator, as the layout script places it with ``bar 0``, puts 17
+contacts and 14 Via1 cuts in each head of the w 6 um input termination, and 8 and 7 in each head of the w 3 um
+output termination. The kit's KLayout PCell draws a contact bar at these widths instead, for which the
+specification gives no rating.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rating
+     - Input termination, w 6 um
+     - Output termination, w 3 um
+   * - Poly body
+     - 7.2 mA
+     - 3.6 mA
+   * - Contacts of a head
+     - 5.1 mA
+     - 2.4 mA
+   * - Via1 cuts of a head
+     - 5.6 mA
+     - 2.8 mA
+   * - Worst current, ff_hot
+     - 5.66 mA
+     - 3.90 mA
+
+The input terminations' bodies are within rating (79% at ff_hot), but their head contacts are not (111% at ff_hot,
+105% at tt), and their Via1 cuts are at 101% at ff_hot. The output terminations are over in every part at ff_hot:
+108% in the body, 162% at the contacts and 139% at the Via1 cuts. Only their body at ss_hot (99%) is within
+rating. The head figures assume that the contacts share the current equally. Past the generator's cell, each
+head's 0.38 um Metal2 strap (0.76 mA) and the single Via2 cut from each termination to the vss rail (0.4 mA) carry
+the whole termination current, and they belong to the RF wiring that is to be redrawn.
+
+The drawn vm puts about 25 ohm of vss wiring in series with each termination (effective resistance from the rppd's
+vss head to the vss label in the extraction), so a replica driven at the pin's voltage would read the input
+termination 44% high (6.18 against 4.30 mA at tt in state 0 from port A, in the run above). The same wiring holds
+today's termination currents down. On the schematic, which has none, the bench gives up to 7.09 mA in an input
+termination and 4.65 mA in an output one at ff_hot
+(``signoff sim -j 2 signoff/phovec.toml currents --corner tt,ss_hot,ff_hot --schematic`` on commit e72a677). A
+termination behind low-resistance wiring must therefore be sized for those figures: 24 contacts and 18 Via1 cuts a
+head at the input, and 16 and 12 at the output, with an output body at least 3.9 um wide.
+
+The project's extracted netlist carries the wiring resistance, because signoff/vm.toml extracts with
+``parasitics = "rc"``. Magic's RC netlist taken by signoff itself (a copy of signoff/phovec.toml with
+``parasitics = "rc"`` on the vm in place of its extracted netlist) gave every current within 0.8% of it at tt on
+commit e72a677. At +5 dBm from port A in state 0 at tt (``--at available_dbm=5`` on that copy), the I vm's in_p
+pin carries 4.38 mA, of which 2.42 mA goes into its termination and 2.16 mA into its switch array, and the out_p
+switch array carries 1.67 mA. These agree with the 2.4, 2.1 and 1.7 mA that the design review found for the same
+case on the RC extraction, whose 2.1 mA is the current into the in_p spine, so the pin itself carries about twice
+that.
+
 Decoder
 -------
 
