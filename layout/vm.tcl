@@ -412,8 +412,9 @@ foreach net [lsort [array names heads]] {
 }
 
 # Terminations near the pins: the in rppds below the north tap strip and the out
-# rppds above the south one, each with its RF head stacked up to its trunk and its
-# other head strapped on Metal1 to the tap strip
+# rppds above the south one. Each RF head is stacked up to its trunk with two rows
+# of cuts a level and the other head is strapped on Metal1 to a vss plate at its
+# edge, which carries a vss label, because the tap strips are rated for 0.4 mA.
 set rin [device rppd w 6 l 0.9 bar 0 guard 0 doports 0]
 set rout [device rppd w 3 l 0.9 bar 0 guard 0 doports 0]
 foreach name {in_p in_n out_p out_n} {
@@ -423,32 +424,39 @@ foreach name {in_p in_n out_p out_n} {
         set half 2.98
         set yc 17.5
         set dir -1
+        set tv 1.68
     } else {
         set cell $rout
         set half 1.48
         set yc -17.5
         set dir 1
+        set tv 1.26
     }
     set xc [expr {$xt + ($xt < 0 ? -1 : 1)*($half-$TRUNK/2)}]
     place $cell $xc $yc
     set hy [expr {$yc+$dir*0.69}]
 
-    # the in heads hold 14 cuts a row, the out heads 7, so those get a second row
-    set rows [expr {$half > 2 ? 0 : 0.41}]
-    if {$rows > 0} {
-        rect m1 [expr {$xc-$half}] $hy [expr {$xc+$half}] [expr {$hy+$dir*0.6}]
-        cuts 1 1 2 [expr {$xc-$half+0.05}] [expr {$hy+$dir*0.31}] [expr {$xc+$half-0.05}] [expr {$hy+$dir*0.51}]
-    }
-    cuts 1 2 5 [expr {$xc-$half+0.05}] [expr {$hy-$dir*0.1}] [expr {$xc+$half-0.05}] [expr {$hy+$dir*(0.1+$rows)}]
-    set tv [expr {$half > 2 ? 1.68 : 1.26}]
+    # second row of Via1 beside the generator's, then Via2 to Via4 and TopVia1
+    rect m1 [expr {$xc-$half}] $hy [expr {$xc+$half}] [expr {$hy+$dir*0.6}]
+    cuts 1 1 2 [expr {$xc-$half+0.05}] [expr {$hy+$dir*0.31}] [expr {$xc+$half-0.05}] [expr {$hy+$dir*0.51}]
+    cuts 1 2 5 [expr {$xc-$half+0.05}] [expr {$hy-$dir*0.1}] [expr {$xc+$half-0.05}] [expr {$hy+$dir*0.51}]
     set yv1 [expr {$hy-$dir*0.31}]
-    set yv2 [expr {$hy+$dir*($rows > 0 ? 1.15 : 0.31)}]
+    set yv2 [expr {$hy+$dir*1.15}]
     rect m5 [expr {$xt-$tv}] $yv1 [expr {$xt+$tv}] $yv2
     rect via5 [expr {$xt-$tv}] $yv1 [expr {$xt+$tv}] $yv2
-    set ys [list [expr {$yv1-$dir*0.32}] [expr {$yv2+$dir*0.32}] [expr {$hy-0.82}] [expr {$hy+0.82}]]
-    rect m6 [expr {$xt-$tv-0.32}] [tcl::mathfunc::min {*}$ys] [expr {$xt+$tv+0.32}] [tcl::mathfunc::max {*}$ys]
-    set yv [expr {$dir > 0 ? -$TAPY+0.1 : $TAPY-0.1}]
+    rect m6 [expr {$xt-$tv-0.32}] [expr {$yv1-$dir*0.32}] [expr {$xt+$tv+0.32}] [expr {$yv2+$dir*0.32}]
+    set yv [expr {$dir > 0 ? -$TAPY : $TAPY}]
     rect m1 [expr {$xc-$half-0.2}] [expr {$yc-$dir*0.545}] [expr {$xc+$half+0.2}] $yv
+
+    # Metal2 beside the Metal1 strap, because the input termination takes up to 7 mA
+    rect m2 [expr {$xc-$half+0.05}] [expr {$yc-$dir*0.505}] [expr {$xc+$half-0.05}] [expr {$yv+$dir*0.3}]
+    cuts 1 1 2 [expr {$xc-$half+0.1}] [expr {$yv+$dir*0.95}] [expr {$xc+$half-0.1}] [expr {$yv+$dir*0.35}]
+}
+foreach dir {1 -1} name {in_p out_p} {
+    set edge [expr {$dir*$TAPY}]
+    set reach [expr {abs($pin($name))+($name eq "in_p" ? 2*2.98-$TRUNK/2 : 2*1.48-$TRUNK/2)+0.2}]
+    rect m1 [expr {-$reach}] [expr {$edge-$dir*1.0}] $reach [expr {$edge+$dir*0.2}]
+    text vss metal1 0 [expr {$edge-$dir*0.4}]
 }
 
 # Driver columns: straight inverters on the left, cross inverters on the right
@@ -545,7 +553,6 @@ foreach y [list [expr {-$TAPY}] $TAPY] {
     sg13g2::subconn_draw
     rect m1 [expr {$X0-0.8}] [expr {$y-0.2}] [expr {-$X0+0.8}] [expr {$y+0.2}]
 }
-text vss metal1 0 [expr {$TAPY+0.15}]
 rect m4 [expr {$X0+7.9}] [expr {$VDDY-0.3}] [expr {-$X0-7.9}] [expr {$VDDY+0.3}]
 text vdd metal4 0 $VDDY
 
