@@ -11,8 +11,9 @@ try:
 except ImportError:
     sys.exit("plot: the klayout module is missing; run this with the Python that has it (PYTHON_EXE)")
 
-# Marker and text layers that only clutter a plot of this size
-HIDDEN = {(63, 0), (189, 4), (235, 4)}
+# Marker layers that only clutter a plot of this size, and the Metal3 text layer,
+# which holds only the drivers' internal output labels
+HIDDEN = {(63, 0), (189, 4), (235, 4), (30, 25)}
 
 
 def main():
@@ -20,7 +21,7 @@ def main():
     parser.add_argument("gds", help="GDS of the vm")
     parser.add_argument("png", help="PNG to write")
     parser.add_argument("--top", default="vm", help="top cell")
-    parser.add_argument("--width", type=int, default=1400, help="width in pixels")
+    parser.add_argument("--width", type=int, default=1200, help="width in pixels")
     args = parser.parse_args()
 
     # Find the kit's layer colours
@@ -48,13 +49,16 @@ def main():
             node.visible = False
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.zoom_fit()
+    view.set_config("text-visible", "true")
+    view.set_config("default-text-size", "0.9")
+    view.set_config("text-color", "#202020")
 
-    # Keep the outline's aspect ratio
+    # Leave a margin for the port labels at the edges, and keep the outline's aspect ratio
     box = layout.cell(args.top).dbbox()
-    height = max(1, round(args.width * box.height() / box.width()))
     print(f"plot: {args.top} is {box.width():.1f} by {box.height():.1f} um, writing {args.png}")
+    box = box.enlarged(3.0, 3.0)
+    view.zoom_box(box)
+    height = max(1, round(args.width * box.height() / box.width()))
     view.save_image(args.png, args.width, height)
 
 

@@ -17,7 +17,7 @@
 
 set ROW 0.51
 set GAP 1.35
-set INNER 7.4
+set INNER 6.0
 set HEAD 4.3
 set LEVEL0 5.4
 set LEVELSTEP 1.0
@@ -32,14 +32,14 @@ set OUTHI 3.9
 
 # Centre: out straps at +-STRAP, arms of width ARMW round +-ARMY to the centre rows
 # of the other half at +-LAND, in feeds along INFOOT, TopMetal1 trunks of width TRUNK
-set STRAP 5.5
+set STRAP 4.3
 set STRAPW 1.4
 set NOTCH 1.4
 set ARMY 5.0
 set ARMW 1.3
-set LAND 8.9
+set LAND 6.9
 set TRUNK 1.64
-set INFOOT {-4.0 0.3}
+set INFOOT {-3.7 0.3}
 set FOOTHI 3.0
 
 # Paint and label in um
@@ -261,7 +261,7 @@ foreach s {1 -1} {
     # stack they move out by the notch and keep their width. The upper rows reach
     # bit 0, the lower ones end with bit 5.
     set busends [list 1 [expr {$x0-0.3}] -1 [expr {$outer-0.3}]]
-    set notch [list [expr {-$STRAP-1.5}] [expr {-$STRAP+1.5}]]
+    set notch [list [expr {-$STRAP-1.35}] [expr {-$STRAP+1.5}]]
     foreach {dir end} $busends {
         rot $s m3 $end [expr {$dir*$INLO}] [lindex $notch 0] [expr {$dir*$INHI}]
         rot $s m3 [lindex $notch 0] [expr {$dir*$NOTCH}] [lindex $notch 1] [expr {$dir*($INHI+$NOTCH-$INLO)}]
@@ -290,8 +290,8 @@ foreach s {1 -1} {
 
     # centre row: Metal2 line, Metal5 line and TopMetal1 bus over it
     rot $s m2 [expr {$x0-0.6}] -0.1 [expr {$first+0.1}] 0.1
-    rot $s m5 [expr {$x0-0.3}] -0.31 [expr {$first+0.3}] 0.31
-    rot $s via5 [expr {$x0-0.3}] -0.31 [expr {$first+0.3}] 0.31
+    rot $s m5 [expr {$x0-0.3}] -0.31 [expr {$first+0.25}] 0.31
+    rot $s via5 [expr {$x0-0.3}] -0.31 [expr {$first+0.25}] 0.31
     rot $s m6 [expr {$x0-0.65}] -0.82 [expr {$first+0.65}] 0.82
 
     # dummy strip at the end: gates, contacts and a substrate tap on one net
@@ -317,7 +317,8 @@ sg13g2::subconn_draw
 # to a TopMetal1 trunk to the north edge
 lassign $INFOOT fx1 fx2
 foreach s {1 -1} name {in_p in_n} {
-    cuts $s 3 5 [expr {$fx1+0.05}] [expr {$INLO+0.05}] [expr {$fx2-0.05}] [expr {$INHI-0.05}]
+    set vx [expr {max($fx1, -$STRAP+1.5)}]
+    cuts $s 3 5 [expr {$vx+0.05}] [expr {$INLO+0.05}] [expr {$fx2+1.15}] [expr {$INHI-0.05}]
     rot $s m5 $fx1 $INLO $fx2 $FOOTHI
     rot $s via5 [expr {$fx1+0.32}] [expr {$INLO+0.24}] [expr {$fx2-0.32}] $FOOTHI
     rot $s m6 $fx1 [expr {$INLO-0.08}] $fx2 [expr {$FOOTHI+0.32}]
