@@ -40,7 +40,7 @@ set ARMW 1.3
 set LAND 6.9
 set TRUNK 1.64
 set INFOOT {-3.7 0.3}
-set FOOTHI 3.0
+set FOOTHI 3.45
 
 # Paint and label in um
 proc um {v} {return [format %.3fum $v]}
@@ -284,9 +284,9 @@ foreach s {1 -1} {
     set leg [lindex $stack 0]
     rot $s m5 $leg [expr {-$ARMY-$arm}] [expr {$leg+$ARMW}] 0
     rot $s m5 $leg [expr {-$ARMY-$arm}] [expr {$LAND+$arm}] [expr {-$ARMY+$arm}]
-    rot $s m5 [expr {$LAND-$arm}] [expr {-$ARMY-$arm}] [expr {$LAND+$arm}] 0.31
-    rot $s m6 [expr {$LAND-$arm-0.32}] [expr {-$ARMY-$arm-0.32}] [expr {$LAND+$arm+0.32}] 0.82
-    rot $s via5 [expr {$LAND-$arm}] [expr {-$ARMY-$arm}] [expr {$LAND+$arm}] 0.31
+    rot $s m5 [expr {$LAND-1}] [expr {-$ARMY-$arm}] [expr {$LAND+1}] 0.31
+    rot $s m6 [expr {$LAND-1.32}] [expr {-$ARMY-$arm-0.32}] [expr {$LAND+1.32}] 0.82
+    rot $s via5 [expr {$LAND-1}] [expr {-$ARMY-$arm}] [expr {$LAND+1}] 0.31
 
     # centre row: Metal2 line, Metal5 line and TopMetal1 bus over it
     rot $s m2 [expr {$x0-0.6}] -0.1 [expr {$first+0.1}] 0.1
@@ -332,8 +332,8 @@ foreach s {1 -1} name {in_p in_n} {
 # out trunks to the south edge: out_n below its landing, out_p below the centre
 # bus of the left half
 set bottom [expr {$VDDY-0.3}]
-rect m6 [expr {$LAND-$TRUNK/2}] $bottom [expr {$LAND+$TRUNK/2}] [expr {-$ARMY-$ARMW/2}]
-rect m6 [expr {-$LAND-$TRUNK/2}] $bottom [expr {-$LAND+$TRUNK/2}] -0.82
+rect m6 [expr {$LAND-1.32}] $bottom [expr {$LAND+1.32}] [expr {-$ARMY-$ARMW/2}]
+rect m6 [expr {-$LAND-1.32}] $bottom [expr {-$LAND+1.32}] -0.82
 set pin(out_n) $LAND
 set pin(out_p) [expr {-$LAND}]
 text out_n metal6 $LAND [expr {$bottom+0.2}]
