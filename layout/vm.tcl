@@ -329,6 +329,14 @@ foreach s {1 -1} name {in_p in_n} {
     text $name metal6 $pin($name) [expr {$top-0.2}]
 }
 
+# Widen in_n's trunk above the centre buses, so that its longer run from below the
+# row has the resistance of in_p's run from above it
+set top [expr {$TAPY+0.2}]
+set above [expr {$top-$FOOTHI-0.32}]
+set below [expr {2.46+$INLO-0.08}]
+set wide [expr {($top-2.46)*$TRUNK/($above-$below)}]
+rect m6 [expr {-$fx1-$TRUNK}] 2.46 [expr {-$fx1-$TRUNK+$wide}] $top
+
 # out trunks to the south edge: out_n below its landing, out_p below the centre
 # bus of the left half
 set bottom [expr {$VDDY-0.3}]
