@@ -18,25 +18,25 @@
 set ROW 0.51
 set GAP 1.35
 set INNER 6.0
-set HEAD 4.3
-set LEVEL0 5.4
+set HEAD 4.8
+set LEVEL0 5.9
 set LEVELSTEP 1.0
-set TAPY 21.4
-set VDDY -22.6
+set TAPY 21.9
+set VDDY -23.1
 
 # Buses a side of the row, as y ranges
 set INLO 0.9
 set INHI 2.2
 set OUTLO 2.6
-set OUTHI 3.9
+set OUTHI 4.4
 
 # Centre: out straps at +-STRAP, arms of width ARMW round +-ARMY to the centre rows
 # of the other half at +-LAND, in feeds along INFOOT, TopMetal1 trunks of width TRUNK
 set STRAP 4.3
-set STRAPW 1.4
+set STRAPW 1.8
 set NOTCH 1.4
 set ARMY 5.0
-set ARMW 1.3
+set ARMW 1.8
 set LAND 6.9
 set TRUNK 1.64
 set INFOOT {-3.7 0.3}
