@@ -16,7 +16,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON := build/venv/bin/python
 
-.PHONY: all venv netlists decoder table layout extracted model model-sweep layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes currents im3-study flow clean
+.PHONY: all venv netlists decoder table layout extracted model model-sweep layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes refit currents im3-study flow clean
 
 all: venv netlists decoder table layout extracted model
 
@@ -125,6 +125,10 @@ code-table: all
 # Node capacitance of the extracted vm, for the end capacitors of the hybrid and combiner
 vm-nodes: all
 	signoff sim signoff/vm.toml vmnode --corner tt --out build/vmnode
+
+# Hybrid and combiner lines refitted for the vm's node capacitance, typed into their schematics
+refit: vm-nodes
+	$(PYTHON) benches/refit.py build/vmnode/spec/vmnode/tt/run.log
 
 # Impedances that the I vm sees in the core, typed into benches/vmcodes.sp
 vm-ports: all
