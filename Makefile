@@ -55,12 +55,13 @@ build/layout/vm.gds: layout/vm.tcl layout/layers.py
 		grep -i -m5 "error" build/layout/magic.log; echo "layout: Magic failed, see build/layout/magic.log"; exit 1; fi
 	$(PYTHON_EXE) layout/layers.py build/layout/vm_magic.gds $@
 
-# Extracted vm for the benches: Magic's extraction, matched by netgen, with the unit switches of each
-# bit merged into one device, because 294 separate devices made the transient benches four times slower
-extracted: build/extracted/vm_merged.spice
-build/extracted/vm_merged.spice: build/layout/vm.gds build/xschem/vm.spice layout/parallel.py build/venv/.done
+# Extracted vm for the benches: Magic's RC extraction, matched by netgen, with the fingers of each
+# device merged and the wiring reduced to what each merged device sees, because 294 separate fingers
+# made the transient benches four times slower
+extracted: build/extracted/vm_reduced.spice
+build/extracted/vm_reduced.spice: build/layout/vm.gds build/xschem/vm.spice layout/reduce.py build/venv/.done
 	signoff extract signoff/vm.toml vm
-	$(PYTHON) layout/parallel.py build/extracted/vm.spice $@
+	$(PYTHON) layout/reduce.py build/extracted/vm.spice $@
 
 # Verilog-A vm for the model bench and the long sweeps
 model: build/model/vm.osdi
