@@ -316,12 +316,14 @@ def model_netlist(folder, netlist, parameters):
     return path
 
 
-def core_states(folder, view, header, netlist, codes, start=CENTRE_HZ, stop=CENTRE_HZ, points=1):
-    """Differential S (state, frequency, 2, 2) of the core in each state of codes."""
+def core_states(folder, view, header, netlist, codes, start=CENTRE_HZ, stop=CENTRE_HZ, points=1, options=""):
+    """Differential S (state, frequency, 2, 2) of the core in each state of codes; options go into the
+    deck as an .option line."""
     folder = Path(folder)
     codes_path = folder / f"core_{view}_codes.spice"
     codes_path.write_text(codetable.spice_vectors(codes))
     preamble = OSDI_PREAMBLE.format(osdi=OSDI) if view == "model" else ""
+    preamble += f"\n.option {options}" if options else ""
     output = f"core_{view}.txt"
     enables = " ".join(codetable.node(each) for each in codetable.enable_names())
     print(f"model: simulating the core with the {view} vm in {len(codes)} states", file=sys.stderr)
