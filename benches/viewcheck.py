@@ -73,6 +73,7 @@ def main(argv=None):
     try:
         codes = codetable.read(args.table)
         reference = full_cells(folder, netlist, args.full)
+        print(f"viewcheck: the view in {netlist} against {args.full}", file=sys.stderr)
         runs = {}
         for name, cells in (("view", netlist), ("full", reference)):
             frequency, runs[name] = model.core_states(folder, name, header, cells, codes, START_HZ, STOP_HZ,
