@@ -100,12 +100,84 @@ were found by the kit's DRC deck through ``signoff run signoff/vm.toml --only dr
 
 **Benches four times slower on the extraction.** Magic extracts every 0.3 um finger as its own device, 294 MOS
 devices a vm against 76 in the schematic. sparam at tt took 57 s against 12 s (``signoff sim`` at commit 4d3cc0f), and p1db at ss_hot did not
-finish in its 10 minutes (``signoff sim`` at commit 6a534f2). ``layout/parallel.py`` now merges the devices that share model, length, finger width and
-terminals into one device of the summed width, fingers, junction areas and perimeters, and that netlist holds all
+finish in its 10 minutes (``signoff sim`` at commit 6a534f2). ``layout/parallel.py`` then merged the devices that shared model, length, finger width and
+terminals into one device of the summed width, fingers, junction areas and perimeters, and that netlist held all
 of Magic's capacitance (``make extracted``). sparam at tt then took 18 s and p1db at ss_hot 244 s (``signoff sim`` at commit cdf9118). Against
 Magic's own netlist at tt, in the same sparam runs, the merged one moved phase_rms from 0.423 to 0.435 degrees, il_mean from -16.04 to -16.00 dB
 and the worst S22 from -15.5 to -16.1 dB, because the kit's PSP model treats 32 fingers of one device and 32
 single fingers apart in its edge terms. signoff/vm.toml keeps Magic's own netlist for vm_function.
+
+**Fingers merged across their wiring.** The benches now simulate the vm's RC extraction, which ``make extracted``
+passes through ``layout/reduce.py``. The script merges like fingers into one device of m fingers only where their
+drains and sources lie within 2 ohm of each other and their gates and bodies within 100 ohm. A merged device sees
+the mean voltage of its fingers' pieces, so the wiring of each net that it touches is reduced to the resistance
+between those means, the net's own node and the other devices on it, and each capacitor on that wiring moves to
+the nearest of them. Some branches of that network are negative, and the network as a whole is passive. The
+error of a merge assumes that the fingers share the current equally, and it grows with the square of the wiring
+between them over the merged device's on-resistance. On the present drawing any two fingers of one switch lie 52
+to 102 ohm apart on the RF nets, the larger of their drain and source separations, against about 75 ohm for the 32
+units of bit 5 together, so their currents differ widely and no fingers merge. The view of the benches is therefore Magic's netlist finger by finger,
+and the viewcheck bench reads differences of 2e-11 deg and 3e-11 dB against it. A view with every bit merged
+(``--merge-ohms 1000 --merge-gate-ohms 1000``) read 0.54 deg RMS phase difference, 0.19 dB of gain difference in
+the worst state and 0.19 and 0.18 dB on the worst S11 and S22, so it fails the first two limits (0.1 deg and
+0.05 dB). Both figures come from ``signoff sim`` of viewcheck at tt on commit 183538e, the second on a copy of
+signoff/phovec.toml that names that view.
+
+**One device of ng fingers turns every state.** In a trial on an earlier form of the script, made by hand and not
+kept, the all-merged view written as devices of ng fingers in place of m single fingers turned Sdd21 by a further
+2.4 deg in every state against Magic's netlist at tt, because the kit's PSP model does not treat ng fingers of
+one device as ng separate fingers. The script merges with m, which the model multiplies exactly, and gives each
+finger the mean of the merged fingers' junction areas and perimeters. The kit draws the width and length mismatch
+of an instance once, so a device of m fingers varies in width and length as one finger would (4 nm and 2 nm),
+where separate fingers average out. The threshold and mobility mismatch scale with m. The mismatch bench reads
+pessimistic on merged devices for that reason. In the same trials, joining every piece of vss into one node
+moved the merged view's gain by up to 2.9 dB, because the switch bodies reach the vss pin through about 335 ohm
+of wiring and the terminations through 26 to 27 ohm. Joining the gate and driver nets moved nothing that the
+check resolves. Every net keeps its wiring.
+
+**Cost of the RC extraction.** Each run below is one ``signoff sim`` of signoff/phovec.toml on commit 183538e, or
+of a copy of it that names Magic's netlist through ``parasitics = "rc"`` on the vm, on a machine shared with other
+work and with a second run beside it. The benches' view comes from ``make extracted`` and holds the same fingers
+today. sparam on Magic's netlist ran on the sources of commit c5c70fb and tran at ss_cold on those of 9034c78,
+with the same decks and solvers for those benches. The times are ngspice's, from the run's deck to its output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Magic's RC netlist
+     - View of the benches
+     - Capacitance only, CI of commit dfa37e8
+   * - sparam, tt
+     - 296 s
+     - 295 s
+     - 25 s
+   * - idle, tt
+     - 89 s
+     - 87 s
+     - 52 s
+   * - tran, ss_cold and ss_hot
+     -
+     - 629 s and 727 s
+     - 415 s (slowest corner)
+   * - p1db, ss_hot
+     -
+     - stopped after 45 minutes, the first of its seven ramps done in 1825 s
+     - 633 s
+   * - viewcheck, tt
+     -
+     - 240 s
+     -
+
+Sparse 1.3 spends most of an AC run ordering the matrix: in six states of the core deck at 28 GHz on Magic's
+netlist, 10.7 s of 15.4 s, against 0.2 s of 2.1 s with KLU, and sparam at tt took 107 s with KLU. The viewcheck
+bench runs its two decks with KLU for that reason. KLU is not set for every bench, because in the p1db deck it
+needed 182099 Newton iterations and 4254 time points for the first 0.5 ns of state 0 at ss_hot on the all-merged
+view, against 1875 and 551 with Sparse 1.3. On Magic's fingers with Sparse 1.3 that 0.5 ns took 152 s, 104 s of
+it in factoring, and the whole p1db run would take about three hours at ss_hot. The profiled decks were cut from the
+benches' decks and are not kept. The RC extraction of the present drawing therefore does not fit the 30 minutes of CI. The merge
+is meant for the redrawn wiring, where the units of a bit lie within a few ohm of each other, and the viewcheck
+bench holds whatever it merges to Magic's netlist.
 
 **Driver outputs of bits 0 and 1 too slow on the drawn lines.** The wiring bench read 122 driver outputs off their
 levels at tt on the extraction (``signoff sim`` at commit cdf9118), all on bits 0 to 2, 0.5 ns after each clock edge. The drivers of bits 0 and 1
