@@ -14,7 +14,9 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
 ORDER = ("w", "l", "ng")
 MERGE_OHMS = 2.0
 MERGE_GATE_OHMS = 100.0
-SHORT_OHMS = 0.01
+JOIN_OHMS = 0.1
+JOIN_OTHER_OHMS = 10.0
+CARRIERS = ("in_p", "in_n", "out_p", "out_n", "vss")
 
 
 class NetlistError(ValueError):
@@ -125,7 +127,7 @@ def components(wires):
 
 
 class Wiring:
-    """Resistance between weightings of the nodes of one connected piece of wiring."""
+    """Resistance between the nodes of one connected piece of wiring."""
 
     def __init__(self, nodes, wires):
         self.index = {node: n for n, node in enumerate(nodes)}
@@ -136,56 +138,9 @@ class Wiring:
             matrix[[i, j], [j, i]] -= 1 / ohms
         self.inverse = np.linalg.pinv(matrix)
 
-    def vector(self, weights):
-        values = np.zeros(len(self.index))
-        for node, weight in weights.items():
-            values[self.index[node]] += weight
-        return values / values.sum()
-
     def between(self, a, b):
         i, j = self.index[a], self.index[b]
         return float(self.inverse[i, i] + self.inverse[j, j] - 2 * self.inverse[i, j])
-
-    def ohms(self, first, second):
-        difference = first - second
-        return float(difference @ self.inverse @ difference)
-
-
-def reduce_wiring(wiring, slots, attached, short_ohms):
-    """The wiring seen from its slots, each a weighting of its nodes, with every attached node (the end
-    of a capacitor, say) moved to its nearest slot.
-
-    A merged device draws its fingers' currents in equal shares from their pieces, so what it sees is
-    the weighted mean of their voltages. Slots closer than short_ohms to an earlier one are joined to it.
-    Returns the kept slot of each slot and of each attached node, and the branches (kept i, kept j, ohms)."""
-    vectors = [wiring.vector(weights) for weights in slots]
-    kept, owner = [], []
-
-    def nearest(values):
-        distances = [wiring.ohms(values, vectors[slot]) for slot in kept]
-        return int(np.argmin(distances)), min(distances)
-
-    # Join slots that lie within short_ohms of a kept one
-    for values in vectors:
-        best, distance = nearest(values) if kept else (0, np.inf)
-        if distance < short_ohms:
-            owner.append(best)
-        else:
-            owner.append(len(kept))
-            kept.append(len(owner) - 1)
-    near = [nearest(wiring.vector({node: 1.0}))[0] for node in attached]
-    if len(kept) < 2:
-        return owner, near, []
-
-    # Conductance matrix of the kept slots from their mutual resistance, referred to their mean
-    weights = np.array([vectors[slot] for slot in kept]).T
-    resistance = weights.T @ wiring.inverse @ weights
-    centre = np.eye(len(kept)) - 1 / len(kept)
-    conductance = np.linalg.pinv(centre @ resistance @ centre)
-    floor = 1e-9 * np.max(np.abs(np.diag(conductance)))
-    branches = [(i, j, -1 / conductance[i, j]) for i in range(len(kept)) for j in range(i + 1, len(kept))
-                if abs(conductance[i, j]) > floor]
-    return owner, near, branches
 
 
 # Fingers
@@ -214,16 +169,26 @@ def finger_key(name, nodes, model, parameters, place):
 
 
 def clusters(fingers, wiring_of, limits):
-    """Indices of the fingers (drain, gate, source, body) of one key in clusters, each within the limit
-    of its terminal (ohms) of its first finger."""
-    def close(a, b, limit):
+    """Indices of the fingers (drain, gate, source, body) of one key in clusters. A drain or source
+    joins a cluster when its resistance from its net's own node is within the limit of the first
+    finger's, so that fingers behind equal contacts merge; a gate or body when it lies within its
+    limit of the first finger's."""
+    def close(a, b, limit, channel):
         wiring = wiring_of(a)
-        return a == b or (wiring is not None and wiring is wiring_of(b) and wiring.between(a, b) < limit)
+        if a == b:
+            return True
+        if wiring is None or wiring is not wiring_of(b):
+            return False
+        net = net_of(a)
+        if channel and net in wiring.index:
+            return abs(wiring.between(net, a) - wiring.between(net, b)) < limit
+        return wiring.between(a, b) < limit
 
     found = []
     for index, nodes in enumerate(fingers):
         for cluster in found:
-            if all(close(a, b, limit) for a, b, limit in zip(nodes, fingers[cluster[0]], limits)):
+            if all(close(a, b, limit, terminal in (0, 2))
+                   for terminal, (a, b, limit) in enumerate(zip(nodes, fingers[cluster[0]], limits))):
                 cluster.append(index)
                 break
         else:
@@ -233,9 +198,16 @@ def clusters(fingers, wiring_of, limits):
 
 # Reduction
 
-def reduce(netlist, merge_ohms=MERGE_OHMS, merge_gate_ohms=MERGE_GATE_OHMS, short_ohms=SHORT_OHMS):
-    """The reduced lines of a netlist, and counts for the report. Like fingers merge where their drains and
-    sources lie within merge_ohms of each other, and their gates and bodies within merge_gate_ohms."""
+def reduce(netlist, merge_ohms=MERGE_OHMS, merge_gate_ohms=MERGE_GATE_OHMS, join_ohms=JOIN_OHMS,
+           join_other_ohms=JOIN_OTHER_OHMS):
+    """The reduced lines of a netlist, and counts for the report. Like fingers cluster where their drains
+    and sources lie within merge_ohms of each other in resistance from their net's own node, and their
+    gates and bodies within merge_gate_ohms of each other. The pieces of each terminal of a cluster are
+    joined into one node, and fingers that then share every node become one device of m fingers.
+
+    Each finger's own contact and vias stay between its joined piece and the wiring, so a cluster of N
+    fingers sees its N contacts in parallel and the wiring beyond them as extracted. Joining pieces adds
+    paths of two contacts in series between the wiring points, which are small beside the wiring."""
     home = components(netlist.wires)
     members = defaultdict(list)
     for node, root in home.items():
@@ -249,7 +221,7 @@ def reduce(netlist, merge_ohms=MERGE_OHMS, merge_gate_ohms=MERGE_GATE_OHMS, shor
     def wiring_of(node):
         return wirings.get(home.get(node))
 
-    # Merge like fingers that lie close together into one device of m fingers
+    # Cluster like fingers
     keyed, singles = defaultdict(list), []
     for name, nodes, model, parameters in netlist.devices:
         if model in MOS_MODELS:
@@ -257,78 +229,82 @@ def reduce(netlist, merge_ohms=MERGE_OHMS, merge_gate_ohms=MERGE_GATE_OHMS, shor
             keyed[key].append((name, turned, areas))
         else:
             singles.append((name, nodes, model, parameters))
-    devices, limits = [], (merge_ohms, merge_gate_ohms, merge_ohms, merge_gate_ohms)
-    for (model, others, *_), fingers in keyed.items():
+    limits = (merge_ohms, merge_gate_ohms, merge_ohms, merge_gate_ohms)
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for fingers in keyed.values():
         for cluster in clusters([nodes for _, nodes, _ in fingers], wiring_of, limits):
-            chosen = [fingers[index] for index in cluster]
-            weights = [Counter(nodes[terminal] for _, nodes, _ in chosen) for terminal in range(4)]
-            areas = {key: sum(finger[2][key] for finger in chosen) / len(chosen) for key in TURNED}
-            devices.append({"name": chosen[0][0], "model": model, "others": others, "areas": areas,
-                            "weights": weights, "count": len(chosen)})
+            for index in cluster[1:]:
+                for a, b in zip(fingers[index][1], fingers[cluster[0]][1]):
+                    parent[find(a)] = find(b)
 
-    # Slots of each wired piece that merging touches: the net's own node, then every device terminal
-    slots, attached = defaultdict(dict), defaultdict(list)
-    merged = {home[node] for device in devices for weights in device["weights"] if len(weights) > 1
-              for node in weights}
-    for root in merged:
-        if net_of(root) in members[root]:
-            slots[root][("node", net_of(root))] = {net_of(root): 1.0}
-    for number_, device in enumerate(devices):
-        for terminal, weights in enumerate(device["weights"]):
-            root = home.get(next(iter(weights)))
-            if root in merged:
-                slots[root][("device", number_, terminal)] = dict(weights)
-    for _, nodes, _, _ in singles:
-        for node in nodes:
-            if home.get(node) in merged:
-                slots[home[node]].setdefault(("node", node), {node: 1.0})
-    for _, a, b, _ in netlist.capacitors + netlist.others:
-        for node in (a, b):
-            root = home.get(node)
-            if root in merged and ("node", node) not in slots[root] and node not in attached[root]:
-                attached[root].append(node)
+    # Join the wiring nodes of a net that lie within a small resistance of a first one. The RF nets and
+    # vss carry the signal and keep a tight limit; gate, driver and supply nets carry almost none.
+    for root, nodes in members.items():
+        limit = join_ohms if net_of(root) in CARRIERS else join_other_ohms
+        wiring, firsts = wirings[root], []
+        for node in sorted(nodes):
+            for first in firsts:
+                if wiring.between(node, first) < limit:
+                    parent[find(node)] = find(first)
+                    break
+            else:
+                firsts.append(node)
 
-    # Reduce each such piece, naming the new nodes as pieces of the net; keep the others as extracted
+    # Name each joined node after its net's own node where it holds it
+    groups = defaultdict(list)
+    for node in list(parent):
+        groups[find(node)].append(node)
     taken = set(home) | {node for _, nodes, _, _ in netlist.devices for node in nodes}
-    where, resistors = {}, []
-    for root in sorted(members):
-        if root not in merged:
-            resistors += [(a, b, ohms) for _, a, b, ohms in netlist.wires if home[a] == root]
+    name_of, serial = {}, defaultdict(int)
+    for root, nodes in groups.items():
+        if len(nodes) == 1:
             continue
-        keys = list(slots[root])
-        owner, near, branches = reduce_wiring(wirings[root], [slots[root][key] for key in keys], attached[root],
-                                              short_ohms)
-        names = {}
-        for key, kept in zip(keys, owner):
-            if kept not in names:
-                pieces = slots[root][key]
-                if len(pieces) == 1:
-                    names[kept] = next(iter(pieces))
-                else:
-                    serial = 0
-                    while f"{net_of(root)}__merged{serial}" in taken:
-                        serial += 1
-                    names[kept] = f"{net_of(root)}__merged{serial}"
-                    taken.add(names[kept])
-            where[key] = names[kept]
-        for node, kept in zip(attached[root], near):
-            where[("node", node)] = names[kept]
-        resistors += [(names[i], names[j], ohms) for i, j, ohms in branches]
+        net = net_of(nodes[0])
+        if net in nodes:
+            chosen = net
+        else:
+            while f"{net}__merged{serial[net]}" in taken:
+                serial[net] += 1
+            chosen = f"{net}__merged{serial[net]}"
+            taken.add(chosen)
+        for node in nodes:
+            name_of[node] = chosen
 
     def mapped(node):
-        return where.get(("node", node), node)
+        return name_of.get(node, node)
 
+    # Fingers that share every node become one device
+    devices = {}
+    for (model, others, zero, *_), fingers in keyed.items():
+        for name, nodes, areas in fingers:
+            key = (model, others, zero, tuple(map(mapped, nodes)))
+            device = devices.setdefault(key, {"name": name, "count": 0, "areas": Counter()})
+            device["count"] += 1
+            device["areas"].update(areas)
     lines = []
-    for number_, device in enumerate(devices):
-        nodes = [where.get(("device", number_, terminal), next(iter(weights)))
-                 for terminal, weights in enumerate(device["weights"])]
-        parameters = [f"{key}={value}" for key, value in device["others"]]
-        parameters += [f"{key}={value:.6g}" for key, value in device["areas"].items()]
-        lines.append(" ".join([device["name"], *nodes, device["model"], *parameters]
+    for (model, others, _, nodes), device in devices.items():
+        parameters = [f"{key}={value}" for key, value in others]
+        parameters += [f"{key}={device['areas'][key] / device['count']:.6g}" for key in TURNED]
+        lines.append(" ".join([device["name"], *nodes, model, *parameters]
                               + ([f"m={device['count']}"] if device["count"] > 1 else [])))
     for name, nodes, model, parameters in singles:
         lines.append(" ".join([name, *map(mapped, nodes), model, *(f"{key}={value}" for key, value in parameters)]))
-    lines += [f"Rw{n} {a} {b} {ohms:.9g}" for n, (a, b, ohms) in enumerate(resistors)]
+
+    # Wiring between joined nodes, parallel pieces summed
+    conductance = Counter()
+    for _, a, b, ohms in netlist.wires:
+        a, b = mapped(a), mapped(b)
+        if a != b:
+            conductance[tuple(sorted((a, b)))] += 1 / ohms
+    lines += [f"Rw{n} {a} {b} {1 / siemens:.9g}" for n, ((a, b), siemens) in enumerate(conductance.items())]
 
     summed, lost = Counter(), 0.0
     for _, a, b, farads in netlist.capacitors:
@@ -342,10 +318,9 @@ def reduce(netlist, merge_ohms=MERGE_OHMS, merge_gate_ohms=MERGE_GATE_OHMS, shor
 
     counts = {
         "fingers": sum(len(fingers) for fingers in keyed.values()), "mos": len(devices),
-        "wires_before": len(netlist.wires), "wires_after": len(resistors),
+        "wires_before": len(netlist.wires), "wires_after": len(conductance),
         "capacitors_before": len(netlist.capacitors), "capacitors_after": len(summed),
         "farads": sum(farads for *_, farads in netlist.capacitors), "lost_farads": lost,
-        "negative": sum(1 for *_, ohms in resistors if ohms < 0),
     }
     return netlist.header + lines + netlist.footer, counts
 
@@ -360,8 +335,10 @@ def main(argv=None):
                              "other (default %(default)s)")
     parser.add_argument("--merge-gate-ohms", type=float, default=MERGE_GATE_OHMS,
                         help="and whose gates and bodies lie within this one (default %(default)s)")
-    parser.add_argument("--short-ohms", type=float, default=SHORT_OHMS,
-                        help="join the nodes of merged wiring within this resistance (default %(default)s)")
+    parser.add_argument("--join-ohms", type=float, default=JOIN_OHMS,
+                        help="join the nodes of an RF or vss net within this resistance (default %(default)s)")
+    parser.add_argument("--join-other-ohms", type=float, default=JOIN_OTHER_OHMS,
+                        help="and of any other net within this one (default %(default)s)")
     args = parser.parse_args(argv)
     source = Path(args.extracted)
     try:
@@ -372,14 +349,14 @@ def main(argv=None):
             raise NetlistError(f"no MOS device of {', '.join(MOS_MODELS)}")
         if not netlist.wires:
             raise NetlistError("no wiring resistor, so not an RC extraction")
-        lines, counts = reduce(netlist, args.merge_ohms, args.merge_gate_ohms, args.short_ohms)
+        lines, counts = reduce(netlist, args.merge_ohms, args.merge_gate_ohms, args.join_ohms, args.join_other_ohms)
     except NetlistError as error:
         sys.exit(f"reduce: {source}: {error}")
     header = [f"* Generated by layout/reduce.py from {source.name}, fingers merged within {args.merge_ohms:g} ohm "
               f"(gates and bodies {args.merge_gate_ohms:g} ohm); do not edit"]
     Path(args.output).write_text("\n".join(header + lines) + "\n")
     print(f"reduce: {counts['fingers']} MOS fingers into {counts['mos']} devices, {counts['wires_before']} wiring "
-          f"resistors into {counts['wires_after']} ({counts['negative']} negative), {counts['capacitors_before']} "
+          f"resistors into {counts['wires_after']}, {counts['capacitors_before']} "
           f"capacitors into {counts['capacitors_after']}, {(counts['farads'] - counts['lost_farads']) * 1e15:.2f} of "
           f"{counts['farads'] * 1e15:.2f} fF kept; wrote {args.output}")
 
