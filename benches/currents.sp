@@ -46,7 +46,7 @@ xcombiner i_out_p i_out_n q_out_p q_out_n rf_b_p rf_b_n 0 wcomb
 * this corner and at the vm's 0 V bias. The post finds each rppd of the vm in cells.spice and
 * multiplies that matrix by the voltages of its own three nets, read from the written plots, which
 * gives its current exactly. The switch array's current is then the pin's less the termination's,
-* as phasors. Sizes: the input (w 6 um) and output (w 3 um) terminations, as extracted (postsim 1)
+* as phasors. Sizes: the input (w 9.2 um) and output (w 6.1 um) terminations, as extracted (postsim 1)
 * and as in the schematic (postsim 0).
 .subckt termination_replica ground w=1u l=1u postsim=0
 vdrive1_at1 drive1_1 ground dc 0 ac 1
@@ -62,10 +62,10 @@ vdriveb_at2 driveb_2 ground dc 0
 vdriveb_atb driveb_b ground dc 0 ac 1
 xdriveb driveb_1 driveb_2 driveb_b rppd w={w} l={l} postsim={postsim}
 .ends termination_replica
-xreplica_w6_post 0 termination_replica w=6u l=0.9u postsim=1
-xreplica_w3_post 0 termination_replica w=3u l=0.9u postsim=1
-xreplica_w6_schematic 0 termination_replica w=6u l=0.9u postsim=0
-xreplica_w3_schematic 0 termination_replica w=3u l=0.9u postsim=0
+xreplica_in_post 0 termination_replica w=9.2u l=1.52u postsim=1
+xreplica_out_post 0 termination_replica w=6.1u l=2.11u postsim=1
+xreplica_in_schematic 0 termination_replica w=9.2u l=1.52u postsim=0
+xreplica_out_schematic 0 termination_replica w=6.1u l=2.11u postsim=0
 
 * KLU, because each state's operating point took 2 s with the default sparse solver on the vm's RC
 * extraction and 0.4 s with KLU, for the same pin currents within 1e-12

@@ -42,6 +42,9 @@ set TRUNK 1.64
 set INFOOT {-3.7 0.3}
 set FOOTHI 3.45
 
+# Rows of the termination heads that face the array
+set HEADY 16.81
+
 # Paint and label in um
 proc um {v} {return [format %.3fum $v]}
 
@@ -106,6 +109,16 @@ proc device {gencell args} {
         select clear
     }
     return $cells($key)
+}
+
+# Width and height of a generated cell
+proc extent {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    load vm
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
 proc place {cell x y {orient 0}} {
@@ -422,48 +435,52 @@ foreach net [lsort [array names heads]] {
 
 # Terminations near the pins: the in rppds below the north tap strip and the out
 # rppds above the south one. Each RF head is stacked up to its trunk with two rows
-# of cuts a level and the other head is strapped on Metal1 to a vss plate at its
-# edge, which carries a vss label, because the tap strips are rated for 0.4 mA.
-set rin [device rppd w 6 l 0.9 bar 0 guard 0 doports 0]
-set rout [device rppd w 3 l 0.9 bar 0 guard 0 doports 0]
+# of cuts a level and the other head is strapped on Metal1 and Metal2 to a vss
+# plate at its edge, which carries a vss label, because the tap strips are rated
+# for 0.4 mA. The RF heads keep their rows at +-HEADY whatever the size, and the
+# cells grow toward the plates.
+set rin [device rppd w 9.2 l 1.52 bar 0 guard 0 doports 0]
+set rout [device rppd w 6.1 l 2.11 bar 0 guard 0 doports 0]
 foreach name {in_p in_n out_p out_n} {
     set xt $pin($name)
     if {[string match in* $name]} {
         set cell $rin
-        set half 2.98
-        set yc 17.5
         set dir -1
         set tv 1.68
     } else {
         set cell $rout
-        set half 1.48
-        set yc -17.5
         set dir 1
         set tv 1.26
     }
-    set xc [expr {$xt + ($xt < 0 ? -1 : 1)*($half-$TRUNK/2)}]
+    lassign [extent $cell] width height
+    set termhalf($name) [expr {$width/2 - 0.02}]
+    set hy [expr {-$dir*$HEADY}]
+    set yc [expr {$hy - $dir*($height/2 - 0.19)}]
+    set xc [expr {$xt + ($xt < 0 ? -1 : 1)*($termhalf($name)-$TRUNK/2)}]
+    set lo [expr {$xc-$termhalf($name)}]
+    set hi [expr {$xc+$termhalf($name)}]
     place $cell $xc $yc
-    set hy [expr {$yc+$dir*0.69}]
 
     # second row of Via1 beside the generator's, then Via2 to Via4 and TopVia1
-    rect m1 [expr {$xc-$half}] $hy [expr {$xc+$half}] [expr {$hy+$dir*0.6}]
-    cuts 1 1 2 [expr {$xc-$half+0.05}] [expr {$hy+$dir*0.31}] [expr {$xc+$half-0.05}] [expr {$hy+$dir*0.51}]
-    cuts 1 2 5 [expr {$xc-$half+0.05}] [expr {$hy-$dir*0.1}] [expr {$xc+$half-0.05}] [expr {$hy+$dir*0.51}]
+    rect m1 $lo $hy $hi [expr {$hy+$dir*0.6}]
+    cuts 1 1 2 [expr {$lo+0.05}] [expr {$hy+$dir*0.31}] [expr {$hi-0.05}] [expr {$hy+$dir*0.51}]
+    cuts 1 2 5 [expr {$lo+0.05}] [expr {$hy-$dir*0.1}] [expr {$hi-0.05}] [expr {$hy+$dir*0.51}]
     set yv1 [expr {$hy-$dir*0.31}]
     set yv2 [expr {$hy+$dir*1.15}]
     rect m5 [expr {$xt-$tv}] $yv1 [expr {$xt+$tv}] $yv2
     rect via5 [expr {$xt-$tv}] $yv1 [expr {$xt+$tv}] $yv2
     rect m6 [expr {$xt-$tv-0.32}] [expr {$yv1-$dir*0.32}] [expr {$xt+$tv+0.32}] [expr {$yv2+$dir*0.32}]
-    set yv [expr {$dir > 0 ? -$TAPY : $TAPY}]
-    rect m1 [expr {$xc-$half-0.2}] [expr {$yc-$dir*0.545}] [expr {$xc+$half+0.2}] $yv
 
-    # Metal2 beside the Metal1 strap, because the input termination takes up to 7 mA
-    rect m2 [expr {$xc-$half+0.05}] [expr {$yc-$dir*0.505}] [expr {$xc+$half-0.05}] [expr {$yv+$dir*0.3}]
-    cuts 1 1 2 [expr {$xc-$half+0.1}] [expr {$yv+$dir*0.95}] [expr {$xc+$half-0.1}] [expr {$yv+$dir*0.35}]
+    # vss head to the plate on Metal1 and on the Metal2 beside it
+    set yv [expr {$dir > 0 ? -$TAPY : $TAPY}]
+    set back [expr {$yc-$dir*$height/2}]
+    rect m1 [expr {$lo-0.2}] [expr {$back+$dir*0.335}] [expr {$hi+0.2}] $yv
+    rect m2 [expr {$lo+0.05}] [expr {$back+$dir*0.375}] [expr {$hi-0.05}] [expr {$yv+$dir*0.3}]
+    cuts 1 1 2 [expr {$lo+0.1}] [expr {$yv+$dir*0.95}] [expr {$hi-0.1}] [expr {$yv+$dir*0.35}]
 }
 foreach dir {1 -1} name {in_p out_p} {
     set edge [expr {$dir*$TAPY}]
-    set reach [expr {abs($pin($name))+($name eq "in_p" ? 2*2.98-$TRUNK/2 : 2*1.48-$TRUNK/2)+0.2}]
+    set reach [expr {abs($pin($name))+2*$termhalf($name)-$TRUNK/2+0.2}]
     rect m1 [expr {-$reach}] [expr {$edge-$dir*1.0}] $reach [expr {$edge+$dir*0.2}]
     text vss metal1 0 [expr {$edge-$dir*0.4}]
 }

@@ -14,8 +14,8 @@ C {ipin.sym} -640 -900 0 0 {name=p6 lab=cross_n[5:0]}
 C {iopin.sym} -640 -860 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -640 -820 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/rppd.sym} -620 -520 0 0 {name=RT1
-w=6e-6
-l=0.9e-6
+w=9.2e-6
+l=1.52e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -26,8 +26,8 @@ C {lab_pin.sym} -620 -570 3 0 {name=l11 sig_type=std_logic lab=in_p}
 N -620 -490 -620 -470 {lab=vss}
 C {lab_pin.sym} -620 -470 1 0 {name=l13 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} -500 -520 0 0 {name=RT2
-w=6e-6
-l=0.9e-6
+w=9.2e-6
+l=1.52e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -38,8 +38,8 @@ C {lab_pin.sym} -500 -570 3 0 {name=l21 sig_type=std_logic lab=in_n}
 N -500 -490 -500 -470 {lab=vss}
 C {lab_pin.sym} -500 -470 1 0 {name=l23 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} -380 -520 0 0 {name=RT3
-w=3e-6
-l=0.9e-6
+w=6.1e-6
+l=2.11e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -50,8 +50,8 @@ C {lab_pin.sym} -380 -570 3 0 {name=l31 sig_type=std_logic lab=out_p}
 N -380 -490 -380 -470 {lab=vss}
 C {lab_pin.sym} -380 -470 1 0 {name=l33 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} -260 -520 0 0 {name=RT4
-w=3e-6
-l=0.9e-6
+w=6.1e-6
+l=2.11e-6
 model=rppd
 body=vss
 spiceprefix=X
