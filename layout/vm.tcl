@@ -179,6 +179,24 @@ proc nets {s} {
             0.765 cross_gate_n 0.255 straight_gate_n -0.255 cross_gate_p -0.765 straight_gate_p}
 }
 
+# Drop from a gate stub on Metal1 or Metal3 onto a track on Metal2 or Metal4. A
+# Metal1 stub climbs to Metal4 on pads no wider than a stub, because the other
+# head's Metal3 stub passes 0.45 um away.
+proc landing {x y stub track} {
+    if {$stub == 3} {
+        via [expr {$track == 4 ? 3 : 2}] $x $y
+        return
+    }
+    via 1 $x $y
+    if {$track == 4} {
+        foreach m {m2 m3} {
+            rect $m [expr {$x-0.1}] [expr {$y-0.36}] [expr {$x+0.1}] [expr {$y+0.36}]
+        }
+        via 2 $x $y
+        via 3 $x $y
+    }
+}
+
 proc levely {t} {
     global LEVEL0 LEVELSTEP
     return [expr {$LEVEL0 + $t*$LEVELSTEP}]
@@ -360,9 +378,11 @@ set pin(out_p) [expr {-$LAND}]
 text out_n metal6 $LAND [expr {$bottom+0.2}]
 text out_p metal6 [expr {-$LAND}] [expr {$bottom+0.2}]
 
-# Gate tracks on Metal2 above (p) and below (n) the strips, bit 5 nearest, each
-# joining the heads of a bit's two blocks. The rhigh stands in line at the track's
-# outer end, with straight nets on the left and cross nets on the right.
+# Gate tracks above (p) and below (n) the strips, bit 5 nearest, each joining the
+# heads of a bit's two blocks. The rhigh stands in line at the track's outer end,
+# with straight nets on the left and cross nets on the right. Straight tracks run
+# on Metal2 and cross tracks on Metal4, because neighbouring tracks on one metal
+# 1 um apart coupled about 50 aF per um of run in the extraction.
 set rlength {0 14.4 1 14.4 2 14.4 3 7.2 4 3.5 5 1.7}
 foreach net [lsort [array names heads]] {
     regexp {^(straight|cross)_gate_([pn])(\d)$} $net -> kind pol k
@@ -392,22 +412,26 @@ foreach net [lsort [array names heads]] {
     set t [expr {2*(5 - $k) + ($kind eq "cross" ? 1 : 0)}]
     set y [expr {$s*[levely $t]}]
     set xs {}
+    set track [expr {$kind eq "straight" ? 2 : 4}]
+    set climbs {}
     foreach head $heads($net) {
         lassign $head x yh
         lappend xs $x
         if {abs($yh) < $HEAD + 0.25} {
+            set stub 1
             rect m1 [expr {$x-0.105}] $yh [expr {$x+0.105}] [expr {$y+$s*0.15}]
-            via 1 $x $y
         } else {
             # the higher head of each block climbs on Metal3, so that the two nets'
             # stubs do not run side by side on Metal1
+            set stub 3
             rect m1 [expr {$x-0.145}] [expr {$yh-0.16}] [expr {$x+0.145}] [expr {$yh+0.16}]
             via 1 $x $yh
             rect m2 [expr {$x-0.19}] [expr {$yh-0.19}] [expr {$x+0.19}] [expr {$yh+0.19}]
             via 2 $x $yh
             rect m3 [expr {$x-0.1}] [expr {$yh-$s*0.15}] [expr {$x+0.1}] [expr {$y+$s*0.15}]
-            via 2 $x $y
         }
+        landing $x $y $stub $track
+        if {$stub == 1 && $track == 4} {lappend climbs $x}
     }
     set lo [tcl::mathfunc::min {*}$xs]
     set hi [tcl::mathfunc::max {*}$xs]
@@ -424,7 +448,17 @@ foreach net [lsort [array names heads]] {
         set inner [expr {[tcl::mathfunc::max {*}$sides] + 0.44}]
         set centre [expr {$inner + $span}]
         set far [expr {$centre + $span}]
-        rect m2 [expr {$lo-0.15}] [expr {$y-0.1}] $inner [expr {$y+0.1}]
+        rect m4 [expr {$lo-0.15}] [expr {$y-0.1}] $inner [expr {$y+0.1}]
+        stack 2 4 $inner $y
+
+        # join a head's climb that stands 0.14 um from the rhigh's landing
+        foreach x $climbs {
+            if {abs($inner - $x) < 0.6} {
+                foreach m {m2 m3} {
+                    rect $m [expr {$x-0.1}] [expr {$y-0.2}] [expr {$inner+0.2}] [expr {$y+0.2}]
+                }
+            }
+        }
     }
     place $rhigh $centre $y 90
     foreach x [list $inner $far] {
