@@ -43,7 +43,7 @@ set INFOOT {-3.7 0.3}
 set FOOTHI 3.45
 
 # Rows of the termination heads that face the array
-set HEADY 16.81
+set HEADY 17.3
 
 # Paint and label in um
 proc um {v} {return [format %.3fum $v]}
