@@ -21,6 +21,11 @@ set INNER 6.0
 set HEAD 4.8
 set LEVEL0 5.9
 set LEVELSTEP 1.0
+
+# Gate track levels from the row outward, a bit a pair. Bits 2 and 1 come before
+# bit 3, because their 47 kohm gates settled last in the transient bench at
+# ss_cold and the stubs to the outer levels are the longest wire of a gate net.
+set ORDER {5 4 2 1 3}
 set TAPY 21.9
 set VDDY -23.1
 
@@ -378,11 +383,11 @@ set pin(out_p) [expr {-$LAND}]
 text out_n metal6 $LAND [expr {$bottom+0.2}]
 text out_p metal6 [expr {-$LAND}] [expr {$bottom+0.2}]
 
-# Gate tracks above (p) and below (n) the strips, bit 5 nearest, each joining the
-# heads of a bit's two blocks. The rhigh stands in line at the track's outer end,
-# with straight nets on the left and cross nets on the right. Straight tracks run
-# on Metal2 and cross tracks on Metal4, because neighbouring tracks on one metal
-# 1 um apart coupled about 50 aF per um of run in the extraction.
+# Gate tracks above (p) and below (n) the strips at the levels of ORDER, each
+# joining the heads of a bit's two blocks. The rhigh stands in line at the track's
+# outer end, with straight nets on the left and cross nets on the right. Straight
+# tracks run on Metal2 and cross tracks on Metal4, because neighbouring tracks on
+# one metal 1 um apart coupled about 50 aF per um of run in the extraction.
 set rlength {0 14.4 1 14.4 2 14.4 3 7.2 4 3.5 5 1.7}
 foreach net [lsort [array names heads]] {
     regexp {^(straight|cross)_gate_([pn])(\d)$} $net -> kind pol k
@@ -409,7 +414,7 @@ foreach net [lsort [array names heads]] {
         set ends($net) [list $xr $ye]
         continue
     }
-    set t [expr {2*(5 - $k) + ($kind eq "cross" ? 1 : 0)}]
+    set t [expr {2*[lsearch $ORDER $k] + ($kind eq "cross" ? 1 : 0)}]
     set y [expr {$s*[levely $t]}]
     set xs {}
     set track [expr {$kind eq "straight" ? 2 : 4}]
