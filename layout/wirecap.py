@@ -74,10 +74,10 @@ def main(argv=None):
     try:
         if not source.is_file():
             raise NetlistError(f"{source}: missing")
-        print(f"wiring: reading {source}")
+        print(f"wirecap: reading {source}")
         print(report(wiring(source.read_text().splitlines())))
     except NetlistError as error:
-        sys.exit(f"wiring: {source}: {error}")
+        sys.exit(f"wirecap: {source}: {error}")
 
 
 if __name__ == "__main__":
