@@ -21,6 +21,11 @@ set INNER 6.0
 set HEAD 4.8
 set LEVEL0 5.9
 set LEVELSTEP 1.0
+
+# Gate track levels from the row outward, a bit a pair. Bits 2 and 1 come before
+# bit 3, because their 47 kohm gates settled last in the transient bench at
+# ss_cold and the stubs to the outer levels are the longest wire of a gate net.
+set ORDER {5 4 2 1 3}
 set TAPY 21.9
 set VDDY -23.1
 
@@ -41,6 +46,9 @@ set LAND 6.9
 set TRUNK 1.64
 set INFOOT {-3.7 0.3}
 set FOOTHI 3.45
+
+# Rows of the termination heads that face the array
+set HEADY 17.3
 
 # Paint and label in um
 proc um {v} {return [format %.3fum $v]}
@@ -108,6 +116,16 @@ proc device {gencell args} {
     return $cells($key)
 }
 
+# Width and height of a generated cell
+proc extent {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    load vm
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
 proc place {cell x y {orient 0}} {
     box values 0 0 0 0
     getcell $cell $orient child 0 0 parent [um $x] [um $y]
@@ -164,6 +182,24 @@ proc nets {s} {
     }
     return {1.02 out_p 0.51 in_n 0 out_n -0.51 in_p -1.02 out_p
             0.765 cross_gate_n 0.255 straight_gate_n -0.255 cross_gate_p -0.765 straight_gate_p}
+}
+
+# Drop from a gate stub on Metal1 or Metal3 onto a track on Metal2 or Metal4. A
+# Metal1 stub climbs to Metal4 on pads no wider than a stub, because the other
+# head's Metal3 stub passes 0.45 um away.
+proc landing {x y stub track} {
+    if {$stub == 3} {
+        via [expr {$track == 4 ? 3 : 2}] $x $y
+        return
+    }
+    via 1 $x $y
+    if {$track == 4} {
+        foreach m {m2 m3} {
+            rect $m [expr {$x-0.1}] [expr {$y-0.36}] [expr {$x+0.1}] [expr {$y+0.36}]
+        }
+        via 2 $x $y
+        via 3 $x $y
+    }
 }
 
 proc levely {t} {
@@ -347,9 +383,11 @@ set pin(out_p) [expr {-$LAND}]
 text out_n metal6 $LAND [expr {$bottom+0.2}]
 text out_p metal6 [expr {-$LAND}] [expr {$bottom+0.2}]
 
-# Gate tracks on Metal2 above (p) and below (n) the strips, bit 5 nearest, each
+# Gate tracks above (p) and below (n) the strips at the levels of ORDER, each
 # joining the heads of a bit's two blocks. The rhigh stands in line at the track's
-# outer end, with straight nets on the left and cross nets on the right.
+# outer end, with straight nets on the left and cross nets on the right. Straight
+# tracks run on Metal2 and cross tracks on Metal4, because neighbouring tracks on
+# one metal 1 um apart coupled about 50 aF per um of run in the extraction.
 set rlength {0 14.4 1 14.4 2 14.4 3 7.2 4 3.5 5 1.7}
 foreach net [lsort [array names heads]] {
     regexp {^(straight|cross)_gate_([pn])(\d)$} $net -> kind pol k
@@ -376,25 +414,29 @@ foreach net [lsort [array names heads]] {
         set ends($net) [list $xr $ye]
         continue
     }
-    set t [expr {2*(5 - $k) + ($kind eq "cross" ? 1 : 0)}]
+    set t [expr {2*[lsearch $ORDER $k] + ($kind eq "cross" ? 1 : 0)}]
     set y [expr {$s*[levely $t]}]
     set xs {}
+    set track [expr {$kind eq "straight" ? 2 : 4}]
+    set climbs {}
     foreach head $heads($net) {
         lassign $head x yh
         lappend xs $x
         if {abs($yh) < $HEAD + 0.25} {
+            set stub 1
             rect m1 [expr {$x-0.105}] $yh [expr {$x+0.105}] [expr {$y+$s*0.15}]
-            via 1 $x $y
         } else {
             # the higher head of each block climbs on Metal3, so that the two nets'
             # stubs do not run side by side on Metal1
+            set stub 3
             rect m1 [expr {$x-0.145}] [expr {$yh-0.16}] [expr {$x+0.145}] [expr {$yh+0.16}]
             via 1 $x $yh
             rect m2 [expr {$x-0.19}] [expr {$yh-0.19}] [expr {$x+0.19}] [expr {$yh+0.19}]
             via 2 $x $yh
             rect m3 [expr {$x-0.1}] [expr {$yh-$s*0.15}] [expr {$x+0.1}] [expr {$y+$s*0.15}]
-            via 2 $x $y
         }
+        landing $x $y $stub $track
+        if {$stub == 1 && $track == 4} {lappend climbs $x}
     }
     set lo [tcl::mathfunc::min {*}$xs]
     set hi [tcl::mathfunc::max {*}$xs]
@@ -411,7 +453,17 @@ foreach net [lsort [array names heads]] {
         set inner [expr {[tcl::mathfunc::max {*}$sides] + 0.44}]
         set centre [expr {$inner + $span}]
         set far [expr {$centre + $span}]
-        rect m2 [expr {$lo-0.15}] [expr {$y-0.1}] $inner [expr {$y+0.1}]
+        rect m4 [expr {$lo-0.15}] [expr {$y-0.1}] $inner [expr {$y+0.1}]
+        stack 2 4 $inner $y
+
+        # join a head's climb that stands 0.14 um from the rhigh's landing
+        foreach x $climbs {
+            if {abs($inner - $x) < 0.6} {
+                foreach m {m2 m3} {
+                    rect $m [expr {$x-0.1}] [expr {$y-0.2}] [expr {$inner+0.2}] [expr {$y+0.2}]
+                }
+            }
+        }
     }
     place $rhigh $centre $y 90
     foreach x [list $inner $far] {
@@ -422,48 +474,52 @@ foreach net [lsort [array names heads]] {
 
 # Terminations near the pins: the in rppds below the north tap strip and the out
 # rppds above the south one. Each RF head is stacked up to its trunk with two rows
-# of cuts a level and the other head is strapped on Metal1 to a vss plate at its
-# edge, which carries a vss label, because the tap strips are rated for 0.4 mA.
-set rin [device rppd w 6 l 0.9 bar 0 guard 0 doports 0]
-set rout [device rppd w 3 l 0.9 bar 0 guard 0 doports 0]
+# of cuts a level and the other head is strapped on Metal1 and Metal2 to a vss
+# plate at its edge, which carries a vss label, because the tap strips are rated
+# for 0.4 mA. The RF heads keep their rows at +-HEADY whatever the size, and the
+# cells grow toward the plates.
+set rin [device rppd w 9.2 l 1.52 bar 0 guard 0 doports 0]
+set rout [device rppd w 6.1 l 2.11 bar 0 guard 0 doports 0]
 foreach name {in_p in_n out_p out_n} {
     set xt $pin($name)
     if {[string match in* $name]} {
         set cell $rin
-        set half 2.98
-        set yc 17.5
         set dir -1
         set tv 1.68
     } else {
         set cell $rout
-        set half 1.48
-        set yc -17.5
         set dir 1
         set tv 1.26
     }
-    set xc [expr {$xt + ($xt < 0 ? -1 : 1)*($half-$TRUNK/2)}]
+    lassign [extent $cell] width height
+    set termhalf($name) [expr {$width/2 - 0.02}]
+    set hy [expr {-$dir*$HEADY}]
+    set yc [expr {$hy - $dir*($height/2 - 0.19)}]
+    set xc [expr {$xt + ($xt < 0 ? -1 : 1)*($termhalf($name)-$TRUNK/2)}]
+    set lo [expr {$xc-$termhalf($name)}]
+    set hi [expr {$xc+$termhalf($name)}]
     place $cell $xc $yc
-    set hy [expr {$yc+$dir*0.69}]
 
     # second row of Via1 beside the generator's, then Via2 to Via4 and TopVia1
-    rect m1 [expr {$xc-$half}] $hy [expr {$xc+$half}] [expr {$hy+$dir*0.6}]
-    cuts 1 1 2 [expr {$xc-$half+0.05}] [expr {$hy+$dir*0.31}] [expr {$xc+$half-0.05}] [expr {$hy+$dir*0.51}]
-    cuts 1 2 5 [expr {$xc-$half+0.05}] [expr {$hy-$dir*0.1}] [expr {$xc+$half-0.05}] [expr {$hy+$dir*0.51}]
+    rect m1 $lo $hy $hi [expr {$hy+$dir*0.6}]
+    cuts 1 1 2 [expr {$lo+0.05}] [expr {$hy+$dir*0.31}] [expr {$hi-0.05}] [expr {$hy+$dir*0.51}]
+    cuts 1 2 5 [expr {$lo+0.05}] [expr {$hy-$dir*0.1}] [expr {$hi-0.05}] [expr {$hy+$dir*0.51}]
     set yv1 [expr {$hy-$dir*0.31}]
     set yv2 [expr {$hy+$dir*1.15}]
     rect m5 [expr {$xt-$tv}] $yv1 [expr {$xt+$tv}] $yv2
     rect via5 [expr {$xt-$tv}] $yv1 [expr {$xt+$tv}] $yv2
     rect m6 [expr {$xt-$tv-0.32}] [expr {$yv1-$dir*0.32}] [expr {$xt+$tv+0.32}] [expr {$yv2+$dir*0.32}]
-    set yv [expr {$dir > 0 ? -$TAPY : $TAPY}]
-    rect m1 [expr {$xc-$half-0.2}] [expr {$yc-$dir*0.545}] [expr {$xc+$half+0.2}] $yv
 
-    # Metal2 beside the Metal1 strap, because the input termination takes up to 7 mA
-    rect m2 [expr {$xc-$half+0.05}] [expr {$yc-$dir*0.505}] [expr {$xc+$half-0.05}] [expr {$yv+$dir*0.3}]
-    cuts 1 1 2 [expr {$xc-$half+0.1}] [expr {$yv+$dir*0.95}] [expr {$xc+$half-0.1}] [expr {$yv+$dir*0.35}]
+    # vss head to the plate on Metal1 and on the Metal2 beside it
+    set yv [expr {$dir > 0 ? -$TAPY : $TAPY}]
+    set back [expr {$yc-$dir*$height/2}]
+    rect m1 [expr {$lo-0.2}] [expr {$back+$dir*0.335}] [expr {$hi+0.2}] $yv
+    rect m2 [expr {$lo+0.05}] [expr {$back+$dir*0.375}] [expr {$hi-0.05}] [expr {$yv+$dir*0.3}]
+    cuts 1 1 2 [expr {$lo+0.1}] [expr {$yv+$dir*0.95}] [expr {$hi-0.1}] [expr {$yv+$dir*0.35}]
 }
 foreach dir {1 -1} name {in_p out_p} {
     set edge [expr {$dir*$TAPY}]
-    set reach [expr {abs($pin($name))+($name eq "in_p" ? 2*2.98-$TRUNK/2 : 2*1.48-$TRUNK/2)+0.2}]
+    set reach [expr {abs($pin($name))+2*$termhalf($name)-$TRUNK/2+0.2}]
     rect m1 [expr {-$reach}] [expr {$edge-$dir*1.0}] $reach [expr {$edge+$dir*0.2}]
     text vss metal1 0 [expr {$edge-$dir*0.4}]
 }
