@@ -23,6 +23,9 @@ rsource_a_n carrier_a_n rf_a_n 50
 rsource_b_p carrier_b_p rf_b_p 50
 rsource_b_n carrier_b_n rf_b_n 50
 
+* KLU, because Sparse 1.3 spends most of each Newton iteration factoring the RC view of the vm
+.option klu
+
 vsup vdd 0 {vdd}
 xdut rf_a_p rf_a_n rf_b_p rf_b_n
 + i_straight_n_5 i_straight_n_4 i_straight_n_3 i_straight_n_2 i_straight_n_1 i_straight_n_0 i_cross_n_5 i_cross_n_4 i_cross_n_3 i_cross_n_2 i_cross_n_1 i_cross_n_0 q_straight_n_5 q_straight_n_4 q_straight_n_3 q_straight_n_2 q_straight_n_1 q_straight_n_0 q_cross_n_5 q_cross_n_4 q_cross_n_3 q_cross_n_2 q_cross_n_1 q_cross_n_0

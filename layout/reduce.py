@@ -14,8 +14,8 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
 ORDER = ("w", "l", "ng")
 MERGE_OHMS = 2.0
 MERGE_GATE_OHMS = 100.0
-JOIN_OHMS = 0.1
-JOIN_OTHER_OHMS = 10.0
+JOIN_OHMS = 0.05
+JOIN_OTHER_OHMS = 100.0
 CARRIERS = ("in_p", "in_n", "out_p", "out_n", "vss")
 
 

@@ -4,7 +4,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -60,86 +59,79 @@ def test_unlike_fingers_stay_apart():
     assert len(of_kind(lines, "X")) == 4
 
 
-def test_merged_fingers_see_the_mean_of_their_wiring():
-    # 1 ohm from the pin to a branch point, then 10 and 30 ohm to the two fingers: the pair sees
-    # 1 + (10 + 30) / 4 = 11 ohm, where joining the fingers' pieces would give 1 + 10 || 30 = 8.5 ohm
-    print("reduce: two fingers 40 ohm apart, merged")
+def test_joined_fingers_see_their_contacts_in_parallel():
+    # 1 ohm from the pin to a branch point, then 10 and 30 ohm to the two fingers: joined, the pair
+    # sees 1 + 10 || 30 = 8.5 ohm
+    print("reduce: two fingers 20 ohm apart in distance from the pin, joined")
     elements = [f"X1 a__t1 g b vss {FINGER}", f"X2 a__t2 g b vss {FINGER}",
                 "R1 a a__n0 1", "R2 a__n0 a__t1 10", "R3 a__n0 a__t2 30"]
-    lines, _ = reduced(*elements, merge_ohms=50)
+    lines, _ = reduced(*elements, merge_ohms=50, join_ohms=0, join_other_ohms=0)
     device = of_kind(lines, "X")[0]
-    wires = of_kind(lines, "R")
     assert values(device)["m"] == "2" and device[1].startswith("a__merged")
-    assert len(wires) == 1 and set(wires[0][1:3]) == {"a", device[1]}
-    assert float(wires[0][3]) == pytest.approx(11.0)
+    wires = {tuple(sorted(fields[1:3])): float(fields[3]) for fields in of_kind(lines, "R")}
+    assert wires == {("a", "a__n0"): pytest.approx(1.0), tuple(sorted(("a__n0", device[1]))): pytest.approx(7.5)}
 
 
 def test_fingers_beyond_the_limit_keep_the_wiring_as_extracted():
-    print("reduce: two fingers 40 ohm apart, left alone")
+    print("reduce: two fingers 20 ohm apart in distance from the pin, left alone")
     elements = [f"X1 a__t1 g b vss {FINGER}", f"X2 a__t2 g b vss {FINGER}",
                 "R1 a a__n0 1", "R2 a__n0 a__t1 10", "R3 a__n0 a__t2 30"]
-    lines, counts = reduced(*elements)
+    lines, counts = reduced(*elements, join_ohms=0, join_other_ohms=0)
     assert counts["mos"] == 2 and "m" not in values(of_kind(lines, "X")[0])
     wires = sorted((fields[1], fields[2], float(fields[3])) for fields in of_kind(lines, "R"))
     assert wires == [("a", "a__n0", 1.0), ("a__n0", "a__t1", 10.0), ("a__n0", "a__t2", 30.0)]
 
 
 def test_gates_and_bodies_have_their_own_limit():
-    print("reduce: drains 1 ohm apart, gates 60 ohm apart")
-    elements = [f"X1 a__t1 g__t1 b vss {FINGER}", f"X2 a__t2 g__t2 b vss {FINGER}",
+    print("reduce: drains 1 ohm apart in distance from the pin, gates 60 ohm apart")
+    elements = [f"X1 a__t1 g__t1 b vss {FINGER}", f"X2 a__t2 g__t1 b vss {FINGER}",
+                f"X3 a__t1 g__t2 b vss {FINGER}",
                 "R1 a__t1 a__t2 1", "R2 g__t1 g__t2 60", "R3 a a__t1 5"]
-    assert reduced(*elements)[1]["mos"] == 1
-    assert reduced(*elements, merge_gate_ohms=50)[1]["mos"] == 2
-    assert reduced(*elements, merge_ohms=0.5)[1]["mos"] == 2
+    joins = {"join_ohms": 0, "join_other_ohms": 0}
+    assert reduced(*elements, **joins)[1]["mos"] == 1
+    assert reduced(*elements, merge_gate_ohms=50, **joins)[1]["mos"] == 2
+    assert reduced(*elements, merge_ohms=0.5, **joins)[1]["mos"] == 2
 
 
-def effective(nodes, branches, weights_a, weights_b):
-    """Resistance between two weightings of the nodes of a resistor network."""
-    index = {node: n for n, node in enumerate(nodes)}
-    matrix = np.zeros((len(nodes), len(nodes)))
-    for a, b, ohms in branches:
-        i, j = index[a], index[b]
-        matrix[[i, j], [i, j]] += 1 / ohms
-        matrix[[i, j], [j, i]] -= 1 / ohms
-    vector = np.zeros(len(nodes))
-    for weights, sign in ((weights_a, 1), (weights_b, -1)):
-        for node, weight in weights.items():
-            vector[index[node]] += sign * weight / sum(weights.values())
-    return float(vector @ np.linalg.pinv(matrix) @ vector)
-
-
-def test_mesh_is_reproduced_between_merged_devices():
-    print("reduce: a mesh seen from the pin and two merged devices")
-    mesh = [("a", "a__n1", 2.0), ("a__n1", "a__t1", 5.0), ("a__n1", "a__t2", 7.0), ("a__t1", "a__t2", 3.0),
-            ("a__t2", "a__t3", 11.0), ("a__n1", "a__t3", 13.0), ("a__t3", "a__t4", 1.5)]
-    fingers = {"g": ["a__t1", "a__t2", "a__t3"], "vss": ["a__t2", "a__t4"]}
-    elements = [f"R{n} {a} {b} {ohms}" for n, (a, b, ohms) in enumerate(mesh)]
-    elements += [f"X{gate}{n} {node} {gate} b vss {FINGER}" for gate, nodes in fingers.items()
-                 for n, node in enumerate(nodes)]
-    lines, counts = reduced(*elements, merge_ohms=100)
+def test_shared_diffusion_joins_once():
+    # The straight and crossed fingers of each unit share their in piece, as the vm's strips do
+    print("reduce: two units, each a straight and a crossed finger on one in piece")
+    elements = [f"X1 a__t1 gs b__t1 vss {FINGER}", f"X2 a__t2 gs b__t2 vss {FINGER}",
+                f"X3 a__t1 gc c__t1 vss {FINGER}", f"X4 a__t2 gc c__t2 vss {FINGER}",
+                "R1 a a__t1 20", "R2 a a__t2 20", "R3 b b__t1 10", "R4 b b__t2 10", "R5 c c__t1 10",
+                "R6 c c__t2 10"]
+    lines, counts = reduced(*elements, join_ohms=0, join_other_ohms=0)
     assert counts["mos"] == 2
-    devices = {fields[2]: fields[1] for fields in of_kind(lines, "X")}
-    kept = [(fields[1], fields[2], float(fields[3])) for fields in of_kind(lines, "R")]
-    kept_nodes = sorted({node for branch in kept for node in branch[:2]})
-    full_nodes = sorted({node for branch in mesh for node in branch[:2]})
-    pin, gate, body = {"a": 1}, {node: 1 for node in fingers["g"]}, {node: 1 for node in fingers["vss"]}
-    for (weights_a, node_a), (weights_b, node_b) in (((pin, "a"), (gate, devices["g"])),
-                                                     ((pin, "a"), (body, devices["vss"])),
-                                                     ((gate, devices["g"]), (body, devices["vss"]))):
-        assert effective(kept_nodes, kept, {node_a: 1}, {node_b: 1}) == pytest.approx(
-            effective(full_nodes, mesh, weights_a, weights_b), rel=1e-7)
+    wires = {tuple(sorted(fields[1:3])): float(fields[3]) for fields in of_kind(lines, "R")}
+    devices = {fields[2]: fields for fields in of_kind(lines, "X")}
+    assert devices["gs"][1] == devices["gc"][1]
+    assert wires[tuple(sorted(("a", devices["gs"][1])))] == pytest.approx(10.0)
+    assert wires[tuple(sorted(("b", devices["gs"][3])))] == pytest.approx(5.0)
 
 
-def test_capacitance_is_kept_on_merged_wiring():
-    print("reduce: capacitors moved to the merged device and summed")
+def test_nearby_wiring_nodes_join_by_net():
+    print("reduce: an RF net's nodes 0.02 ohm apart join, a gate net's 40 ohm apart join, 120 ohm apart not")
+    elements = [f"X1 in_p__t1 g__t1 b vss {FINGER}", "R1 in_p in_p__n1 0.02", "R2 in_p__n1 in_p__t1 30",
+                "R3 g g__n1 40", "R4 g__n1 g__t1 80", "C1 in_p__n1 vss 2f", "C2 in_p vss 1f"]
+    lines, _ = reduced(*elements)
+    wires = {tuple(sorted(fields[1:3])): float(fields[3]) for fields in of_kind(lines, "R")}
+    assert wires[("in_p", "in_p__t1")] == pytest.approx(30.0)
+    assert wires[("g", "g__t1")] == pytest.approx(80.0) and len(wires) == 2
+    capacitors = {tuple(fields[1:3]): float(fields[3]) for fields in of_kind(lines, "C")}
+    assert capacitors == {("in_p", "vss"): pytest.approx(3e-15)}
+
+
+def test_capacitance_is_kept_on_joined_wiring():
+    print("reduce: capacitors moved to the joined fingers and summed")
     lines, counts = reduced(f"X1 a__t1 g b vss {FINGER}", f"X2 a__t2 g b vss {FINGER}",
                             "R1 a a__t1 5", "R2 a__t1 a__t2 0.5", "R3 a__t2 a__t3 0.1",
-                            "C1 a__t1 vss 2f", "C2 a__t3 vss 3f", "C3 a g 0.5f", "Rfloat0 a__t3 0 1e15")
+                            "C1 a__t1 vss 2f", "C2 a__t2 vss 3f", "C3 a g 0.5f", "Rfloat0 a__t3 0 1e15",
+                            join_ohms=0, join_other_ohms=0)
     device = of_kind(lines, "X")[0]
     capacitors = {(fields[1], fields[2]): float(fields[3]) for fields in of_kind(lines, "C")}
     assert counts["capacitors_before"] == 3 and counts["lost_farads"] == 0
-    assert capacitors == {(device[1], "vss"): pytest.approx(5e-15), ("a", "g"): pytest.approx(0.5e-15)}
-    assert [fields[1] for fields in of_kind(lines, "R") if fields[0] == "Rfloat0"] == [device[1]]
+    assert capacitors == {tuple(sorted((device[1], "vss"))): pytest.approx(5e-15), ("a", "g"): pytest.approx(0.5e-15)}
+    assert [fields[1] for fields in of_kind(lines, "R") if fields[0] == "Rfloat0"] == ["a__t3"]
 
 
 def test_garbled_netlists_fail():
