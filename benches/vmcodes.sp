@@ -1,23 +1,23 @@
 vm signed codes at 28 GHz
 * The vm sits between the impedances that it sees in the core at 28 GHz, one network a side.
 * make vm-ports (benches/vmports.sp at tt) gave them with the Q vm at code 0, on the extracted vm
-* with the hybrid and combiner set for its node capacitance: hybrid i port 41.87 + j6.83 ohm,
-* combiner a input 44.51 + j15.96 ohm, a side, the same in differential and common mode. Q codes
-* of +63 and -63 move them by under 0.6 ohm.
+* with its wiring resistance and the hybrid and combiner refitted for its node capacitance: hybrid
+* i port 41.56 + j6.24 ohm, combiner a input 38.81 + j19.85 ohm, a side, the same in differential
+* and common mode within 0.2 ohm. Q code +63 moves them by under 0.6 ohm.
 
 * source, 1 V differential
 vsource_p source_p 0 dc 0 ac 0.5
 vsource_n source_n 0 dc 0 ac 0.5 180
-rsource_p source_p ls_p 41.87
-lsource_p ls_p in_p 38.85p
-rsource_n source_n ls_n 41.87
-lsource_n ls_n in_n 38.85p
+rsource_p source_p ls_p 41.56
+lsource_p ls_p in_p 35.45p
+rsource_n source_n ls_n 41.56
+lsource_n ls_n in_n 35.45p
 
 * load
-rload_p out_p ll_p 44.51
-lload_p ll_p 0 90.75p
-rload_n out_n ll_n 44.51
-lload_n ll_n 0 90.75p
+rload_p out_p ll_p 38.81
+lload_p ll_p 0 112.8p
+rload_n out_n ll_n 38.81
+lload_n ll_n 0 112.8p
 
 * enables through 1 kohm, active low
 vsup vdd 0 {vdd}

@@ -13,34 +13,35 @@ C {iopin.sym} -400 100 0 0 {name=p_q_p lab=q_p}
 C {iopin.sym} -400 140 0 0 {name=p_q_n lab=q_n}
 C {iopin.sym} -400 180 0 0 {name=p_vss lab=vss}
 T {No end capacitor is drawn at i and q. The vm input node supplies it:
-37.5 to 38.9 fF a side at tt from code 0 to +63, differential drive, far port
-shorted, extracted vm (make vm-nodes). The lines were fitted again with 38.2 fF.} -420 340 0 0 0.2 0.2 {}
+50.8 to 52.8 fF a side at tt from code 0 to +63, differential drive, far port
+shorted, extracted vm with its wiring resistance (make vm-nodes). The lines
+were refitted for 51.8 fF to the response of the 38.2 fF design (make refit).} -420 340 0 0 0.2 0.2 {}
 T {p half} 0 -110 0 0 0.3 0.3 {}
-C {res.sym} 0 0 0 0 {name=Rp1 value=3.59 m=1}
+C {res.sym} 0 0 0 0 {name=Rp1 value=3.53 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l12 lab=in_p}
 C {lab_pin.sym} 0 30 0 0 {name=l13 lab=la_p}
 T {Q = 15 at 28 GHz} -20 45 0 0 0.2 0.2 {}
-C {ind.sym} 420 0 0 0 {name=Lp1 value=306p m=1}
+C {ind.sym} 420 0 0 0 {name=Lp1 value=301.2p m=1}
 C {lab_pin.sym} 420 -30 0 0 {name=l16 lab=la_p}
 C {lab_pin.sym} 420 30 0 0 {name=l17 lab=i_p}
 T {through line, 3 dB at 28 GHz} 400 45 0 0 0.2 0.2 {}
-C {res.sym} 840 0 0 0 {name=Rp2 value=3.59 m=1}
+C {res.sym} 840 0 0 0 {name=Rp2 value=3.53 m=1}
 C {lab_pin.sym} 840 -30 0 0 {name=l20 lab=q_p}
 C {lab_pin.sym} 840 30 0 0 {name=l21 lab=lb_p}
 T {Q = 15 at 28 GHz} 820 45 0 0 0.2 0.2 {}
-C {ind.sym} 1260 0 0 0 {name=Lp2 value=306p m=1}
+C {ind.sym} 1260 0 0 0 {name=Lp2 value=301.2p m=1}
 C {lab_pin.sym} 1260 -30 0 0 {name=l24 lab=lb_p}
 C {lab_pin.sym} 1260 30 0 0 {name=l25 lab=iso_p}
 T {coupled line, dotted at q} 1240 45 0 0 0.2 0.2 {}
-C {k.sym} 1680 0 0 0 {name=Kp1 K=0.762 L1=Lp1 L2=Lp2}
-T {k = 0.762 with the line caps
+C {k.sym} 1680 0 0 0 {name=Kp1 K=0.772 L1=Lp1 L2=Lp2}
+T {k = 0.772 with the line caps
 gives the 3 dB split.
 q leads i by 90 degrees.} 1660 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 230 0 0 {name=Cp1 model=cparasitic C=9.6f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 230 0 0 {name=Cp1 model=cparasitic C=3.0f spiceprefix=X}
 C {lab_pin.sym} 0 200 0 0 {name=l30 lab=in_p}
 C {lab_pin.sym} 0 260 0 0 {name=l31 lab=vss}
 T {end cap, match at 28 GHz} -20 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 230 0 0 {name=Cp4 model=cparasitic C=9.6f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1260 230 0 0 {name=Cp4 model=cparasitic C=3.0f spiceprefix=X}
 C {lab_pin.sym} 1260 200 0 0 {name=l42 lab=iso_p}
 C {lab_pin.sym} 1260 260 0 0 {name=l43 lab=vss}
 T {end cap, match at 28 GHz} 1240 275 0 0 0.2 0.2 {}
@@ -57,23 +58,23 @@ C {lab_pin.sym} 2520 200 0 0 {name=l54 lab=iso_p}
 C {lab_pin.sym} 2520 260 0 0 {name=l55 lab=vss}
 T {50 ohm, isolated port} 2500 275 0 0 0.2 0.2 {}
 T {n half, same values as the p half} 0 410 0 0 0.3 0.3 {}
-C {res.sym} 0 520 0 0 {name=Rn1 value=3.59 m=1}
+C {res.sym} 0 520 0 0 {name=Rn1 value=3.53 m=1}
 C {lab_pin.sym} 0 490 0 0 {name=l59 lab=in_n}
 C {lab_pin.sym} 0 550 0 0 {name=l60 lab=la_n}
-C {ind.sym} 420 520 0 0 {name=Ln1 value=306p m=1}
+C {ind.sym} 420 520 0 0 {name=Ln1 value=301.2p m=1}
 C {lab_pin.sym} 420 490 0 0 {name=l62 lab=la_n}
 C {lab_pin.sym} 420 550 0 0 {name=l63 lab=i_n}
-C {res.sym} 840 520 0 0 {name=Rn2 value=3.59 m=1}
+C {res.sym} 840 520 0 0 {name=Rn2 value=3.53 m=1}
 C {lab_pin.sym} 840 490 0 0 {name=l65 lab=q_n}
 C {lab_pin.sym} 840 550 0 0 {name=l66 lab=lb_n}
-C {ind.sym} 1260 520 0 0 {name=Ln2 value=306p m=1}
+C {ind.sym} 1260 520 0 0 {name=Ln2 value=301.2p m=1}
 C {lab_pin.sym} 1260 490 0 0 {name=l68 lab=lb_n}
 C {lab_pin.sym} 1260 550 0 0 {name=l69 lab=iso_n}
-C {k.sym} 1680 520 0 0 {name=Kn1 K=0.762 L1=Ln1 L2=Ln2}
-C {sg13g2_pr/cap_cpara.sym} 0 750 0 0 {name=Cn1 model=cparasitic C=9.6f spiceprefix=X}
+C {k.sym} 1680 520 0 0 {name=Kn1 K=0.772 L1=Ln1 L2=Ln2}
+C {sg13g2_pr/cap_cpara.sym} 0 750 0 0 {name=Cn1 model=cparasitic C=3.0f spiceprefix=X}
 C {lab_pin.sym} 0 720 0 0 {name=l72 lab=in_n}
 C {lab_pin.sym} 0 780 0 0 {name=l73 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1260 750 0 0 {name=Cn4 model=cparasitic C=9.6f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1260 750 0 0 {name=Cn4 model=cparasitic C=3.0f spiceprefix=X}
 C {lab_pin.sym} 1260 720 0 0 {name=l81 lab=iso_n}
 C {lab_pin.sym} 1260 780 0 0 {name=l82 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1680 750 0 0 {name=Cn5 model=cparasitic C=91.6f spiceprefix=X}
