@@ -1,37 +1,22 @@
 """Reduced RC extraction"""
 
 import argparse
-import re
 import sys
 from collections import Counter, defaultdict
 from pathlib import Path
 
 import numpy as np
 
+from netlist import PINS, NetlistError, net_of, number
+
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TURNED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
 ORDER = ("w", "l", "ng")
 MERGE_OHMS = 2.0
 MERGE_GATE_OHMS = 100.0
 JOIN_OHMS = 0.05
 JOIN_OTHER_OHMS = 100.0
-CARRIERS = ("in_p", "in_n", "out_p", "out_n", "vss")
-
-
-class NetlistError(ValueError):
-    pass
-
-
-def number(text):
-    found = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg]?)", text.lower())
-    if not found:
-        raise NetlistError(f"'{text}' is not a number")
-    return float(found.group(1)) * SCALE[found.group(2)]
-
-
-def net_of(node):
-    return node.split("__")[0]
+CARRIERS = PINS + ("vss",)
 
 
 # Reading

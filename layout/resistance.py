@@ -7,26 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-PINS = ("in_p", "in_n", "out_p", "out_n")
+from netlist import PINS, NetlistError, net_of, number
+
 GATE = re.compile(r"(straight|cross)_gate_([pn])([0-5])$")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
-
-
-class NetlistError(ValueError):
-    pass
-
-
-def number(text):
-    found = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk]?)(?:ohm)?",
-                         text.lower())
-    if not found:
-        raise NetlistError(f"'{text}' is not a number")
-    return float(found.group(1)) * SCALE[found.group(2)]
-
-
-def net_of(node):
-    """Net that a piece belongs to: Magic names the pieces of NET as NET__..."""
-    return node.split("__", 1)[0]
 
 
 def read(lines):

@@ -1,30 +1,13 @@
 """Wiring capacitance of the gate and RF nets of the extracted vm"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
-PINS = ("in_p", "in_n", "out_p", "out_n")
+from netlist import PINS, NetlistError, net_of, number
+
 BITS = range(5, -1, -1)
 GATES = [f"{kind}_gate_{side}{bit}" for bit in BITS for kind in ("straight", "cross") for side in ("p", "n")]
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-class NetlistError(ValueError):
-    pass
-
-
-def number(text):
-    found = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fpnum]?)f?", text.lower())
-    if not found:
-        raise NetlistError(f"'{text}' is not a number")
-    return float(found.group(1)) * SCALE[found.group(2)]
-
-
-def net_of(node):
-    """Net that a piece belongs to: Magic names the pieces of NET as NET__..."""
-    return node.split("__", 1)[0]
 
 
 def wiring(lines):
