@@ -37,6 +37,9 @@ xmth dth gth 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vdron dron 0 0.01
 xmron dron gth 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
+* KLU, because Sparse 1.3 spends most of each solve ordering the RC view of the vm
+.option klu
+
 .control
 shell rm -f im3_*.txt
 let vsupply = @vgate[dc]

@@ -3,9 +3,9 @@ phovec input compression at 28 GHz
 .include enables.spice
 .include ../build/table/enables.spice
 
-* Available power rises from -10 to +25 dBm over 5 ns (0.2 dB a carrier period), an exponential ramp,
+* Available power rises from -10 to +20 dBm over 4.29 ns (0.25 dB a carrier period), an exponential ramp,
 * so the network's delay only shifts the gain by a constant.
-.param ramp_start_volts=0.2828 ramp_decades=1.75 ramp_seconds=5n tone_volts=0.8944
+.param ramp_start_volts=0.2828 ramp_decades=1.5 ramp_seconds=4.2857n tone_volts=0.8944
 vramp_on ramp_on 0 dc 1
 vtone_on tone_on 0 dc 0
 bdrive drive 0 v = v(ramp_on) * ramp_start_volts * pwr(10, ramp_decades * time / ramp_seconds) * sin(2 * pi * 28e9 * time)
@@ -42,7 +42,7 @@ foreach state 0 16 8
     let level = table_{$enable}[$state] * vsupply
     alter ve_{$enable} dc = level
   end
-  tran 0.5p 5.2n 0 1p
+  tran 0.5p 4.5n 0 1p
   wrdata p1db_{$state}.txt v(drive) v(rf_b_p) v(rf_b_n)
 end
 
@@ -54,7 +54,7 @@ foreach state 0 16 8
     let level = table_{$enable}[$state] * vsupply
     alter ve_{$enable} dc = level
   end
-  tran 0.5p 5.2n 0 1p
+  tran 0.5p 4.5n 0 1p
   wrdata p1db_reverse_{$state}.txt v(drive) v(rf_a_p) v(rf_a_n)
 end
 alter vport_a dc = 1

@@ -14,6 +14,9 @@ xdut rf_a_p rf_a_n rf_b_p rf_b_n
 + i_straight_n_5 i_straight_n_4 i_straight_n_3 i_straight_n_2 i_straight_n_1 i_straight_n_0 i_cross_n_5 i_cross_n_4 i_cross_n_3 i_cross_n_2 i_cross_n_1 i_cross_n_0 q_straight_n_5 q_straight_n_4 q_straight_n_3 q_straight_n_2 q_straight_n_1 q_straight_n_0 q_cross_n_5 q_cross_n_4 q_cross_n_3 q_cross_n_2 q_cross_n_1 q_cross_n_0
 + vdd 0 phovec_core
 
+* KLU, because Sparse 1.3 spends most of each solve ordering the RC view of the vm
+.option klu
+
 .control
 set appendwrite
 shell rm -f sparam.txt

@@ -36,6 +36,17 @@ gives -20.9 dB of input match, 90.7 degrees and 0.47 dB of loss at 28 GHz, as be
 script was not kept. The combiner has room, and its end capacitor is set from 46.5 fF. The earlier node figure of
 33 fF had been taken in single-ended drive, which leaves out twice the capacitance between the p and n nodes.
 
+**End capacitors taken by the redrawn vm.** The redrawn vm presents 51.8 fF a side at its inputs and 75.7 fF at
+its outputs (mean of codes 0 and +63, ``make vm-nodes``), more than the 38.2 fF that the hybrid's lines absorb
+and the 64 fF of the combiner's arm ends. ``make refit`` fits the lines again to the response of the earlier
+design over 26 to 32 GHz, in a nodal model of each half circuit with the Q = 15 losses, and prints the response
+of both. The hybrid takes L 301.2 pH, k 0.772 and 3.0 fF at in and iso (91.6 fF line to line, unchanged), which
+gives 90.35 deg and 0.53 dB of loss at 28 GHz against 90.69 deg and 0.47 dB, and an input match of -19.3 dB
+against -20.8 dB. The combiner draws no end capacitor at a and b and takes L 363.3 pH and 128.5 fF at its out end,
+which gives -18.3 dB of output match at 28 GHz and -33 dB at 32 GHz against -23.4 and -25.7 dB, and 0.57 dB of
+loss against 0.49 dB. The vmcodes bench takes the impedances around the vm from ``make vm-ports`` on the refitted
+core (41.56 + j6.24 ohm and 38.81 + j19.85 ohm a side).
+
 **Capacitor expressions cut short by xschem.** ``C={35f-vm_load}`` was netlisted as ``C={35f-vm_load``. The
 quoted form ``C='35f-vm_load'`` is used instead.
 
@@ -99,85 +110,12 @@ short where the bit 0 straight and crossed driver lines met (the straight line n
 were found by the kit's DRC deck through ``signoff run signoff/vm.toml --only drc``.
 
 **Benches four times slower on the extraction.** Magic extracts every 0.3 um finger as its own device, 294 MOS
-devices a vm against 76 in the schematic. sparam at tt took 57 s against 12 s (``signoff sim`` at commit 4d3cc0f), and p1db at ss_hot did not
-finish in its 10 minutes (``signoff sim`` at commit 6a534f2). ``layout/parallel.py`` then merged the devices that shared model, length, finger width and
-terminals into one device of the summed width, fingers, junction areas and perimeters, and that netlist held all
-of Magic's capacitance (``make extracted``). sparam at tt then took 18 s and p1db at ss_hot 244 s (``signoff sim`` at commit cdf9118). Against
-Magic's own netlist at tt, in the same sparam runs, the merged one moved phase_rms from 0.423 to 0.435 degrees, il_mean from -16.04 to -16.00 dB
-and the worst S22 from -15.5 to -16.1 dB, because the kit's PSP model treats 32 fingers of one device and 32
-single fingers apart in its edge terms. signoff/vm.toml keeps Magic's own netlist for vm_function.
-
-**Fingers merged across their wiring.** The benches now simulate the vm's RC extraction, which ``make extracted``
-passes through ``layout/reduce.py``. The script merges like fingers into one device of m fingers only where their
-drains and sources lie within 2 ohm of each other and their gates and bodies within 100 ohm. A merged device sees
-the mean voltage of its fingers' pieces, so the wiring of each net that it touches is reduced to the resistance
-between those means, the net's own node and the other devices on it, and each capacitor on that wiring moves to
-the nearest of them. Some branches of that network are negative, and the network as a whole is passive. The
-error of a merge assumes that the fingers share the current equally, and it grows with the square of the wiring
-between them over the merged device's on-resistance. On the present drawing any two fingers of one switch lie 52
-to 102 ohm apart on the RF nets, the larger of their drain and source separations, against about 75 ohm for the 32
-units of bit 5 together, so their currents differ widely and no fingers merge. The view of the benches is therefore Magic's netlist finger by finger,
-and the viewcheck bench reads differences of 2e-11 deg and 3e-11 dB against it. A view with every bit merged
-(``--merge-ohms 1000 --merge-gate-ohms 1000``) read 0.54 deg RMS phase difference, 0.19 dB of gain difference in
-the worst state and 0.19 and 0.18 dB on the worst S11 and S22, so it fails the first two limits (0.1 deg and
-0.05 dB). Both figures come from ``signoff sim`` of viewcheck at tt on commit 183538e, the second on a copy of
-signoff/phovec.toml that names that view.
-
-**One device of ng fingers turns every state.** In a trial on an earlier form of the script, made by hand and not
-kept, the all-merged view written as devices of ng fingers in place of m single fingers turned Sdd21 by a further
-2.4 deg in every state against Magic's netlist at tt, because the kit's PSP model does not treat ng fingers of
-one device as ng separate fingers. The script merges with m, which the model multiplies exactly, and gives each
-finger the mean of the merged fingers' junction areas and perimeters. The kit draws the width and length mismatch
-of an instance once, so a device of m fingers varies in width and length as one finger would (4 nm and 2 nm),
-where separate fingers average out. The threshold and mobility mismatch scale with m. The mismatch bench reads
-pessimistic on merged devices for that reason. In the same trials, joining every piece of vss into one node
-moved the merged view's gain by up to 2.9 dB, because the switch bodies reach the vss pin through about 335 ohm
-of wiring and the terminations through 26 to 27 ohm. Joining the gate and driver nets moved nothing that the
-check resolves. Every net keeps its wiring.
-
-**Cost of the RC extraction.** Each run below is one ``signoff sim`` of signoff/phovec.toml on commit 183538e, or
-of a copy of it that names Magic's netlist through ``parasitics = "rc"`` on the vm, on a machine shared with other
-work and with a second run beside it. The benches' view comes from ``make extracted`` and holds the same fingers
-today. sparam on Magic's netlist ran on the sources of commit c5c70fb and tran at ss_cold on those of 9034c78,
-with the same decks and solvers for those benches. The times are ngspice's, from the run's deck to its output.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench and corner
-     - Magic's RC netlist
-     - View of the benches
-     - Capacitance only, CI of commit dfa37e8
-   * - sparam, tt
-     - 296 s
-     - 295 s
-     - 25 s
-   * - idle, tt
-     - 89 s
-     - 87 s
-     - 52 s
-   * - tran, ss_cold and ss_hot
-     -
-     - 629 s and 727 s
-     - 415 s (slowest corner)
-   * - p1db, ss_hot
-     -
-     - stopped after 45 minutes, the first of its seven ramps done in 1825 s
-     - 633 s
-   * - viewcheck, tt
-     -
-     - 240 s
-     -
-
-Sparse 1.3 spends most of an AC run ordering the matrix: in six states of the core deck at 28 GHz on Magic's
-netlist, 10.7 s of 15.4 s, against 0.2 s of 2.1 s with KLU, and sparam at tt took 107 s with KLU. The viewcheck
-bench runs its two decks with KLU for that reason. KLU is not set for every bench, because in the p1db deck it
-needed 182099 Newton iterations and 4254 time points for the first 0.5 ns of state 0 at ss_hot on the all-merged
-view, against 1875 and 551 with Sparse 1.3. On Magic's fingers with Sparse 1.3 that 0.5 ns took 152 s, 104 s of
-it in factoring, and the whole p1db run would take about three hours at ss_hot. The profiled decks were cut from the
-benches' decks and are not kept. The RC extraction of the present drawing therefore does not fit the 30 minutes of CI. The merge
-is meant for the redrawn wiring, where the units of a bit lie within a few ohm of each other, and the viewcheck
-bench holds whatever it merges to Magic's netlist.
+devices a vm against 76 in the schematic. sparam at tt took 57 s against 12 s (``signoff sim`` at commit 4d3cc0f),
+and p1db at ss_hot did not finish in its 10 minutes (``signoff sim`` at commit 6a534f2). A script merged the
+devices that shared model, length, finger width and terminals into one device, which brought sparam to 18 s and
+p1db to 244 s (``signoff sim`` at commit cdf9118). That script merged only what shared every terminal, so it had
+nothing left to merge once the wiring's resistance was extracted, and ``layout/reduce.py`` replaced it (see
+"A view of the RC extraction that the benches can afford").
 
 **Driver outputs of bits 0 and 1 too slow on the drawn lines.** The wiring bench read 122 driver outputs off their
 levels at tt on the extraction (``signoff sim`` at commit cdf9118), all on bits 0 to 2, 0.5 ns after each clock edge. The drivers of bits 0 and 1
@@ -186,26 +124,92 @@ from the driver columns to the resistors load them. Bits 0 and 1 now take bit 2'
 nMOS). The slowest output then came within 10% of its rail 0.55 ns after the edge, the decoder's delay included,
 and the bench reads the outputs 1.0 ns after each edge.
 
-**Gates settle later on the drawn vm.** The tran post now prints gate_settle_ns, the latest time after a clock
+**Gates settle later on the drawn vm.** The tran post prints gate_settle_ns, the latest time after a clock
 edge at which an I vm gate, averaged over a carrier period, is more than 1% of vdd from its rail. With the
-windows 1.7 ns after each edge it read 1.81 ns at tt (``signoff sim`` on the sources of commit b7a7fd1), so the post gave no figure. The slowest gates were bits 1
-and 2 (1.8 and 1.7 ns), whose 47 kohm resistors drive the gate wire above. The tran words are now 3.4 ns apart
-and each window starts 3.0 ns after its edge. On the merged netlist gate_settle_ns read 1.79 ns at tt before
-the driver change above (commit cdf9118), and 2.50 ns at ss_cold after it (commit b79535b), both by ``signoff
-sim``. The CI run of commit 09fe097 gave 1.83 and 2.64 ns, and that of commit 07fd1e7, with the present table,
-whose words switch other bits, 1.97 and 2.88 ns. The margin to the window at ss_cold is 0.12 ns, and the post
-withholds its figure if a gate is still moving there.
+windows 1.7 ns after each edge it read 1.81 ns at tt (``signoff sim`` on the sources of commit b7a7fd1), so the
+post gave no figure. The slowest gates were bits 1 and 2 (1.8 and 1.7 ns), whose 47 kohm resistors drive the gate
+wire above. The tran words are now 3.4 ns apart and each window starts 3.0 ns after its edge. The post withholds
+its figure if a gate is still moving there.
 
-**Terminations and their heads above the kit's current rating.** ``make currents`` drives +10 dBm of available
-power at 28 GHz into port A and then into port B, from a 100 ohm differential source with 100 ohm at the other
-port, in each of the 64 states. It prints the worst RMS current into each pin of both vms, into that pin's
-termination and into its switch array, with the state where it occurs. A 0 V source in series with each pin gives
-the pin's current. The termination's current is the rppd's admittance matrix, measured in the same run on replicas
-of the same size, applied to the voltages of the termination's own three nets in the extraction. In the run below
-it agrees with the current that the kit's rppd model computes in its own head branch within 1e-10 in every state,
-port and corner. The switch array's current is the difference of the two phasors. The analysis is linear, so every
-current is the small-signal one scaled to +10 dBm, which over-states it once the circuit compresses.
-``make currents`` on commit 8c1a238 gave, worst over both vms, both sides and both ports:
+**RF wiring of 8 to 90 ohm, unequal for straight and crossed switches.** The first drawing ran its RF spines on
+0.16 um of Metal1 (out rows) and 0.2 um of Metal2 (in rows) along the 51 um row, fed from the row's ends, and the
+benches simulated an extraction with capacitance only. Extracted with its resistance (``parasitics = "rc"``),
+the wiring in series with bit 5 was 8.4 ohm on the inputs and 22 to 32 ohm on the outputs, 11 to 42% of the
+bit's own on-resistance, against 1.2 to 3.7% for bit 0, and on the outputs the crossed switches of each bit saw
+more wiring than the straight ones (bit 5 of out_n 25.7 and 31.7 ohm). The bits lost their binary weights and
+positive and negative codes their symmetry: the shifter read 7.1 to 7.8 deg of RMS phase error at the five
+corners. The spines also carried three to six times the kit's current rating at +5 dBm.
+
+Every contact now climbs at its own unit to a bus of its row. The in rows go through Via1 and Via2 to a 1.3 um
+Metal3 bus, in_p's above the row and in_n's below it. The centre out row goes through Via1 to Via4 and a line of
+TopVia1 to a 1.64 um TopMetal1 bus over the row, and the outer out rows along Metal1 fingers to 1.8 um Metal2
+buses above and below it. The straight and crossed switches of a unit share its in contact, and on the outputs
+the centre row serves both while the outer rows serve one each, so the two outer buses are drawn as mirror images
+and every out feed sits on the row's axis with equal straps up and down. Each bus is fed at the row's centre.
+The out nets change rows between the halves, so their straps meet in a pinwheel of Metal5 arms that crosses
+nothing. TopMetal1 trunks run to in_p and in_n side by side on the north edge and out_p and out_n on the south
+edge, with the terminations beside the pins.
+
+``layout/resistance.py`` reads Magic's RC netlist and gives, for each pin and bit, the series resistance of the
+wiring with the current shared by the fingers as their on-resistance shares it (each finger's own contact and
+vias included), and that resistance as a share of the bit's on-resistance at tt. A share common to every bit only
+scales the vm. In the redrawn vm in_n and out_n agree with in_p and out_p within 0.04 ohm. In the first drawing
+in_n agreed with in_p, and out_n saw 3 to 14 ohm more than out_p.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - in_p, first drawing
+     - out_p straight / crossed, first drawing
+     - in_p, redrawn
+     - out_p straight / crossed, redrawn
+   * - 5
+     - 8.44 ohm (11.1%)
+     - 22.3 / 27.7 ohm (29.4 / 36.6%)
+     - 2.78 ohm (3.66%)
+     - 2.22 / 2.22 ohm (2.93%)
+   * - 4
+     - 10.9 ohm (7.2%)
+     - 24.2 / 28.7 ohm (15.9 / 18.9%)
+     - 3.66 ohm (2.42%)
+     - 2.98 / 2.98 ohm (1.96%)
+   * - 3
+     - 13.5 ohm (4.5%)
+     - 25.9 / 29.9 ohm (8.5 / 9.9%)
+     - 5.74 ohm (1.89%)
+     - 4.72 / 4.72 ohm (1.56%)
+   * - 2
+     - 17.3 ohm (2.9%)
+     - 28.4 / 32.2 ohm (4.7 / 5.3%)
+     - 10.1 ohm (1.66%)
+     - 8.19 / 8.19 ohm (1.35%)
+   * - 1
+     - 24.2 ohm (2.0%)
+     - 32.9 / 36.5 ohm (2.7 / 3.0%)
+     - 18.8 ohm (1.55%)
+     - 15.0 / 15.0 ohm (1.24%)
+   * - 0
+     - 28.4 ohm (1.2%)
+     - 76.2 / 39.9 ohm (3.1 / 1.6%)
+     - 37.9 ohm (1.56%)
+     - 29.4 / 31.4 ohm (1.21 / 1.30%)
+
+Over every pin the share spreads 40.1 points from bit to bit in the first drawing and 2.1 points in the redrawn
+one, and the straight and crossed switches of a bit differ by at most 7.9 points and 0.083 points. Bit 0's
+outputs differ by 2 ohm because its straight unit sits on a centre contact and its crossed unit on an outer one,
+which is 0.08% of that bit's on-resistance. The first drawing's figures come from ``signoff extract`` of the
+drawing of commit 8752b9e with ``parasitics = "rc"``, the redrawn one's from ``make extracted`` on commit ffc8eec.
+
+**RF wiring above the kit's current rating.** ``make currents`` drives +10 dBm of available power at 28 GHz into
+port A and then into port B in each of the 64 states, and prints the worst RMS current of each vm pin, of the
+termination behind it and of its switch array. A 0 V source in series with each pin gives the pin's current, and
+the termination's is the rppd's admittance matrix, measured on replicas in the same run, applied to the voltages
+of the termination's own nets. The analysis is linear, so every current is the small-signal one scaled to +10
+dBm, which over-states it once the circuit compresses. The SG13G2 Process Specification rates Metal2 to Metal5 at
+2 mA/um (0.6 mA under 0.3 um), TopMetal1 at 15 mA/um, a Via1 to Via4 cut at 0.4 mA and a TopVia1 at 1.4 mA
+(section Maximum Current Densities, 11 years at 105 C). Each half row of a bus carries about half of its array's
+current. ``make currents`` on commit f7a3a3b gave, worst over both vms, both pins of a pair and both ports:
 
 .. list-table::
    :header-rows: 1
@@ -214,82 +218,114 @@ current is the small-signal one scaled to +10 dBm, which over-states it once the
      - tt
      - ss_hot
      - ff_hot
-   * - vm input pin, from port A
-     - 7.78
-     - 7.39
-     - 8.05
-   * - Input termination, from port A
-     - 5.34
-     - 5.17
-     - 5.66
-   * - Input switch array, from port A
-     - 3.82
-     - 3.54
-     - 3.87
-   * - vm output pin, from port B
-     - 6.99
-     - 6.59
-     - 7.19
-   * - Output termination, from port B
-     - 3.73
-     - 3.56
-     - 3.90
-   * - Output switch array, from port B
-     - 4.36
-     - 4.10
-     - 4.38
+     - Carried by, and its rating
+   * - vm input pin
+     - 8.90
+     - 8.42
+     - 9.24
+     - TopMetal1 trunk 1.64 um, 24.6 mA
+   * - Input switch array
+     - 4.48
+     - 4.13
+     - 4.47
+     - Metal3 bus 1.3 um, 2.6 mA a half; feed of 30 Via3, 30 Via4 and 12 TopVia1 cuts, 12 mA
+   * - Input termination
+     - 6.48
+     - 6.21
+     - 6.94
+     - see the next entry
+   * - vm output pin
+     - 8.49
+     - 8.11
+     - 8.61
+     - TopMetal1 trunk 1.64 um, 24.6 mA
+   * - Output switch array
+     - 6.19
+     - 6.25
+     - 6.13
+     - Metal2 buses, strap and Metal5 arms 1.8 um, 3.6 mA a half; strap stacks of 18 cuts a level, 7.2 mA
+   * - Output termination
+     - 4.28
+     - 4.04
+     - 4.48
+     - see the next entry
 
-Each termination in the table is worst in a state where its own vm is at code 0 (state 16 for the I vm, 0 or 32
-for the Q vm), because all the current of its pin then flows into it. The SG13G2 Process Specification rates rppd
-at 1.2 mA per um of width (section Rppd), a contact at 0.3 mA and a Via1 cut at 0.4 mA (section Maximum Current
-Densities, 11 years at 105 C). Magic's rppd generator, as the layout script places it with ``bar 0``, puts 17
-contacts and 14 Via1 cuts in each head of the w 6 um input termination, and 8 and 7 in each head of the w 3 um
-output termination. The kit's KLayout PCell draws a contact bar at these widths instead, for which the
-specification gives no rating.
+The input pins carry most from port A and the output pins from port B. A unit's own contact and vias carry
+1/63 of its array at full scale, well within one contact's 0.3 mA.
 
-.. list-table::
-   :header-rows: 1
+**Terminations above their current rating.** The rppd terminations of the first drawing (w 6 l 0.9 um at the
+inputs, w 3 l 0.9 um at the outputs) were over their rating: the output bodies at 108% of the 1.2 mA per um of
+width that the specification gives for rppd (section Rppd), and the head contacts at 111% and 162% of their
+0.3 mA each, with the currents of the first drawing, which 25 ohm of vss wiring in series with each termination
+held down. Behind low-resistance wiring the schematic gives 7.1 and 4.7 mA at ff_hot. They are now w 9.2 l 1.52
+um and w 6.1 l 2.11 um, at 50.51 and 101.23 ohm against 50.59 and 101.02 ohm before (``signoff sim
+signoff/vm.toml terminations --corner tt``, the kit's rppd alone). Magic's generator places 27 and 18 contacts in
+each head, 88% and 86% of their rating at 7.1 and 4.7 mA, with the body at 64%. Each head has two rows of Via1
+and 30 to 45 cuts on each level above, and Metal1 and Metal2 straps 6 to 9.6 um wide to a vss plate at each edge.
+The wiring in series with a termination is now 2.2 ohm at the inputs and 4.0 ohm at the outputs (the same
+bench, each pin to vss with every switch off, less its rppd). A second contact row in each head is not allowed
+(rules Rppd.c and Rppd.d of the kit's DRC deck), so the heads grew in width.
 
-   * - Rating
-     - Input termination, w 6 um
-     - Output termination, w 3 um
-   * - Poly body
-     - 7.2 mA
-     - 3.6 mA
-   * - Contacts of a head
-     - 5.1 mA
-     - 2.4 mA
-   * - Via1 cuts of a head
-     - 5.6 mA
-     - 2.8 mA
-   * - Worst current, ff_hot
-     - 5.66 mA
-     - 3.90 mA
+**Node capacitance of the redrawn wiring.** The via stacks at every unit, the fingers of the outer rows and the
+wide buses raised the wiring capacitance from 13.5 fF (in) and 15.3 fF (out) a node to 29 to 30 fF and 43 to
+44 fF (``layout/wirecap.py`` on the extraction of commit ffc8eec). ``make vm-nodes`` reads 50.8 to 52.8 fF at the
+inputs and 74.8 to 76.6 fF at the outputs, from code 0 to +63 at tt, against 37.5 to 38.9 fF and 45.6 to 47.5 fF
+on the first drawing's capacitance-only extraction. Trials on the redrawn row measured worse: an in bus on Metal3
+and Metal4 in parallel (about 6 fF more on in), a Metal1 line along each outer row with fingers every second to
+eighth column (3 to 4 fF more on out), a Metal1 plate in place of the fingers (5 fF), short fingers with the in
+bus moved up (5 fF on in). Climbing the centre row at every fourth column saved only 1.2 fF, with more resistance
+in each unit. The hybrid and combiner were refitted for the new figures (see "End capacitors taken by the
+redrawn vm").
 
-The input terminations' bodies are within rating (79% at ff_hot), but their head contacts are not (111% at ff_hot,
-105% at tt), and their Via1 cuts are at 101% at ff_hot. The output terminations are over in every part at ff_hot:
-108% in the body, 162% at the contacts and 139% at the Via1 cuts. Only their body at ss_hot (99%) is within
-rating. The head figures assume that the contacts share the current equally. Past the generator's cell, each
-head's 0.38 um Metal2 strap (0.76 mA) and the single Via2 cut from each termination to the vss rail (0.4 mA) carry
-the whole termination current, and they belong to the RF wiring that is to be redrawn.
+**Gate wiring and settling after the redraw.** The new buses pushed the gate heads and tracks outward, and the
+gate nets carried 7.4 to 7.8 fF (bit 5), 6.2 to 6.4 fF (bit 4) and 5.2 to 5.7 fF (bits 1 to 3), 2 fF a net above
+the first drawing. The gates of bits 1 and 2 then settled 3.14 ns after an edge at ss_cold, past the tran bench's
+3.0 ns window, so the bench gave no phase figure there (``signoff sim`` of tran at ss_cold on commit d7868fc). The
+cross tracks now run on Metal4 between straight tracks on Metal2, because neighbouring tracks 1 um apart on one
+metal coupled 50 aF per um, and the tracks are ordered 5, 4, 2, 1, 3 from the row outward, so that the 47 kohm
+gates of bits 1 and 2 have the short stubs. The gates carry 6.2 to 6.9 fF (bit 5), 5.2 to 5.4 fF (bit 4), 5.4 to
+5.7 fF (bit 3), 4.4 to 4.9 fF (bits 1 and 2) and 1.1 fF (bit 0), and settle in 2.88 ns at ss_cold, 2.11 deg of
+worst phase error (``signoff sim`` of tran at ss_cold on commit 2680951). The code table chosen again on this view
+(commit f7a3a3b) moved the gates' slowest settling at ss_cold back to 3.14 ns, and the CI run of commit 9653137
+failed function_corners there for want of a figure. The tran words are now 4.0 ns apart, with each window 3.6 ns
+after its edge; the gates settle in 3.16 ns at ss_cold, with 2.08 deg of worst phase error (``signoff sim`` of
+tran at ss_cold on the sources committed after 9653137). The decoder is still timed by the flow at a 3.4 ns
+clock; a 4.0 ns word rate only adds slack to it.
 
-The drawn vm puts about 25 ohm of vss wiring in series with each termination (effective resistance from the rppd's
-vss head to the vss label in the extraction), so a replica driven at the pin's voltage would read the input
-termination 44% high (6.18 against 4.30 mA at tt in state 0 from port A, in the run above). The same wiring holds
-today's termination currents down. On the schematic, which has none, the bench gives up to 7.09 mA in an input
-termination and 4.65 mA in an output one at ff_hot
-(``signoff sim -j 2 signoff/phovec.toml currents --corner tt,ss_hot,ff_hot --schematic`` on commit e72a677). A
-termination behind low-resistance wiring must therefore be sized for those figures: 24 contacts and 18 Via1 cuts a
-head at the input, and 16 and 12 at the output, with an output body at least 3.9 um wide.
+**Rule and match faults of the redraw.** The kit's DRC deck (``signoff run signoff/vm.toml --only drc``) found
+Metal1 pads under the minimum area (M1.d), the inner bits more than 20 um from a substrate tap (LU.b, a tap now sits
+in the centre gap), Via1 cuts of the straps merged with the rppd generator's own (V1.a), via arrays of two pitches
+overlapping (V1.b), TopMetal1 pads under 1.64 um and trunks 1.3 um apart (TM1.a, TM1.b), and a head's via stack
+0.14 um from an rhigh landing (M2.b, M3.b). ``signoff extract`` found the in feeds without Via4 (56 nets against
+54), and the first Metal4 gate tracks joined by head position, which alternates between the halves (56
+transistors against 36). Magic drew an rppd of l 1.385 um as 1.39 um, so the terminations take drawable lengths.
 
-The project's extracted netlist carries the wiring resistance, because signoff/vm.toml extracts with
-``parasitics = "rc"``. Magic's RC netlist taken by signoff itself (a copy of signoff/phovec.toml with
-``parasitics = "rc"`` on the vm in place of its extracted netlist) gave every current within 0.8% of it at tt on
-commit e72a677. At +5 dBm from port A in state 0 at tt (``--at available_dbm=5`` on that copy), the I vm's in_p
-pin carries 4.38 mA, of which 2.42 mA goes into its termination and 2.16 mA into its switch array, and the out_p
-switch array carries 1.67 mA. These agree with the 2.4, 2.1 and 1.7 mA that the design review found for the same
-case on the RC extraction, whose 2.1 mA is the current into the in_p spine, so the pin itself carries about twice
-that.
+**A view of the RC extraction that the benches can afford.** Magic's RC netlist keeps each of the 294 fingers
+with its own contact, and sparam took 296 s at tt on it, tran 629 s at ss_cold, and p1db at ss_hot did not finish
+its first ramp in 30 minutes (runs on the first drawing, commit 183538e). ``layout/reduce.py`` joins the pieces
+of like fingers (one gate net, the same model and sizes) whose drains and sources lie within 2 ohm of each other
+in resistance from their net's own node and whose gates and bodies lie within 100 ohm of each other, so the
+fingers of a bit sit behind their contacts in parallel, and the fingers that then share every node become one
+device of m fingers. It also joins the wiring nodes of an RF net or vss within 0.05 ohm of each other and of any
+other net within 100 ohm. Every capacitor moves with its node, and all of Magic's capacitance is kept. On the
+redrawn vm the 294 fingers become 62 devices, 1617 wiring resistors 533 and 2190 capacitors 1377.
+
+A first form of the script projected the wiring onto the weighted mean of each merged device's pieces. The
+straight and crossed fingers of a unit share their in piece, so two projections could hold the same pieces, the
+reduced network went singular, and bit 2's transmission fell to a third: the viewcheck bench read 7.4 deg of RMS
+phase difference and 3.8 dB of gain difference against Magic's netlist at tt (on the drawing of commit d4ac283).
+Joining nodes has no such case. The kit draws the width and length mismatch of an instance once, so a merged
+device of m fingers varies in width and length as one finger would, where separate fingers average out, and the
+mismatch bench reads pessimistic for that reason.
+
+The viewcheck bench holds the view to Magic's full RC netlist at tt over the 64 states, with rows of its own. It
+read 0.014 deg of RMS phase difference, 0.027 dB of gain difference in the worst state, and 0.018 dB on the worst
+S11 and S22 (``signoff sim`` on the sources of commit 2680951). Sparse 1.3 spends most of each Newton iteration
+factoring the vm's wiring, so p1db now runs with KLU like the other transient decks: one 0.4 ns slice of its
+ramp took 16.3 s with Sparse and 6.6 s with KLU. KLU had failed on the projected view, whose negative branches
+made it singular, and on a view that joined vss nodes within 1 ohm (a node left floating). On the sources of
+commit 2680951 sparam took 45 s at tt, tran 430 s at ss_cold and p1db 663 s at ss_hot, against 25 s, 415 s
+and 633 s on the capacitance-only view.
 
 Decoder
 -------
@@ -329,8 +365,9 @@ whole sites (0.48 um) and rows (3.78 um). The core edges now lie on that grid (1
 **Phase path longer in the flow than in the synthesised netlist.** The routed decoder's worst path from ``phase`` to
 a register is about 2.0 ns at the slow Liberty corner, against the 1.38 ns (1.17 ns path plus 0.21 ns setup) that
 OpenSTA gave on the unplaced synthesised netlist (see "Setup time of the decoder"), because the flow's pins sit
-round a 140 um die and placement adds buffers. At the 3.4 ns clock of
-the transient benches it still leaves 1.28 ns of slack (``make flow`` on the sources of commit 02e2523).
+round a 140 um die and placement adds buffers. At the 3.4 ns clock that the flow times
+it still leaves 1.28 ns of slack (``make flow`` on the sources of commit 02e2523); the transient benches now
+clock the decoder every 4.0 ns (see "Gate wiring and settling after the redraw").
 
 Code table
 ----------
@@ -361,7 +398,10 @@ degrees in code space, and each state is picked from its 40 best candidates (160
 by a cyclic shortest path that keeps the signs of each quadrant, the larger component of |cos| and |sin|, and
 |I| and |Q| monotonic within each quadrant. The table installed by ``make code-table`` on the sources of commit
 0d39710 (``rtl/code_table_corners.txt``) verifies at 0.46 to 1.60 degrees and 0.07 to 0.19 dB RMS over the five
-corners, a worst cost of 0.515 against 0.53 for the table it replaced, with the same mean gains.
+corners, a worst cost of 0.515 against 0.53 for the table it replaced, with the same mean gains. On the redrawn vm, with
+its wiring's resistance and the refitted hybrid and combiner, ``make code-table`` on the sources of commit ffc8eec
+installed a table that verifies at 0.48 to 1.61 degrees and 0.08 to 0.19 dB RMS, a worst cost of 0.514, with
+mean gains of -15.8 to -17.9 dB.
 
 Model
 -----
@@ -401,9 +441,9 @@ Crossings
 ---------
 
 ``make crossings`` ran sparam and vmcodes at the four AC crossings and tran at the decoder's, each as its own
-``signoff sim`` (build/crossings/summary.md), first on the sources of commit 09fe097 and again on those of
-commit 28ef904, after the code table was chosen with state 0 on the I axis. Every binding row held both times, so
-no block needed mending and no row was added. The second run gave:
+``signoff sim`` (build/crossings/summary.md), on the sources of commits 09fe097 and 28ef904 and, on the redrawn
+vm with its wiring's resistance, the refitted hybrid and combiner and the table chosen again, on those of commit
+f7a3a3b. Every binding row held each time, so no block needed mending and no row was added. The last run gave:
 
 .. list-table::
    :header-rows: 1
@@ -415,35 +455,35 @@ no block needed mending and no row was added. The second run gave:
      - S11, S22 worst
      - vm order errors
    * - ss MOS, -40 C, 1.32 V, bcs passives
-     - 1.14 deg
+     - 1.02 deg
      - 0.16 dB
-     - -15.7 dB
-     - -16.3, -17.4 dB
+     - -16.1 dB
+     - -15.5, -13.3 dB
      - 0
    * - ff MOS, 85 C, 1.08 V, wcs passives
-     - 1.15 deg
-     - 0.11 dB
-     - -16.8 dB
-     - -15.1, -13.2 dB
+     - 1.09 deg
+     - 0.10 dB
+     - -16.9 dB
+     - -14.6, -11.3 dB
      - 0
    * - tt MOS, 27 C, 1.2 V, wcs passives
-     - 1.15 deg
-     - 0.13 dB
-     - -15.8 dB
-     - -14.6, -13.9 dB
+     - 1.03 deg
+     - 0.12 dB
+     - -16.1 dB
+     - -14.3, -11.8 dB
      - 0
    * - tt MOS, 27 C, 1.2 V, bcs passives
-     - 0.77 deg
-     - 0.14 dB
-     - -16.5 dB
-     - -16.8, -17.4 dB
+     - 0.67 deg
+     - 0.13 dB
+     - -16.9 dB
+     - -15.9, -13.0 dB
      - 0
 
-The decoder's crossing (ss MOS, -40 C, 1.08 V, bcs passives) gave a worst tran phase error of 2.08 degrees with
-every enable at its table level, and gate_settle_ns of 2.01 ns. The stretch row on the RMS phase error across
-the band was missed at two crossings, 2.85 degrees (tt with wcs passives) and 2.69 degrees (ff at 1.08 V with wcs
+The decoder's crossing (ss MOS, -40 C, 1.08 V, bcs passives) gave a worst tran phase error of 1.85 degrees with
+every enable at its table level, and gate_settle_ns of 2.21 ns. The stretch row on the RMS phase error across
+the band was missed at two crossings, 2.78 degrees (tt with wcs passives) and 2.66 degrees (ff at 1.08 V with wcs
 passives), against 2.6. It gates nothing. The table is chosen at the five corners, where process and passives
-move together, so a crossing that splits them sees up to 2.5 times the tt phase error.
+move together, so a crossing that splits them sees up to twice the tt phase error.
 
 Benches
 -------
