@@ -155,7 +155,8 @@ def main():
     run, output = Path(args.run_folder), Path(args.output)
     print(f"characterise: reading {run / 'sparam.txt'}")
     try:
-        frequency, single, differential = sparam.load_states(run / "sparam.txt")
+        frequency, single, mixed = sparam.load_states(run / "sparam.txt")
+        differential = mixed[:, :, :2, :2]
         figures = measure.shifter_figures(frequency, differential, STATES)
     except measure.MeasureError as error:
         sys.exit(f"characterise: {error}")

@@ -95,8 +95,8 @@ def read_sparameters(path, blocks=1):
     return frequency, values.reshape(blocks, len(frequency), 4, 4)
 
 
-def mixed_mode(single_ended):
-    """Differential S (2x2 per frequency) of ports (a_p, a_n, b_p, b_n), 50 ohm single-ended, 100 ohm differential."""
+def mixed_mode_all(single_ended):
+    """Mixed-mode S (4x4 per frequency, ordered d1 d2 c1 c2) of ports (a_p, a_n, b_p, b_n), 50 ohm single-ended."""
     import skrf
 
     single_ended = np.asarray(single_ended, dtype=complex)
@@ -104,7 +104,22 @@ def mixed_mode(single_ended):
         raise MeasureError("mixed_mode needs 4x4 S matrices")
     network = skrf.Network(s=single_ended, f=np.arange(1, len(single_ended) + 1), z0=50)
     network.se2gmm(p=2)
-    return network.s[:, :2, :2]
+    return network.s
+
+
+def mixed_mode(single_ended):
+    """Differential S (2x2 per frequency), 100 ohm differential."""
+    return mixed_mode_all(single_ended)[:, :2, :2]
+
+
+def mode_conversion_db(mixed):
+    """Worst common-mode output against the differential one, either direction, over (state, frequency, 4, 4)."""
+    mixed = np.asarray(mixed)
+    if mixed.ndim != 4 or mixed.shape[2:] != (4, 4):
+        raise MeasureError("mode conversion needs 4x4 mixed-mode S matrices")
+    forward = np.abs(mixed[:, :, 3, 0]) / np.abs(mixed[:, :, 1, 0])
+    reverse = np.abs(mixed[:, :, 2, 1]) / np.abs(mixed[:, :, 0, 1])
+    return float(db(max(np.max(forward), np.max(reverse))))
 
 
 def at_frequency(frequency, values, wanted):

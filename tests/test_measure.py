@@ -88,6 +88,29 @@ def test_mixed_mode_needs_four_ports():
         measure.mixed_mode(np.zeros((3, 2, 2)))
 
 
+def test_mode_conversion_of_unequal_lines():
+    single = four_port(1.0)
+    single[0, 1, 3] = single[0, 3, 1] = 0.5
+    mixed = measure.mixed_mode_all(single)
+    assert mixed[0, 1, 0] == pytest.approx(0.75)
+    assert measure.mode_conversion_db(mixed[None]) == pytest.approx(20 * np.log10(0.25 / 0.75))
+
+
+def test_mode_conversion_takes_the_worst_state_and_direction():
+    balanced = measure.mixed_mode_all(four_port(0.2))
+    for bad_state, bad_direction in ((0, "forward"), (5, "reverse")):
+        mixed = np.repeat(balanced[None], 6, axis=0)
+        mixed[:, :, 3, 0] = mixed[:, :, 2, 1] = 0.002
+        row, column = (3, 0) if bad_direction == "forward" else (2, 1)
+        mixed[bad_state, 0, row, column] = 0.02
+        assert measure.mode_conversion_db(mixed) == pytest.approx(-20.0)
+
+
+def test_mode_conversion_needs_mixed_mode_matrices():
+    with pytest.raises(measure.MeasureError):
+        measure.mode_conversion_db(np.zeros((2, 3, 2, 2)))
+
+
 def test_shifter_figures_on_known_network():
     frequency = np.array([26e9, 28e9, 32e9])
     errors = np.zeros(64)
