@@ -51,6 +51,9 @@ xdut in_p in_n out_p out_n
 + cross_n_5 cross_n_4 cross_n_3 cross_n_2 cross_n_1 cross_n_0
 + vdd 0 vm
 
+* KLU, because Sparse 1.3 spends most of each operating point ordering Magic's RC netlist
+.option klu
+
 .control
 shell rm -f vmcodes.txt
 set appendwrite

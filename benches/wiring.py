@@ -1,6 +1,8 @@
 """Gate driver outputs inside both vms for all 64 words"""
 
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,27 +11,36 @@ import numpy as np
 import codetable
 import measure
 
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "wiring.sp"
+
 # Read 1.0 ns after each clock edge: on the extracted vm the slowest driver output (bit 1) comes
 # within 10% of its rail 0.55 ns after the edge at tt, the decoder's clock-to-output delay included.
 FIRST_SAMPLE_NS = 2.6
 WORD_NS = 1.25
 LOGIC_SHARE = 0.1
 
+# phase_5 is held in each run, so the two halves of the words simulate side by side
+HALF = codetable.STATES // 2
+HALVES = (("low", 0), ("high", HALF))
+
 
 def read_drivers(path):
     return measure.read_waveforms(path, 24)
 
 
-def misses(time, drivers, codes, vdd):
-    """(word, driver, wanted, volts) of every driver output not at the table's level 1.0 ns after its word's edge.
+def misses(time, drivers, codes, vdd, first=0, count=codetable.STATES):
+    """(word, driver, wanted, volts) of every driver output not at the table's level 1.0 ns after its word's edge,
+    for words first to first + count - 1, loaded from the first clock edge on.
 
     A driver inverts its active-low enable, so its output is high where the table turns a pair on."""
     found = []
     names = [codetable.driver_node(name) for name in codetable.enable_names()]
-    if time[-1] < (FIRST_SAMPLE_NS + (codetable.STATES - 1) * WORD_NS) * 1e-9:
+    if time[-1] < (FIRST_SAMPLE_NS + (count - 1) * WORD_NS) * 1e-9:
         raise measure.MeasureError(f"the run ends at {time[-1] * 1e9:.2f} ns, before the last word")
-    for word in range(codetable.STATES):
-        moment = (FIRST_SAMPLE_NS + word * WORD_NS) * 1e-9
+    for index in range(count):
+        word = first + index
+        moment = (FIRST_SAMPLE_NS + index * WORD_NS) * 1e-9
         levels = [np.interp(moment, time, column) for column in drivers.T]
         wanted_levels = [1 - level for level in codetable.enable_vector(codes[word])]
         for name, wanted, volts in zip(names, wanted_levels, levels):
@@ -38,21 +49,66 @@ def misses(time, drivers, codes, vdd):
     return found
 
 
+def half_deck(first, header, netlist):
+    """The bench deck for words first to first + HALF - 1."""
+    if first not in (start for _, start in HALVES):
+        raise ValueError(f"no half of the words starts at {first}")
+    top_volts = "{vdd}" if first >= HALF else "0"
+    return DECK.read_text().format(first=first, last=first + HALF - 1, header=header, netlist=netlist,
+                                   root=ROOT, top_volts=top_volts)
+
+
+def simulate(folder, header, netlist):
+    """Run both halves at once, each in its own folder; the folders of the runs that failed."""
+    runs = []
+    for name, first in HALVES:
+        run_folder = Path(folder) / name
+        run_folder.mkdir(parents=True, exist_ok=True)
+        (run_folder / "wiring.txt").unlink(missing_ok=True)
+        (run_folder / "run.sp").write_text(half_deck(first, header, netlist))
+        log = open(run_folder / "run.log", "w")
+        print(f"wiring: simulating words {first} to {first + HALF - 1} in {run_folder}", file=sys.stderr)
+        runs.append((run_folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_folder,
+                                                        stdout=log, stderr=subprocess.STDOUT)))
+    failed = []
+    for run_folder, log, process in runs:
+        process.wait()
+        log.close()
+        text = (run_folder / "run.log").read_text(errors="replace")
+        if process.returncode or re.search(r"\berror\b", text, re.IGNORECASE):
+            failed.append(run_folder)
+    return failed
+
+
+def judge(folder, codes, vdd):
+    """Misses over both halves and the number of words read."""
+    found, words = [], 0
+    for name, first in HALVES:
+        time, drivers = read_drivers(Path(folder) / name / "wiring.txt")
+        found += misses(time, drivers, codes, vdd, first, HALF)
+        words += HALF
+    return found, words
+
+
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    root = Path(__file__).resolve().parents[1]
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if name not in os.environ:
+            sys.exit(f"wiring: {name} is not set; run this through its signoff bench")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    print(f"wiring: reading {folder / 'wiring.txt'} at vdd {vdd} V", file=sys.stderr)
     try:
-        codes = codetable.read(root / "rtl" / "code_table.mem")
-        time, drivers = read_drivers(folder / "wiring.txt")
-        found = misses(time, drivers, codes, vdd)
+        codes = codetable.read(ROOT / "rtl" / "code_table.mem")
+        failed = simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        if failed:
+            sys.exit("wiring: ngspice failed in " + ", ".join(str(each) for each in failed) + "; see run.log there")
+        print(f"wiring: reading both halves in {folder} at vdd {vdd} V", file=sys.stderr)
+        found, words = judge(folder, codes, vdd)
     except (measure.MeasureError, codetable.TableError) as error:
         sys.exit(f"wiring: {error}")
     for word, name, wanted, volts in found[:20]:
         print(f"wiring: word {word} {name} wants {wanted}, reads {volts:.3f} V", file=sys.stderr)
     print(f"enable_mismatches = {len(found)}")
-    print(f"words_loaded = {codetable.STATES}")
+    print(f"words_loaded = {words}")
 
 
 if __name__ == "__main__":

@@ -3,14 +3,16 @@ Design review
 
 The plan was reviewed before any design work against the requirements alone, by reviewers who had no part in
 it. They worked concrete cases through it and reported only faults that they could show. A second reading of
-the plan and the specification added the case R-12, a review of the first circuit added R-13 to R-19, and a
-reading of the finished IP against its datasheet added R-20. The
+the plan and the specification added the case R-12, a review of the first circuit added R-13 to R-19, a
+reading of the finished IP against its datasheet added R-20, and an extraction of the drawn vm with its wire
+resistance added R-21 to R-23. The
 table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it,
 with what that run has shown so far. Runs named
 ``signoff sim`` were made with ``signoff sim signoff/phovec.toml BENCH --corner CORNER``. "The CI run of commit
-07fd1e7" is ``.ci/run`` on a clean clone of that commit, with the extracted vm in both paths of every bench of
-signoff/phovec.toml. Figures from runs of commit 64c7704 or earlier come from the schematic, before the vm was
-drawn.
+07fd1e7" is ``.ci/run`` on a clean clone of that commit, with the extracted vm (capacitance only) in both paths
+of every bench of signoff/phovec.toml, and "the CI run of commit 401cfd2" the same on the redrawn vm, whose
+view carries the wiring resistance. Figures from runs of commit 64c7704 or earlier come from the schematic,
+before the vm was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +189,47 @@ drawn.
      - p1db at every corner, ``signoff sim`` on commit 40cae6d: +6.2 dBm at ss_hot to +12.2 dBm at ff_cold,
        state 8 from port B (met), against +8.9 to +15.0 dBm from port A. reciprocity_error_max 3.4e-5 at tt
        (``signoff sim`` of sparam on commit 2b7981f).
+   * - R-21
+     - The RF spines of the first drawing were 0.16 um of Metal1 and 0.2 um of Metal2 along the 51 um row, fed
+       from its ends, and the benches simulated an extraction with capacitance only. Extracted with its
+       resistance, the wiring in series with bit 5 was 8.4 ohm on the inputs and 22 to 32 ohm on the outputs,
+       11 to 42% of the bit's on-resistance against 1.2 to 3.7% for bit 0, and on the outputs the crossed
+       switches of a bit saw more wiring than the straight ones. phase_rms read 7.1 to 7.8 deg at the five
+       corners.
+     - high
+     - Every unit climbs at its own contact to a bus of its row (Metal3 on the inputs, TopMetal1 and Metal2 on
+       the outputs), each bus fed at the row's centre, with the outer out buses drawn as mirror images so that
+       the straight and crossed switches of a bit see the same wiring. Every bench of signoff/phovec.toml
+       simulates a view of Magic's RC extraction (``layout/reduce.py``), held to the full RC netlist by the
+       viewcheck rows, and the code table, the hybrid and the combiner were chosen again on it.
+       ``layout/resistance.py`` prints the wiring resistance from each pin to each bit, straight and crossed.
+     - Wiring resistance on the extraction of commit ffc8eec: at most 3.66% of a bit's on-resistance
+       (bit 5 on in_p, 2.78 ohm), 2.1 points from bit to bit, straight and crossed within 0.083 points
+       (design notes). sparam at every corner in the CI run of commit 401cfd2: phase_rms 0.48 to 1.60 deg,
+       gain_rms 0.08 to 0.19 dB, il_mean -15.8 to -17.9 dB, S11 -14.7 dB and S22 -10.7 dB at worst (met).
+       viewcheck in the same run: 0.014 deg, 0.028 dB, 0.018 dB and 0.019 dB against Magic's full RC
+       netlist (met).
+   * - R-22
+     - At +5 dBm the spines and termination straps of the first drawing carried three to six times the kit's
+       current rating, and more at +10 dBm.
+     - high
+     - ``make currents`` prints the RMS current of each vm pin, switch array and termination at +10 dBm from
+       either port in every state. The trunks, buses, straps and via arrays were sized for its worst figure at
+       tt and the hot corners, and the terminations were redrawn (w 9.2 l 1.52 um and w 6.1 l 2.11 um) for the
+       rppd's own body and head-contact ratings.
+     - ``make currents`` on commit f7a3a3b: at most 9.24 mA at a pin (TopMetal1 1.64 um, rated 24.6 mA), 6.25 mA
+       in an output array (3.1 mA a half on 1.8 um buses, rated 3.6 mA), 4.48 mA in an input array (2.2 mA a
+       half on 1.3 um of Metal3, rated 2.6 mA) and 6.94 mA in an input termination (88% of its head contacts). Widths and via
+       counts in the design notes.
+   * - R-23
+     - in_p and out_n sat at the left end of the vm and in_n and out_p at the right, 58 um apart, so the hybrid
+       and the combiner would reach one pin of each pair through about 60 um of line that the other does not
+       have.
+     - medium
+     - in_p and in_n side by side on the north edge, which faces the hybrid, and out_p and out_n on the south
+       edge, which faces the combiner, each pair on mirrored TopMetal1 trunks, so every pin sees the same path
+       to its units.
+     - LVS of signoff/vm.toml and the layout plot. In the redrawn vm in_n and out_n agree with in_p and out_p
+       within 0.04 ohm to every bit (``layout/resistance.py``). Mode conversion, the worst common-mode output
+       against the differential one over the states and the band, -33.0 dB at ss_hot to -36.6 dB at ff_cold
+       (the sparam post of commit 97e5552 on the sparam runs of the CI run of commit 401cfd2).
