@@ -95,20 +95,33 @@ def read(lines):
 
 # Wiring of each net
 
-def components(wires):
-    """{node: representative} over the nodes joined by wiring resistors."""
-    parent = {}
+class Joins:
+    """Disjoint sets of nodes."""
 
-    def find(node):
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        parent = self.parent
         parent.setdefault(node, node)
         while parent[node] != node:
             parent[node] = parent[parent[node]]
             node = parent[node]
         return node
 
+    def join(self, a, b):
+        self.parent[self.find(a)] = self.find(b)
+
+    def nodes(self):
+        return list(self.parent)
+
+
+def components(wires):
+    """{node: representative} over the nodes joined by wiring resistors."""
+    joins = Joins()
     for _, a, b, _ in wires:
-        parent[find(a)] = find(b)
-    return {node: find(node) for node in list(parent)}
+        joins.join(a, b)
+    return {node: joins.find(node) for node in joins.nodes()}
 
 
 class Wiring:
@@ -215,20 +228,13 @@ def reduce(netlist, merge_ohms=MERGE_OHMS, merge_gate_ohms=MERGE_GATE_OHMS, join
         else:
             singles.append((name, nodes, model, parameters))
     limits = (merge_ohms, merge_gate_ohms, merge_ohms, merge_gate_ohms)
-    parent = {}
-
-    def find(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
+    joins = Joins()
 
     for fingers in keyed.values():
         for cluster in clusters([nodes for _, nodes, _ in fingers], wiring_of, limits):
             for index in cluster[1:]:
                 for a, b in zip(fingers[index][1], fingers[cluster[0]][1]):
-                    parent[find(a)] = find(b)
+                    joins.join(a, b)
 
     # Join the wiring nodes of a net that lie within a small resistance of a first one. The RF nets and
     # vss carry the signal and keep a tight limit; gate, driver and supply nets carry almost none.
@@ -238,15 +244,15 @@ def reduce(netlist, merge_ohms=MERGE_OHMS, merge_gate_ohms=MERGE_GATE_OHMS, join
         for node in sorted(nodes):
             for first in firsts:
                 if wiring.between(node, first) < limit:
-                    parent[find(node)] = find(first)
+                    joins.join(node, first)
                     break
             else:
                 firsts.append(node)
 
     # Name each joined node after its net's own node where it holds it
     groups = defaultdict(list)
-    for node in list(parent):
-        groups[find(node)].append(node)
+    for node in joins.nodes():
+        groups[joins.find(node)].append(node)
     taken = set(home) | {node for _, nodes, _, _ in netlist.devices for node in nodes}
     name_of, serial = {}, defaultdict(int)
     for root, nodes in groups.items():
