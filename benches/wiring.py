@@ -103,7 +103,7 @@ def main():
             sys.exit("wiring: ngspice failed in " + ", ".join(str(each) for each in failed) + "; see run.log there")
         print(f"wiring: reading both halves in {folder} at vdd {vdd} V", file=sys.stderr)
         found, words = judge(folder, codes, vdd)
-    except (measure.MeasureError, codetable.TableError) as error:
+    except (measure.MeasureError, codetable.TableError, OSError) as error:
         sys.exit(f"wiring: {error}")
     for word, name, wanted, volts in found[:20]:
         print(f"wiring: word {word} {name} wants {wanted}, reads {volts:.3f} V", file=sys.stderr)

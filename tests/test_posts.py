@@ -414,3 +414,10 @@ def test_im3_study_unknown_corner():
     assert [corner["name"] for corner in im3_study.corners(["ss_cold", "tt"])] == ["ss_cold", "tt"]
     with pytest.raises(measure.MeasureError, match="no corner"):
         im3_study.corners(["tt", "slow_frozen"])
+
+
+def test_wiring_needs_its_signoff_inputs(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_HEADER is not set"):
+        wiring.main()
