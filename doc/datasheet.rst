@@ -4,7 +4,7 @@ phovec datasheet
 phovec shifts the phase of a 28 GHz signal in 64 states of 5.625 degrees between two 100 ohm differential ports,
 on IHP SG13G2. It is meant for the beamforming element of a TDD phased array. The network is passive and
 reciprocal, so one cell serves transmit and receive and either port can be the input. Port A takes about
-3 dB more power before it compresses, so connect the direction of higher power, normally transmit, to port A.
+2.5 dB more power before it compresses, so connect the direction of higher power, normally transmit, to port A.
 
 Design
 ------
@@ -78,29 +78,31 @@ low the enables hold, and the clock may stop, because the decoder and drivers dr
      - ff_cold
      - ff_hot
    * - Clock edge to every I-vm gate within 1% of its final level (ns)
-     - 1.97
-     - 2.88
-     - 2.34
-     - 1.65
-     - 1.35
+     - 2.20
+     - 3.16
+     - 2.59
+     - 1.84
+     - 1.50
 
-The settling times are gate_settle_ns of the tran bench in the CI run of commit 07fd1e7. The transient benches
-load a word every 3.4 ns and measure the phase 3.0 ns after each edge, and the decoder is timed in the stock
-OpenROAD flow for the same 3.4 ns clock, with ``phase`` and ``load`` changing 0.1 to 0.2 ns after an edge.
+The settling times are gate_settle_ns of the tran bench in the CI run of commit 145479e. The transient benches
+load a word every 4.0 ns and measure the phase 3.6 ns after each edge. The decoder is timed in the stock
+OpenROAD flow for a 3.4 ns clock, with ``phase`` and ``load`` changing 0.1 to 0.2 ns after an edge, so a word
+every 4.0 ns leaves it more slack than the flow reports.
 On the unplaced synthesised netlist the decoder needs 1.38 ns from ``phase`` to the clock edge at the slow Liberty
 corner (1.17 ns of path and 0.21 ns of setup, OpenSTA, design notes). In the routed decoder the path from
 ``phase`` to a register is about 2.0 ns at the slow corner, because the flow's pins sit round a 140 um die
 (``make flow`` on the sources of commit 02e2523), and the worst setup slack of the flow bench is 0.50 ns (CI run
-of commit 07fd1e7). Change ``phase`` and ``load`` between 0.1 and 0.2 ns after a rising edge, as the flow's
+of commit 145479e). Change ``phase`` and ``load`` between 0.1 and 0.2 ns after a rising edge, as the flow's
 constraints assume. During a word change the old and new enables overlap for part of the settling time, so the phase passes
 through other states before it settles. Do not transmit or receive in that time.
 
 Results
 -------
 
-Every figure comes from ``.ci/run`` on a clean clone of commit 07fd1e7, which runs ``signoff run`` on
-signoff/phovec.toml and signoff/vm.toml, unless another run is named. "Extracted" means the core with the
-extracted vm in both paths and the lumped hybrid and combiner. "Model" means the Verilog-A vm in both paths.
+Every figure comes from ``.ci/run`` on a clean clone of commit 145479e, which runs ``signoff run`` on
+signoff/phovec.toml and signoff/vm.toml, unless another run is named. "Extracted" means the core with the drawn
+vm in both paths, as a reduced view of Magic's extraction with the resistance and capacitance of its wiring, and
+the lumped hybrid and combiner. "Model" means the Verilog-A vm in both paths.
 No trim is applied. The limits are the specification's.
 
 .. list-table::
@@ -124,22 +126,22 @@ No trim is applied. The limits are the specification's.
      - extracted
    * - Mean insertion gain, 28 GHz
      - at least -26 dB
-     - -17.7 dB
+     - -17.9 dB
      - ss_hot
      - extracted
    * - Input reflection, worst state, 26 to 32 GHz
      - at most -8 dB
-     - -15.1 dB
+     - -14.7 dB
      - ss_cold
      - extracted
    * - Output reflection, worst state, 26 to 32 GHz
      - at most -8 dB
-     - -12.5 dB
+     - -10.7 dB
      - ss_hot
      - extracted
    * - Input P1dB, worst state, from either port, 28 GHz
      - at least +5 dBm
-     - +6.2 dBm (port B)
+     - +6.6 dBm (port B)
      - ss_hot
      - extracted
    * - IM3 slope against amplitude, share of the Ron-modulation model's
@@ -154,7 +156,7 @@ No trim is applied. The limits are the specification's.
      - extracted vm
    * - Mismatch RMS phase error, 8 states, 16 samples
      - at most 4 deg
-     - 0.45 deg
+     - 0.60 deg
      - tt
      - extracted
    * - Mismatch RMS gain error, 8 states, 16 samples
@@ -164,18 +166,18 @@ No trim is applied. The limits are the specification's.
      - extracted
    * - Worst phase error of 8 words loaded through the decoder
      - at most 4 deg
-     - 3.05 deg
-     - ff_cold
+     - 2.80 deg
+     - ss_hot
      - extracted
    * - Static supply current
      - at most 1000 nA
-     - 55 nA
+     - 66 nA
      - tt
      - extracted
    * - Model against transistors, RMS phase difference, 64 states, 28 GHz
      - at most 1 deg
-     - 0.023 deg
-     - ff_hot
+     - 0.18 deg
+     - ff_cold
      - model and extracted
    * - Decoder testbench failures, words checked, unknown bits after reset
      - 0, 64, 0
@@ -184,25 +186,25 @@ No trim is applied. The limits are the specification's.
      - RTL and cell netlist
    * - Decoder routing violations, setup and hold slack at 5% derate
      - 0, 0 ns, 0 ns
-     - 0, 0.50 ns, 0.09 ns
+     - 0, 0.50 ns, 0.14 ns
      - slow, fast
      - routed decoder
    * - Stretch: RMS phase error across 26 to 32 GHz
      - at most 2.6 deg
-     - 2.78 deg (missed)
+     - 2.80 deg (missed)
      - ss_hot
      - extracted
    * - Stretch: input P1dB, from either port
      - at least +10 dBm
-     - +6.2 dBm (missed)
+     - +6.6 dBm (missed)
      - ss_hot
      - extracted
 
-The input P1dB figures come from ``signoff sim signoff/phovec.toml p1db --corner CORNER`` on commit 40cae6d, one
-run a corner, which ramp each state from port A and then from port B. Port B is worst at every corner, at +6.2
-dBm (ss_hot) to +12.2 dBm (ff_cold), and port A gives +8.9 dBm (ss_hot) to +15.0 dBm (ff_cold). The stretch
+The p1db bench ramps each state from port A and then from port B. Port B is worst at every corner, at +6.6
+dBm (ss_hot) to +12.7 dBm (ff_cold), and port A gives +9.0 dBm (ss_hot) to +15.1 dBm (ff_cold). The stretch
 limit is missed at tt, ss_cold and ss_hot. The network is reciprocal: abs(Sdd21 - Sdd12) stays below 3.4e-5 of
-abs(Sdd21) over the 64 states and the band at tt (``signoff sim`` of sparam on commit 2b7981f).
+abs(Sdd21) over the 64 states and the band at every corner. The common-mode output of a differential input is
+33.0 dB (ss_hot) to 36.6 dB (ff_cold) below the differential output, in either direction.
 
 The IM3 slope against overdrive stays unmet after three recorded attempts (design notes): the model's own
 square-law switch, placed between the impedances around the vm, reads only 0.61 to 0.71 of the model's slope, so
@@ -211,9 +213,9 @@ the row cannot be met in the circuit. The README gives the range of every figure
 Phase and gain of the 64 states
 -------------------------------
 
-The curves below are drawn by ``benches/characterise.py`` (``make plots``) from the tt runs of the sparam and
-tran benches in the CI run of commit 07fd1e7 and the tt run of the p1db bench on commit 40cae6d, and the layout by ``layout/plot.py`` (``make layout-plot``) from the
-drawn GDS. Draw them again after a change that moves a figure.
+The curves below are drawn by ``benches/characterise.py`` (``make plots``) from the tt runs of the sparam,
+tran and p1db benches in the CI run of commit 145479e, and the layout by ``layout/plot.py`` (``make layout-plot``)
+from the drawn GDS. Draw them again after a change that moves a figure.
 
 .. image:: plots/states.png
 
@@ -245,8 +247,8 @@ Compression
 
 Gain against available input power at 28 GHz, tt, in the full-scale I state (0), the full-scale Q state (16) and
 a diagonal state (8), from the p1db bench's power ramp into port A (solid) and into port B (dashed). The
-diagonal state compresses first at every corner. From port A its input P1dB is +12.3 dBm at tt and +8.9 dBm at
-ss_hot, and from port B +9.4 dBm and +6.2 dBm. Port B compresses 2.5 to 3.0 dB earlier, because the vm's
+diagonal state compresses first at every corner. From port A its input P1dB is +12.4 dBm at tt and +9.0 dBm at
+ss_hot, and from port B +9.9 dBm and +6.6 dBm. Port B compresses 2.3 to 2.7 dB earlier, because the vm's
 output nodes carry 100 ohm terminations against 50 ohm at its inputs and swing more for the same power.
 
 Word changes
@@ -255,19 +257,21 @@ Word changes
 .. image:: plots/word_change.png
 
 The gates of the I modulator through the eight words of the tran bench, at tt. Each gate settles through its own
-rhigh resistor and its drawn gate line. The grey bands are the measurement windows, 3.0 ns after each edge.
+rhigh resistor and its drawn gate line. The grey bands are the measurement windows, 3.6 ns after each edge.
 
 Layout
 ------
 
 .. image:: plots/vm_layout.png
 
-The I-path modulator as drawn, 90.8 by 38.9 um (vm.area_um2 = 3532 um2 in the CI run of commit 07fd1e7). The 63
-unit X-quads and their dummies form one row in the middle, with bit 1 at the centre and bits 2 to 5 nested outward
-in common centroid, and bit 0's p and n halves at the two ends. The n half is the p half turned 180 degrees about
-the centre. The 24 gate resistors sit above and below the row, and the 12 drivers and the terminations at the
-ends. The Q-path modulator uses the same extracted netlist. The hybrid, the combiner and the decoder are not
-drawn.
+The I-path modulator as drawn, 84.5 by 45.5 um (vm.area_um2 = 3845.7 um2 in the CI run of commit 145479e). The
+63 unit X-quads and their dummies form one row in the middle, with bit 1 at the centre and bits 2 to 5 nested
+outward in common centroid, and bit 0's p and n halves at the two ends. The n half is the p half turned 180
+degrees about the centre. Every unit climbs to the buses of its row, which are fed at the row's centre, and
+TopMetal1 trunks run from there to in_p and in_n side by side on the north edge, which faces the hybrid, and to
+out_p and out_n on the south edge, which faces the combiner, with each pin's termination beside it. The 24 gate
+resistors sit above and below the row, and the straight and crossed drivers at the west and east ends. The
+Q-path modulator uses the same extracted netlist. The hybrid, the combiner and the decoder are not drawn.
 
 Behavioural model
 -----------------
@@ -277,14 +281,14 @@ a crossed pair of conductances that switch smoothly with their enables, with the
 each switch, the capacitance that a switch adds to its nodes when on, the gate coupling of a pair that is on,
 the terminations and node capacitances, and the Ron-modulation term. OpenVAF compiles it (``make model``) to
 ``build/model/vm.osdi``. Its parameters are not typed in: ``benches/model.py`` fits them at each corner from
-simulations of the extracted vm in 13 states. Against the transistors the model differs by 0.012 to 0.023 degrees
+simulations of the extracted vm in 13 states. Against the transistors the model differs by 0.13 to 0.18 degrees
 RMS over the 64 states at 28 GHz, at the five corners.
 
 .. image:: plots/model_sweep.png
 
 ``make model-sweep`` runs every state from 26 to 32 GHz and the compression of every state at 28 GHz with the
-model, at the five corners, and writes ``doc/model_sweep.txt`` (on commit d721354). The phase error across the
-band misses the stretch limit of 2.6 degrees at ss_cold (2.67 degrees) and ss_hot (2.78 degrees), both at 32 GHz,
+model, at the five corners, and writes ``doc/model_sweep.txt`` (on commit 84acb07). The phase error across the
+band misses the stretch limit of 2.6 degrees at ss_cold (2.72 degrees) and ss_hot (2.85 degrees), both at 32 GHz,
 as the transistor runs do. The model's compression is not the product's: it carries only the on switches' Ron
 modulation and gives an input P1dB about 5 dB above the transistors', so use it to rank states, and the p1db bench
 for the figure.
@@ -309,4 +313,4 @@ Using the IP
 The RF ports sit at 0 V DC, held by the vm terminations, so the neighbouring blocks must be AC-coupled. The IP
 contains no ESD protection, because its ports face on-chip blocks. The hybrid and the combiner are lumped models
 with a Q of 15, so the insertion gain and the match above hold for passives of that quality. The vm's extracted
-netlist carries capacitance only, and no inductance of the RF buses.
+netlist carries the resistance and capacitance of its wiring, and no inductance of the RF buses.

@@ -517,8 +517,9 @@ truncation-error tolerance at 1 took over 14 minutes at ss_cold. Trapezoidal int
 tolerance and a 20 ps maximum step lets the steps grow between words and stay near 2 ps under the carrier, and
 the windows hold four carrier periods. The slow ss_cold run had a second cause: the decoder alone took 232 s at
 ss_cold against 49 s at tt for the same number of iterations, 169 s of it in matrix factoring, while no single
-cell type was slower cold. KLU brought it to 44 s, so the transient decks select it (``.option klu``). The AC
-benches keep the default solver. The wiring bench, which reads only logic levels, runs with a 100 ps
+cell type was slower cold. KLU brought it to 44 s, so the transient decks select it (``.option klu``). On the RC view of the
+vm the sparam, im3 and vmcodes decks select it too, because Sparse 1.3 spends most of each solve ordering that
+netlist, with the same figures. The wiring bench, which reads only logic levels, runs with a 100 ps
 maximum step and the default relative tolerance.
 
 **Comparison read as a redirection.** In the control block of the vmcodes deck, ``let negative = code < 0`` was
@@ -571,3 +572,18 @@ ten times the gate reactance 0.75, 0.66 and 0.77, with 1.9 to 3 dB more input P1
 the stretch phase error across the band reached 2.61 degrees at ff_cold, and the fingers left the 0.3 um grid
 of the drawing. None reached 0.8 at the three corners, so the vm was left unchanged and the row stands unmet with
 its best figure, 0.71 at ff_cold.
+
+**CI over its time on the view with resistance.** The first ``.ci/run`` with every bench on the RC view of the
+redrawn vm (commit 401cfd2, on a clean clone) passed in 31 min 12 s, over the 30 minutes that CI aims at: 1128 s
+for the rows of signoff/phovec.toml, 524 s for its faults and about 170 s for signoff/vm.toml. The wiring bench
+was the longest run in both parts. It started 10 minutes into the rows, behind every earlier bench, and took
+8.5 minutes, and two of the faults run it. Its iterations are spent evaluating the decoder's PSP devices (397 of
+460 s of matrix load at tt), so neither tolerances nor the solver shorten it much: trapezoidal integration saved
+9%, looser absolute tolerances nothing. The bench now runs words 0 to 31 and 32 to 63 as two ngspice runs side by
+side, with phase_5 held in each, and the two take 4.1 minutes together at tt (``signoff sim`` of wiring on the
+sources of commit 145479e). The bit-5 layout fault is judged by phase_rms, whose sparam runs take under a minute, in place
+of the 8-minute tran at tt, and vmcodes selects KLU (106 s against 125 s at tt). The ``.ci/run`` of commit 145479e on a clean clone then
+passed in 26 min 50 s: 1147 s for the rows, 220 s for the faults and about 145 s for signoff/vm.toml. Its p1db
+runs took up to 795 s, against 620 s for the same deck in the run of commit 401cfd2, so the rows took as long as
+before although the wiring bench ended 4 minutes sooner. A whole run varies by a few minutes with the machine's
+load.

@@ -10,8 +10,8 @@ table gives each failing case, its severity, the fix or the reason for none, and
 with what that run has shown so far. Runs named
 ``signoff sim`` were made with ``signoff sim signoff/phovec.toml BENCH --corner CORNER``. "The CI run of commit
 07fd1e7" is ``.ci/run`` on a clean clone of that commit, with the extracted vm (capacitance only) in both paths
-of every bench of signoff/phovec.toml, and "the CI run of commit 401cfd2" the same on the redrawn vm, whose
-view carries the wiring resistance. Figures from runs of commit 64c7704 or earlier come from the schematic,
+of every bench of signoff/phovec.toml, and "the CI run of commit 145479e" the same on the redrawn vm, whose
+view carries the wiring resistance, as does the CI run of commit 401cfd2, which gave the same figures. Figures from runs of commit 64c7704 or earlier come from the schematic,
 before the vm was drawn.
 
 .. list-table::
@@ -31,8 +31,8 @@ before the vm was drawn.
      - AC run of bit 5 at 28 GHz and ff_hot, from a deck of the vm alone at code +63 made while sizing it and not
        kept in the project (with the first gate resistors of bits 0 and 1): the gate follows 0.74 of the channel swing
        of an on switch and 0.55 of an off switch with the gate-wire estimate, 0.98 and 0.86 without it. p1db
-       at ff_hot and ss_cold and im3 overdrive slope: in the CI run of commit 07fd1e7, p1db_in from port A is +8.9 dBm at ss_hot,
-       +9.3 dBm at ss_cold and +13.9 dBm at ff_hot (met), and from port B 2.5 to 3.0 dB less (R-20); im3_slope_overdrive is 0.34 to 0.70 of the model's (missed,
+       at ff_hot and ss_cold and im3 overdrive slope: in the CI run of commit 145479e, p1db_in from port A is +9.0 dBm at ss_hot,
+       +9.4 dBm at ss_cold and +13.9 dBm at ff_hot (met), and from port B 2.3 to 2.7 dB less (R-20); im3_slope_overdrive is 0.34 to 0.71 of the model's (missed,
        pending, R-13 and R-14).
    * - DR-2
      - In the near-diagonal states S22 is one vm's whole reflection, -7.4 dB at 32 GHz with the first sizing.
@@ -40,24 +40,24 @@ before the vm was drawn.
      - Full-scale conductance near 1.6/50 S (1.30/50 S as built), input and output terminations sized apart
        (50 and 100 ohm), wcomb centred near 30 GHz, vm capacitance absorbed.
      - ``signoff sim`` sparam at ff_cold and ss_hot before the table was frozen: S22 -16.8 dB and -12.4 dB, S11
-       -16.4 dB and -15.3 dB. s22_worst at every corner: -12.5 dB worst, at ss_hot, in the CI run of commit 07fd1e7 (met).
+       -16.4 dB and -15.3 dB. s22_worst at every corner: -10.7 dB worst, at ss_hot, in the CI run of commit 145479e (met).
    * - DR-3
      - The node capacitance limit and the vm loss budget cannot both hold, and node capacitance rose with code.
      - high
      - Unit switch 0.3 um wide, vm loss budgeted at 10 dB, loss chain at 17.5 dB typical.
      - AC run of the vm node capacitance at tt with the far port shorted, from a sizing deck of the vm alone
        not kept in the project: 31.7 fF at code 0, 34.4 fF at code
-       63. vm loss 9.4 dB at full scale, tt. On the extracted vm the node is 37.5 to 38.9 fF (in) and 45.6 to 47.5 fF (out) in differential drive (``make
-       vm-nodes``, R-15). il_mean, s11_worst and s22_worst at every corner: -17.7 dB, -15.1 dB and -12.5 dB at their
-       worst corners, in the CI run of commit 07fd1e7 (met).
+       63. vm loss 9.4 dB at full scale, tt. On the redrawn vm the node is 50.8 to 52.8 fF (in) and 74.8 to 76.6 fF (out) in differential drive (``make
+       vm-nodes``, R-15 and R-21). il_mean, s11_worst and s22_worst at every corner: -17.9 dB, -14.7 dB and -10.7 dB
+       at their worst corners, in the CI run of commit 145479e (met).
    * - DR-4
      - A table fitted at tt drifts with Ron at the other corners, 2.6 to 3.8 degrees RMS at ff_cold by
        estimate.
      - medium
      - Table chosen over all five corners (minimax) with the generator's five-corner record.
      - ``make code-table`` on the extracted core chooses the table over the five corners, and
-       ``rtl/code_table_corners.txt`` is its record. phase_rms at every corner: 0.46 to 1.60 degrees, worst at
-       ss_hot, in the CI run of commit 07fd1e7 (met), against 0.35 to 1.72 with the table chosen at tt on the schematic.
+       ``rtl/code_table_corners.txt`` is its record. phase_rms at every corner: 0.48 to 1.60 degrees, worst at
+       ss_hot, in the CI run of commit 145479e (met), against 0.35 to 1.72 with the table chosen at tt on the schematic.
    * - DR-5
      - The tran bench and p1db on the extracted core would push the whole run over the CI time.
      - medium-high
@@ -69,18 +69,18 @@ before the vm was drawn.
      - medium
      - tran prints its figure only when every settled enable equals the table; the words changed again for
        R-12.
-     - function_typical and function_corners: 0.52 degrees at tt and 3.05 degrees worst, at ff_cold, in the CI run of commit 07fd1e7 (met).
+     - function_typical and function_corners: 0.79 degrees at tt and 2.80 degrees worst, at ss_hot, in the CI run of commit 145479e (met).
    * - DR-7
      - Circuit faults planted in schematics vanish once the extracted vm replaces the schematic.
      - medium
      - A circuit fault lives in the source that the benches simulate, and moves into the layout script.
      - The fault of bit 5 patches ``xschem/vm.sch`` and ``layout/vm.tcl`` alike, so LVS matches and the
-       extraction carries it: caught by function_typical (172.9 degrees) in the CI run of commit 07fd1e7.
+       extraction carries it: caught by phase_rms (72.5 degrees at ss_hot, 69.4 to 72.5 over the five corners) in the CI run of commit 145479e.
    * - DR-8
      - The drawn vm's configuration has no locked limits file.
      - medium
      - ``signoff/vm.limits.toml`` is locked before any drawing starts.
-     - The lock check of signoff/vm.toml passed in the CI run of commit 07fd1e7.
+     - The lock check of signoff/vm.toml passed in the CI run of commit 145479e.
    * - DR-9
      - The decoder and its testbench read the same table, so a table error cannot fail the testbench.
      - medium-low
@@ -95,17 +95,17 @@ before the vm was drawn.
      - Rising and falling gates cross threshold at different times, so old and new enables overlap during a
        word change.
      - low
-     - Claim dropped. tran measures from 3.0 ns after each clock edge, after the drawn vm's gates settle (R-16).
+     - Claim dropped. tran measures from 3.6 ns after each clock edge, after the drawn vm's gates settle (R-16).
      - tran at every corner, with gate_settle_ns printed. Word-change plot of the I vm gates in
-       ``doc/plots/word_change.png``: function_corners met in the CI run of commit 07fd1e7.
+       ``doc/plots/word_change.png``: function_corners met in the CI run of commit 145479e.
    * - DR-11
      - A gate resistor sized at tt falls to 6.6 times the gate reactance at ff_hot.
      - medium
      - Sized for ten times the gate reactance at 26 GHz at ff_hot (10.5 to 11.5 times for bits 2 to 5). Bits 0
        and 1 take bit 2's resistor, 3 and 6 times, because a longer rhigh loads its gate with more capacitance
        than the gate has (design notes).
-     - p1db and im3 at ff_hot: p1db_in +13.9 dBm from port A and +11.2 dBm from port B (R-20) at ff_hot, met; im3 amplitude slope 0.97 and overdrive slope
-       0.68 of the model's at ff_hot, in the CI run of commit 07fd1e7.
+     - p1db and im3 at ff_hot: p1db_in +13.9 dBm from port A and +11.6 dBm from port B (R-20) at ff_hot, met; im3 amplitude slope 0.97 and overdrive slope
+       0.69 of the model's at ff_hot, in the CI run of commit 145479e.
    * - R-12
      - The eight tran words 0, 9, 18 to 63 all have phase[5:3] equal to phase[2:0], so phase bits swapped
        between the decoder and the top level still decode every word right, and no row sees it.
@@ -113,16 +113,16 @@ before the vm was drawn.
      - tran words 0, 11, 22, 29, 39, 44, 49 and 58, and the wiring bench, which loads all 64 words through the
        decoder at tt and compares every driver output inside both vms with the table (row wiring_all_words of
        the project's own, read at the drivers since R-19).
-     - wiring_all_words: 0 outputs differ from the table over all 64 words, in the CI run of commit 07fd1e7 (met). The
-       planted fault that swaps phase[5:3] with phase[2:0] in ``spice/phovec.spice`` fails this row there (544).
+     - wiring_all_words: 0 outputs differ from the table over all 64 words, in the CI run of commit 145479e (met). The
+       planted fault that swaps phase[5:3] with phase[2:0] in ``spice/phovec.spice`` fails this row there (528).
    * - R-13
      - The im3 post took the overdrive from a constant-current threshold (0.452 V at tt), while the model's
        Ron = 1 / (beta Vov) holds for the linear-extrapolated one, so the printed slope flattered the transistor.
      - medium
      - Vov from the extrapolated threshold of a Ron sweep of one 0.3 um switch finger at the same corner, in the
        im3 deck. Both thresholds are printed.
-     - im3 at every corner in the CI run of commit 07fd1e7: thresholds 0.558 V (tt) and 0.673 V (ss_cold) against 0.452 and
-       0.550 V, overdrive slope 0.34 to 0.70 of the model's (0.50 to 0.80 with the old threshold).
+     - im3 at every corner in the CI run of commit 145479e: thresholds 0.558 V (tt) and 0.673 V (ss_cold) against 0.452 and
+       0.550 V, overdrive slope 0.34 to 0.71 of the model's (0.50 to 0.81 with the old threshold).
    * - R-14
      - Transistor IM3 falls 1.5 to 2.3 dB per dB of overdrive against the model's 3, least at ss_cold, by a
        mechanism not traced.
@@ -132,25 +132,26 @@ before the vm was drawn.
        0.71. Attempt 3 measured a 0.4 um unit and 0.26 um switches, best 0.79 and 0.78, and the vm was not
        changed.
      - ``make im3-study`` at tt, ss_cold and ff_cold, on the schematic. The row stays unmet with its best figure
-       (0.70 at ff_cold in the CI run of commit 07fd1e7) and the three attempts named on ``signoff/pending``.
+       (0.71 at ff_cold in the CI run of commit 145479e) and the three attempts named on ``signoff/pending``.
    * - R-15
      - The hybrid kept 2 fF of drawn end capacitor, so a drawn vm with more node capacitance would drive it
        negative and move the quadrature and match.
      - high
      - Node capacitance measured on the extraction (``make vm-nodes``): 37.5 to 38.9 fF (in) and 45.6 to
        47.5 fF (out). The hybrid's i and q capacitors are gone and its lines fitted again for 38.2 fF, and the
-       combiner's end capacitors are set from 46.5 fF. The RF spines stayed on Metal1 and Metal2, because a trial
-       on Metal3 to Metal5 added 5 to 10 fF a node through via stacks (design notes).
-     - sparam at every corner in the CI run of commit 07fd1e7: phase_rms 0.46 to 1.60 degrees, S11 -15.1 dB and S22 -12.5 dB
+       combiner's end capacitors are set from 46.5 fF. The redrawn RF wiring of R-21 raised the node to 50.8 to
+       52.8 fF (in) and 74.8 to 76.6 fF (out), and the hybrid's lines and end capacitors and the combiner were
+       fitted again for it (``make refit``, design notes).
+     - sparam at every corner in the CI run of commit 145479e: phase_rms 0.48 to 1.60 degrees, S11 -14.7 dB and S22 -10.7 dB
        at worst (met).
    * - R-16
      - Longer drawn gate lines would slow the gates past the tran windows, so a window could measure a moving
        gate.
      - medium
      - Bit 4 and 5 gate tracks span only the smaller bits' blocks (5.5 fF on bit 5). The tran post prints
-       gate_settle_ns and withholds its figure while a gate is still moving, and the windows start 3.0 ns after
-       each edge. Bits 0 and 1 take bit 2's driver.
-     - gate_settle_ns in the CI run of commit 07fd1e7: 1.97 ns at tt, 2.88 ns at ss_cold, 2.34 ns at ss_hot, 1.65 and 1.35 ns
+       gate_settle_ns and withholds its figure while a gate is still moving, and the words are 4.0 ns apart, with
+       the windows 3.6 ns after each edge. Bits 0 and 1 take bit 2's driver.
+     - gate_settle_ns in the CI run of commit 145479e: 2.20 ns at tt, 3.16 ns at ss_cold, 2.59 ns at ss_hot, 1.84 and 1.50 ns
        at the fast corners, all before the windows. Switching time from load to a settled phase in the
        datasheet.
    * - R-17
@@ -159,8 +160,8 @@ before the vm was drawn.
      - medium
      - The n half of the row is the p half turned 180 degrees about the centre, so every differential path sees
        the same wiring. The extracted p and n node capacitances differ by 0.15 fF at most.
-     - sparam at every corner and mismatch at tt on the extraction, in the CI run of commit 07fd1e7: phase_rms 1.60 degrees
-       worst, mismatch 0.45 degrees worst over 16 samples (met).
+     - sparam at every corner and mismatch at tt on the extraction, in the CI run of commit 145479e: phase_rms 1.60 degrees
+       worst, mismatch 0.60 degrees worst over 16 samples (met). Mode conversion in R-23.
    * - R-18
      - Two extracted vms multiply the nodes of every bench and could take the whole CI past its time.
      - medium
@@ -169,7 +170,9 @@ before the vm was drawn.
      - The CI run of commit 07fd1e7 took 1269 s on 8 cores (99 CPU minutes), with the model, decoder and flow
        benches and five faults, and the slowest runs tran (415 s) and wiring at tt (353 s). With p1db ramping
        both ports (R-20), the CI run of commit dfa37e8 took 1555 s (128 CPU minutes), and p1db became the slowest
-       run (633 s at ss_hot). Times of each bench in the README.
+       run (633 s at ss_hot). On the view with resistance (R-21) the reduced RC netlist keeps 62 devices and 533
+       wiring resistors of Magic's 294 fingers and 1617 resistors, the wiring bench runs its two halves of the
+       words side by side, and the CI run of commit 145479e took 1610 s on 8 cores (151 CPU minutes). Times of each bench in the README.
    * - R-19
      - Two enable wires exchanged between the core's pins and one vm pass every row, because the wiring bench and
        the tran enable check read the enables at the core's pins.
@@ -177,7 +180,7 @@ before the vm was drawn.
      - The wiring bench reads the output of every gate driver inside both vms, 1.0 ns after each clock edge,
        over all 64 words. A planted patch exchanges i_straight_n[3] and i_straight_n[2] at the I vm in
        ``spice/phovec_core.spice``.
-     - wiring_all_words: 0 in the CI run of commit 07fd1e7 (met), and the planted patch failed it (34) in the
+     - wiring_all_words: 0 in the CI run of commit 145479e (met), and the planted patch failed it (24) in the
        faults check of the same run.
    * - R-20
      - The datasheet offers either port as the input of the reciprocal cell, but the p1db bench drove port A
@@ -187,8 +190,9 @@ before the vm was drawn.
      - The p1db bench ramps each state from port A and then from port B and takes the worst. The datasheet asks
        you to connect the direction of higher power to port A. The sparam post prints the reciprocity error.
      - p1db at every corner, ``signoff sim`` on commit 40cae6d: +6.2 dBm at ss_hot to +12.2 dBm at ff_cold,
-       state 8 from port B (met), against +8.9 to +15.0 dBm from port A. reciprocity_error_max 3.4e-5 at tt
-       (``signoff sim`` of sparam on commit 2b7981f).
+       state 8 from port B (met), against +8.9 to +15.0 dBm from port A. On the view with resistance, in the CI
+       run of commit 145479e: +6.6 dBm at ss_hot to +12.7 dBm at ff_cold from port B, +9.0 to +15.1 dBm from
+       port A, and reciprocity_error_max 2.0e-5 at tt and 3.4e-5 at worst, at ss_hot.
    * - R-21
      - The RF spines of the first drawing were 0.16 um of Metal1 and 0.2 um of Metal2 along the 51 um row, fed
        from its ends, and the benches simulated an extraction with capacitance only. Extracted with its
@@ -205,7 +209,7 @@ before the vm was drawn.
        ``layout/resistance.py`` prints the wiring resistance from each pin to each bit, straight and crossed.
      - Wiring resistance on the extraction of commit ffc8eec: at most 3.66% of a bit's on-resistance
        (bit 5 on in_p, 2.78 ohm), 2.1 points from bit to bit, straight and crossed within 0.083 points
-       (design notes). sparam at every corner in the CI run of commit 401cfd2: phase_rms 0.48 to 1.60 deg,
+       (design notes). sparam at every corner in the CI run of commit 145479e: phase_rms 0.48 to 1.60 deg,
        gain_rms 0.08 to 0.19 dB, il_mean -15.8 to -17.9 dB, S11 -14.7 dB and S22 -10.7 dB at worst (met).
        viewcheck in the same run: 0.014 deg, 0.028 dB, 0.018 dB and 0.019 dB against Magic's full RC
        netlist (met).
@@ -232,4 +236,4 @@ before the vm was drawn.
      - LVS of signoff/vm.toml and the layout plot. In the redrawn vm in_n and out_n agree with in_p and out_p
        within 0.04 ohm to every bit (``layout/resistance.py``). Mode conversion, the worst common-mode output
        against the differential one over the states and the band, -33.0 dB at ss_hot to -36.6 dB at ff_cold
-       (the sparam post of commit 97e5552 on the sparam runs of the CI run of commit 401cfd2).
+       (sparam's mode_conversion_db in the CI run of commit 145479e).
