@@ -137,7 +137,7 @@ to 32 GHz and the compression of every state at the five corners, with the Veril
 benches at the crossings of the corners, about 7 minutes), `make im3-study` (the IM3 mechanisms, about 40
 minutes), `make vm-nodes` and `make vm-ports` (the vm's node capacitance and the impedances around it, which set
 the end capacitors and the vmcodes bench), `make refit` (the hybrid and combiner fitted again for that node
-capacitance, typed into their schematics), `make currents` (the RMS currents of the RF wiring at +10 dBm, at tt
+capacitance, printed for typing into their schematics), `make currents` (the RMS currents of the RF wiring at +10 dBm, at tt
 and the hot corners, about 2 minutes), `make layout-plot` and `make plots`.
 
 ## How it is verified
