@@ -586,4 +586,4 @@ of the 8-minute tran at tt, and vmcodes selects KLU (106 s against 125 s at tt).
 passed in 26 min 50 s: 1147 s for the rows, 220 s for the faults and about 145 s for signoff/vm.toml. Its p1db
 runs took up to 795 s, against 620 s for the same deck in the run of commit 401cfd2, so the rows took as long as
 before although the wiring bench ended 4 minutes sooner. A whole run varies by a few minutes with the machine's
-load.
+load: the ``.ci/run`` of commit a0da3e3 took 27 min 55 s, with 1123 s for the rows and 300 s for the faults.

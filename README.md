@@ -21,8 +21,8 @@ sums them. A registered decoder turns the 6-bit phase word into the 24 active-lo
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit 145479e (2026-12-21), which runs
-`signoff run` on signoff/phovec.toml and signoff/vm.toml, unless another run is named. The `.ci/run` of commit
-401cfd2 gave every figure of the table unchanged. The I-path vm is drawn, and a reduced view of Magic's RC
+`signoff run` on signoff/phovec.toml and signoff/vm.toml, unless another run is named. The `.ci/run` of commits
+401cfd2 and a0da3e3 gave every figure of the table unchanged, the latter in 27 min 55 s. The I-path vm is drawn, and a reduced view of Magic's RC
 extraction, with the resistance and capacitance of its wiring, serves both paths of every bench, so every
 analog row below is judged on the drawn vm with its wiring. The view rows hold that view to Magic's full RC
 netlist. The hybrid and combiner are lumped models with Q = 15 and stay schematics by design, and the decoder is
