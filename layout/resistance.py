@@ -143,9 +143,35 @@ def table(lines):
     return rows
 
 
+PAIRS = (("in_p", "in_n"), ("out_p", "out_n"))
+
+
+def pair_differences(rows):
+    """Largest difference in series wiring resistance between the two pins of a pair (in_p against
+    in_n, out_p against out_n) to the units of the same bit and kind, and where it lies as
+    (pin, other pin, bit, kind). A differential path sees such a difference as imbalance."""
+    series = {}
+    for row in rows:
+        for kind in ("straight", "cross"):
+            series[(row["pin"], row["bit"], kind)] = row[kind][0]
+    worst, where = None, None
+    for pin, other in PAIRS:
+        for bit, kind in sorted({(bit, kind) for name, bit, kind in series if name in (pin, other)}):
+            for one, two in ((pin, other), (other, pin)):
+                if (one, bit, kind) not in series:
+                    raise NetlistError(f"no {kind} unit of bit {bit} on {one} to set against {two}")
+            difference = abs(series[(pin, bit, kind)] - series[(other, bit, kind)])
+            if worst is None or difference > worst:
+                worst, where = difference, (pin, other, bit, kind)
+    if worst is None:
+        raise NetlistError("no pair of pins with units of the same bit and kind")
+    return worst, where
+
+
 def report(rows, unit_ron):
     """The table, and each bit's series wiring as a share of its own on-resistance, which is what
-    weights it: a share common to every bit and both kinds only scales the whole vm."""
+    weights it: a share common to every bit and both kinds only scales the whole vm. Then the
+    largest difference between the two pins of a pair, which no common scale hides."""
     out = ["pin    bit  fingers   series ohm: straight  crossed   share of the bit's Ron: straight  crossed"]
     shares = {}
     for row in rows:
@@ -162,6 +188,9 @@ def report(rows, unit_ron):
     out.append(f"share_max_percent = {worst:.3f}")
     out.append(f"share_spread_percent = {spread:.3f}")
     out.append(f"straight_cross_difference_max_percent = {unequal:.3f}")
+    difference, (pin, other, bit, kind) = pair_differences(rows)
+    out.append(f"pair_difference_max_ohm = {difference:.3f}")
+    out.append(f"largest pair difference: {pin} against {other}, bit {bit}, {'crossed' if kind == 'cross' else kind}")
     return "\n".join(out)
 
 

@@ -102,3 +102,113 @@ def test_numbers_with_suffixes():
     assert resistance.number("1.5k") == pytest.approx(1500.0)
     assert resistance.number("2meg") == pytest.approx(2e6)
     assert resistance.number("0.3u") == pytest.approx(0.3e-6)
+
+
+def pair_line(text):
+    """The pair figure of a report, as a number."""
+    lines = [line for line in text.splitlines() if line.startswith("pair_difference_max_ohm = ")]
+    assert len(lines) == 1, text
+    return float(lines[0].split("=")[1])
+
+
+def test_pair_difference_of_balanced_pins_is_zero():
+    print("every leg 1 ohm: both pins of each pair see the same wiring")
+    text = resistance.report(resistance.table(vm(lambda gate, pin: 1.0)), unit_ron=3200.0)
+    assert "pair_difference_max_ohm = 0.000" in text
+
+
+def test_pair_difference_known_answer_per_bit():
+    print("in_p's legs grow by 0.1 ohm a bit above in_n's 1 ohm: the largest gap is bit 5's 0.5 ohm")
+
+    def legs(gate, pin):
+        return 1.0 + 0.1 * int(gate[-1]) if pin == "in_p" else 1.0
+
+    rows = resistance.table(vm(legs))
+    worst, where = resistance.pair_differences(rows)
+    assert worst == pytest.approx(0.5)
+    assert where[:3] == ("in_p", "in_n", 5)
+    assert pair_line(resistance.report(rows, unit_ron=3200.0)) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_pair_difference_on_a_shared_chain():
+    print("two fingers on a chain of 2 and 2 ohm against two on their own 2.5 ohm legs")
+    chain = [("in_p", "in_p__a", 2.0), ("in_p__a", "in_p__b", 2.0)]
+    apart = [("in_n", "in_n__a", 2.5), ("in_n", "in_n__b", 2.5)]
+    fingers = [0.3e-6, 0.3e-6]
+    on_p, _ = resistance.effective("in_p", chain, list(zip(["in_p__a", "in_p__b"], fingers)))
+    on_n, _ = resistance.effective("in_n", apart, list(zip(["in_n__a", "in_n__b"], fingers)))
+    rows = [{"pin": pin, "bit": 5, "straight": (ohms, 0.0, 2), "cross": (1.0, 1.0, 2)}
+            for pin, ohms in (("in_p", on_p), ("in_n", on_n), ("out_p", 1.0), ("out_n", 1.0))]
+    worst, where = resistance.pair_differences(rows)
+    assert on_p == pytest.approx(2.5)
+    assert on_n == pytest.approx(1.25)
+    assert worst == pytest.approx(1.25)
+    assert where == ("in_p", "in_n", 5, "straight")
+
+
+@pytest.mark.parametrize("ohms_p, ohms_n", [(3.7, 1.2), (1.2, 3.7)])
+def test_pair_difference_on_the_in_pins_either_way(ohms_p, ohms_n):
+    print(f"bit 2's straight unit sees {ohms_p} ohm on in_p and {ohms_n} ohm on in_n, every other leg 1 ohm")
+
+    def legs(gate, pin):
+        if gate == "straight_gate_p2" and pin == "in_p":
+            return ohms_p
+        if gate == "straight_gate_n2" and pin == "in_n":
+            return ohms_n
+        return 1.0
+
+    rows = resistance.table(vm(legs))
+    worst, where = resistance.pair_differences(rows)
+    assert worst == pytest.approx(2.5)
+    assert where == ("in_p", "in_n", 2, "straight")
+    assert pair_line(resistance.report(rows, unit_ron=3200.0)) == pytest.approx(2.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("slower", ["cross_gate_n4", "cross_gate_p4"])
+def test_pair_difference_on_the_out_pins(slower):
+    print(f"{slower} sees 2.6 ohm on its out pin, the others 1 ohm")
+    rows = resistance.table(vm(lambda gate, pin: 2.6 if gate == slower and pin.startswith("out") else 1.0))
+    worst, where = resistance.pair_differences(rows)
+    assert worst == pytest.approx(1.6)
+    assert where == ("out_p", "out_n", 4, "cross")
+    text = resistance.report(rows, unit_ron=3200.0)
+    assert pair_line(text) == pytest.approx(1.6, abs=1e-3)
+    assert "largest pair difference: out_p against out_n, bit 4, crossed" in text
+
+
+@pytest.mark.parametrize("left_out, other", [("in_n", "in_p"), ("in_p", "in_n"), ("out_p", "out_n")])
+def test_pair_without_its_other_pin_fails(left_out, other):
+    print(f"a table with no row of {left_out} cannot set {other} against it")
+    rows = [row for row in resistance.table(vm(lambda gate, pin: 1.0)) if row["pin"] != left_out]
+    with pytest.raises(resistance.NetlistError, match=f"on {left_out} to set against {other}"):
+        resistance.pair_differences(rows)
+
+
+def test_main_prints_the_pair_figure(tmp_path, capsys):
+    source = tmp_path / "vm.spice"
+    source.write_text("\n".join(vm(lambda gate, pin: 1.5 if pin == "out_n" else 1.0)) + "\n")
+    resistance.main([str(source), "--unit-ron", "3200"])
+    assert pair_line(capsys.readouterr().out) == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda lines: [line.replace(" 1.0", " 1..0") if line.startswith("Rw5 ") else line for line in lines],
+     "'1..0' is not a number"),
+    (lambda lines: [line[:20] for line in lines], "is not a resistor"),
+    (lambda lines: lines[:len(lines) // 2], "no straight unit of bit 5 on in_p"),
+    (lambda lines: [line for line in lines if "straight_gate_n3" not in line], "no straight unit of bit 3 on in_n"),
+    (lambda lines: [], "no switch finger"),
+], ids=["garbled_value", "lines_cut_short", "file_cut_short", "in_n_units_missing", "empty"])
+def test_garbled_netlist_fails_without_a_pair_figure(tmp_path, capsys, damage, message):
+    print("a damaged netlist stops with a message and prints no pair figure")
+    source = tmp_path / "vm.spice"
+    source.write_text("\n".join(damage(vm(lambda gate, pin: 1.0))) + "\n")
+    with pytest.raises(SystemExit, match=message):
+        resistance.main([str(source)])
+    assert "pair_difference_max_ohm" not in capsys.readouterr().out
+
+
+def test_missing_netlist_prints_no_pair_figure(tmp_path, capsys):
+    with pytest.raises(SystemExit, match="missing"):
+        resistance.main([str(tmp_path / "vm.spice")])
+    assert "pair_difference_max_ohm" not in capsys.readouterr().out
