@@ -1,6 +1,7 @@
 """Code table access"""
 
 import argparse
+import numbers
 import re
 import sys
 from pathlib import Path
@@ -10,6 +11,11 @@ STEP_DEG = 360.0 / STATES
 BITS = 6
 PATHS = ("i", "q")
 GROUPS = ("i_straight_n", "i_cross_n", "q_straight_n", "q_cross_n")
+MAGNITUDE = (1 << BITS) - 1
+WORD_BITS = 4 * BITS
+DIGITS = WORD_BITS // 4
+LAYOUT = ["Line k holds state k (k times 5.625 degrees), with bits 23:18 the I straight, 17:12 the I crossed,",
+          "11:6 the Q straight and 5:0 the Q crossed magnitude. Its comment gives ns, nc and ns - nc of I and of Q."]
 
 # Core in each state of a code file, S-parameters at four 50 ohm ports, for the command benches
 CORE_DECK = """* {title}
@@ -50,20 +56,57 @@ class TableError(ValueError):
     pass
 
 
-def pack(i_sign, i_mag, q_sign, q_mag):
-    return (i_sign << 13) | (i_mag << 7) | (q_sign << 6) | q_mag
+def check_code(code):
+    """A code as four plain ints, each a magnitude of 0 to 63."""
+    try:
+        values = tuple(code)
+    except TypeError:
+        raise TableError(f"{code!r} is not a code of four magnitudes") from None
+    if len(values) != 4 or any(not isinstance(value, numbers.Integral) or not 0 <= value <= MAGNITUDE
+                               for value in values):
+        raise TableError(f"{values} is not four magnitudes of 0 to {MAGNITUDE}")
+    return tuple(int(value) for value in values)
+
+
+def pack(i_straight, i_cross, q_straight, q_cross):
+    i_straight, i_cross, q_straight, q_cross = check_code((i_straight, i_cross, q_straight, q_cross))
+    return (i_straight << 3 * BITS) | (i_cross << 2 * BITS) | (q_straight << BITS) | q_cross
 
 
 def unpack(word):
-    return (word >> 13) & 1, (word >> 7) & 63, (word >> 6) & 1, word & 63
+    if not isinstance(word, numbers.Integral):
+        raise TableError(f"{word!r} is not a table word")
+    word = int(word)
+    if word < 0 or word >> WORD_BITS:
+        raise TableError(f"{word:#x} has bits above bit {WORD_BITS - 1}")
+    return tuple((word >> shift) & MAGNITUDE for shift in (3 * BITS, 2 * BITS, BITS, 0))
 
 
-def signed(sign, magnitude):
-    return -magnitude if sign else magnitude
+def net(code):
+    """Net codes (i_net, q_net), straight less crossed."""
+    i_straight, i_cross, q_straight, q_cross = check_code(code)
+    return i_straight - i_cross, q_straight - q_cross
+
+
+def one_pair(i_value, q_value):
+    """Code of two signed codes with each magnitude on one pair only: positive on straight, negative on crossed."""
+    for value in (i_value, q_value):
+        if not isinstance(value, numbers.Integral) or abs(value) > MAGNITUDE:
+            raise TableError(f"{value} is not a signed code of -{MAGNITUDE} to +{MAGNITUDE}")
+    i_value, q_value = int(i_value), int(q_value)
+    return max(i_value, 0), max(-i_value, 0), max(q_value, 0), max(-q_value, 0)
+
+
+def entry(state, code):
+    """One line of a table file."""
+    i_straight, i_cross, q_straight, q_cross = check_code(code)
+    i_net, q_net = net(code)
+    return (f"{pack(i_straight, i_cross, q_straight, q_cross):0{DIGITS}x}  // {state:2d}  I {i_straight:2d} {i_cross:2d} {i_net:+3d}"
+            f"  Q {q_straight:2d} {q_cross:2d} {q_net:+3d}")
 
 
 def read(path):
-    """The 64 code pairs (i_sign, i_mag, q_sign, q_mag) of a table file."""
+    """The 64 codes (i_straight, i_cross, q_straight, q_cross) of a table file."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such code table")
@@ -72,35 +115,28 @@ def read(path):
         text = line.split("//", 1)[0].strip()
         if not text:
             continue
-        if not re.fullmatch(r"[0-9a-fA-F]{4}", text):
-            raise TableError(f"{path}:{number}: '{line.strip()}' is not a 4-digit hex word")
-        word = int(text, 16)
-        if word >> 14:
-            raise TableError(f"{path}:{number}: {text} has bits above bit 13")
-        codes.append(unpack(word))
+        if not re.fullmatch(rf"[0-9a-fA-F]{{{DIGITS}}}", text):
+            raise TableError(f"{path}:{number}: '{line.strip()}' is not a {DIGITS}-digit hex word")
+        codes.append(unpack(int(text, 16)))
     if len(codes) != STATES:
         raise TableError(f"{path}: {len(codes)} words, not {STATES}")
     return codes
 
 
 def write(path, codes, header):
+    """A table file: the header lines as comments, the word layout, then one line a state."""
     if len(codes) != STATES:
-        raise TableError(f"{len(codes)} code pairs, not {STATES}")
-    lines = [f"// {line}" if line else "//" for line in header]
-    for state, (i_sign, i_mag, q_sign, q_mag) in enumerate(codes):
-        word = pack(i_sign, i_mag, q_sign, q_mag)
-        lines.append(f"{word:04x}  // {state:2d}  I {signed(i_sign, i_mag):+3d}  Q {signed(q_sign, q_mag):+3d}")
+        raise TableError(f"{len(codes)} codes, not {STATES}")
+    lines = [f"// {line}" if line else "//" for line in list(header) + LAYOUT]
+    lines += [entry(state, code) for state, code in enumerate(codes)]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def enables(code):
-    """The 24 active-low enables of one code pair, as {group: [bit 5 .. bit 0]}."""
-    i_sign, i_mag, q_sign, q_mag = code
+    """The 24 active-low enables of one code, as {group: [bit 5 .. bit 0]}."""
     levels = {}
-    for path, sign, magnitude in (("i", i_sign, i_mag), ("q", q_sign, q_mag)):
-        on = [(magnitude >> bit) & 1 for bit in range(BITS - 1, -1, -1)]
-        levels[f"{path}_straight_n"] = [1 - (bit and not sign) for bit in on]
-        levels[f"{path}_cross_n"] = [1 - (bit and sign) for bit in on]
+    for group, magnitude in zip(GROUPS, check_code(code)):
+        levels[group] = [1 - ((magnitude >> bit) & 1) for bit in range(BITS - 1, -1, -1)]
     return levels
 
 

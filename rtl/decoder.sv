@@ -13,26 +13,17 @@ module decoder #(
     output logic [5:0] q_cross_n
 );
 
-    logic [13:0] code_table [0:63];
+    logic [23:0] code_table [0:63];
 
     // Read the code table
     // The path is taken from the working directory, so a tool that runs elsewhere must pass TABLE_FILE.
     initial $readmemh(TABLE_FILE, code_table);
 
-    // Split a code into active-low enables
-    function automatic logic [23:0] enables(input logic [13:0] code);
-        logic       i_sign, q_sign;
-        logic [5:0] i_mag, q_mag;
-        {i_sign, i_mag, q_sign, q_mag} = code;
-        enables = {~(i_mag & {6{~i_sign}}), ~(i_mag & {6{i_sign}}),
-                   ~(q_mag & {6{~q_sign}}), ~(q_mag & {6{q_sign}})};
-    endfunction
-
-    // Register the enables
+    // Register the enables, the inverse of the word
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
-            {i_straight_n, i_cross_n, q_straight_n, q_cross_n} <= enables(code_table[0]);
+            {i_straight_n, i_cross_n, q_straight_n, q_cross_n} <= ~code_table[0];
         else if (load)
-            {i_straight_n, i_cross_n, q_straight_n, q_cross_n} <= enables(code_table[phase]);
+            {i_straight_n, i_cross_n, q_straight_n, q_cross_n} <= ~code_table[phase];
 
 endmodule

@@ -20,9 +20,9 @@ module decoder_tb;
     logic [5:0] phase;
     logic [5:0] i_straight_n, i_cross_n, q_straight_n, q_cross_n;
 
-    logic [13:0] table_words [0:WORDS-1];
-    int          i_code [0:WORDS-1];
-    int          q_code [0:WORDS-1];
+    logic [23:0] table_words [0:WORDS-1];
+    int          i_net [0:WORDS-1];
+    int          q_net [0:WORDS-1];
     bit          decoded [0:WORDS-1];
     int          failures = 0;
     int          words_checked = 0;
@@ -90,33 +90,28 @@ module decoder_tb;
         return {i_straight_n, i_cross_n, q_straight_n, q_cross_n};
     endfunction
 
-    // Signed code of one path
-    function automatic int signed_code(input logic [5:0] straight_n, input logic [5:0] cross_n);
+    // Net code of one path, straight magnitude less crossed
+    function automatic int net_code(input logic [5:0] straight_n, input logic [5:0] cross_n);
         return int'(~straight_n) - int'(~cross_n);
     endfunction
 
-    // A bit with both pairs on, or pairs of both signs on together, fails
-    task automatic check_pairs(input int word, input string path, input logic [5:0] straight_n,
-                               input logic [5:0] cross_n);
-        logic [5:0] straight_on, cross_on;
-        straight_on = ~straight_n;
-        cross_on = ~cross_n;
-        if ((straight_on & cross_on) != 0)
-            fail(word, {path, "_pairs"}, $sformatf("straight and crossed pairs both on at bits %b", straight_on & cross_on));
-        else if (straight_on != 0 && cross_on != 0)
-            fail(word, {path, "_pairs"}, $sformatf("straight %b and crossed %b on together", straight_on, cross_on));
+    // Sign of one net code against its trig value
+    // A zero net code passes within one step of the axis where the component vanishes, and any code
+    // passes on that axis.
+    task automatic check_sign(input int word, input string path, input int net, input real trig,
+                              input real from_axis);
+        if (from_axis <= AXIS_MARGIN_DEG) return;
+        if (net == 0 && from_axis <= STEP_DEG + AXIS_MARGIN_DEG) return;
+        if (net == 0 || (net > 0) != (trig > 0.0))
+            fail(word, {"sign_", path}, $sformatf("%s net %0d at %.3f deg, %s %.4f", path == "i" ? "I" : "Q",
+                                                  net, phase_deg(word), path == "i" ? "cos" : "sin", trig));
     endtask
 
-    // Signs follow the quadrant, away from a zero code and from the axis where a component vanishes
     task automatic check_signs(input int word);
         real angle;
         angle = phase_deg(word);
-        if (i_code[word] != 0 && off_grid(angle, 180.0, 90.0) > AXIS_MARGIN_DEG
-                && (i_code[word] > 0) != (cosine(word) > 0.0))
-            fail(word, "sign_i", $sformatf("I %0d at %.3f deg, cos %.4f", i_code[word], angle, cosine(word)));
-        if (q_code[word] != 0 && off_grid(angle, 180.0, 0.0) > AXIS_MARGIN_DEG
-                && (q_code[word] > 0) != (sine(word) > 0.0))
-            fail(word, "sign_q", $sformatf("Q %0d at %.3f deg, sin %.4f", q_code[word], angle, sine(word)));
+        check_sign(word, "i", i_net[word], cosine(word), off_grid(angle, 180.0, 90.0));
+        check_sign(word, "q", q_net[word], sine(word), off_grid(angle, 180.0, 0.0));
     endtask
 
     // The larger component follows the larger of |cos| and |sin|, away from the diagonals
@@ -124,8 +119,8 @@ module decoder_tb;
         real angle;
         int  i_size, q_size;
         angle = phase_deg(word);
-        i_size = i_code[word] < 0 ? -i_code[word] : i_code[word];
-        q_size = q_code[word] < 0 ? -q_code[word] : q_code[word];
+        i_size = i_net[word] < 0 ? -i_net[word] : i_net[word];
+        q_size = q_net[word] < 0 ? -q_net[word] : q_net[word];
         if (off_grid(angle, 90.0, 45.0) <= DIAGONAL_MARGIN_DEG) return;
         if (magnitude(cosine(word)) > magnitude(sine(word)) && !(i_size > q_size))
             fail(word, "order", $sformatf("|I| %0d not above |Q| %0d at %.3f deg", i_size, q_size, angle));
@@ -133,13 +128,14 @@ module decoder_tb;
             fail(word, "order", $sformatf("|Q| %0d not above |I| %0d at %.3f deg", q_size, i_size, angle));
     endtask
 
-    // Neighbours in one closed quadrant move with |cos| and |sin|; equal codes are allowed
-    task automatic check_step(input int word, input string path, input int code_from, input int code_to,
+    // Neighbours in one closed quadrant move with |cos| and |sin|, equal net codes allowed
+    // A quadrant holds two octants, so this also holds the net codes monotonic within each octant.
+    task automatic check_step(input int word, input string path, input int net_from, input int net_to,
                               input real trig_before, input real trig_after, input int last);
         int  size_before, size_after;
         real rise;
-        size_before = code_from < 0 ? -code_from : code_from;
-        size_after = code_to < 0 ? -code_to : code_to;
+        size_before = net_from < 0 ? -net_from : net_from;
+        size_after = net_to < 0 ? -net_to : net_to;
         rise = magnitude(trig_after) - magnitude(trig_before);
         if ((rise > 0.0 && size_after < size_before) || (rise < 0.0 && size_after > size_before))
             fail(word, {"monotonic_", path},
@@ -151,8 +147,8 @@ module decoder_tb;
     task automatic check_pair(input int last, input int word);
         if (!decoded[last] || !decoded[word]) return;
         if ((quadrants(last) & quadrants(word)) == 0) return;
-        check_step(word, "i", i_code[last], i_code[word], cosine(last), cosine(word), last);
-        check_step(word, "q", q_code[last], q_code[word], sine(last), sine(word), last);
+        check_step(word, "i", i_net[last], i_net[word], cosine(last), cosine(word), last);
+        check_step(word, "q", q_net[last], q_net[word], sine(last), sine(word), last);
     endtask
 
     // Load one word through clk and load, then check it
@@ -173,10 +169,8 @@ module decoder_tb;
         end
         if (seen !== expected)
             fail(word, "table", $sformatf("enables %h, table %h", seen, expected));
-        check_pairs(word, "i", i_straight_n, i_cross_n);
-        check_pairs(word, "q", q_straight_n, q_cross_n);
-        i_code[word] = signed_code(i_straight_n, i_cross_n);
-        q_code[word] = signed_code(q_straight_n, q_cross_n);
+        i_net[word] = net_code(i_straight_n, i_cross_n);
+        q_net[word] = net_code(q_straight_n, q_cross_n);
         decoded[word] = 1'b1;
         check_signs(word);
         check_order(word);

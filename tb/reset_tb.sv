@@ -18,7 +18,7 @@ module reset_tb;
     logic [23:0]      enables [CASES];
     logic [24*CASES-1:0] unknown = '0;
 
-    logic [13:0] table_words [0:63];
+    logic [23:0] table_words [0:63];
     logic [23:0] word0;
     int          failures = 0;
     int          unknown_bits = 0;

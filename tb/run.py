@@ -9,6 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import codetable  # noqa: E402
+
 RTL = "rtl/decoder.sv"
 NETLIST = "build/decoder/decoder.v"
 TABLE = "rtl/code_table.mem"
@@ -79,9 +83,18 @@ def need(paths):
             raise RunError(f"{path}: no such file{hint}")
 
 
+def check_table(table):
+    """Read the table as the benches do, because $readmemh loads words of another width without a warning."""
+    try:
+        codetable.read(table)
+    except codetable.TableError as error:
+        raise RunError(str(error)) from None
+
+
 def simulate(out, top, run, kind, sources, table, netlist):
     """Compile and run one testbench on one view; returns (failures, count)."""
     name = f"{top}_{run}"
+    check_table(table)
     image = out / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(image), "-s", top,
                "-P", f'{top}.TABLE_FILE="{table}"', "-P", f'{top}.RUN="{run}"']

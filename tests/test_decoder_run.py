@@ -96,14 +96,17 @@ def ideal_codes():
     codes = []
     for word in range(64):
         angle = math.radians(5.625 * word)
-        i_code, q_code = round(60 * math.cos(angle)), round(60 * math.sin(angle))
-        codes.append((int(i_code < 0), abs(i_code), int(q_code < 0), abs(q_code)))
+        codes.append(codetable.one_pair(round(60 * math.cos(angle)), round(60 * math.sin(angle))))
     return codes
 
 
 def simulate_table(tmp_path, codes):
     table = tmp_path / "table.mem"
     codetable.write(table, codes, ["test table"])
+    return simulate_file(tmp_path, table)
+
+
+def simulate_file(tmp_path, table):
     out = tmp_path / "run"
     out.mkdir()
     return run.simulate(out, "decoder_tb", "rtl", "check", [ROOT / run.RTL], table, False)
@@ -118,10 +121,10 @@ def test_ideal_table_passes(tmp_path, capsys):
     assert failed_checks(capsys.readouterr().out) == []
 
 
-def test_flipped_sign_fails_once(tmp_path, capsys):
+def test_pairs_exchanged_fail_the_sign_once(tmp_path, capsys):
     codes = ideal_codes()
-    i_sign, i_mag, q_sign, q_mag = codes[40]
-    codes[40] = (1 - i_sign, i_mag, q_sign, q_mag)
+    i_straight, i_cross, q_straight, q_cross = codes[40]
+    codes[40] = (i_cross, i_straight, q_straight, q_cross)
     assert simulate_table(tmp_path, codes) == (1, 64)
     assert failed_checks(capsys.readouterr().out) == [["40", "sign_i:"]]
 
@@ -129,10 +132,70 @@ def test_flipped_sign_fails_once(tmp_path, capsys):
 def test_exchanged_word_fails_order_and_the_step_into_it(tmp_path, capsys):
     # Word 44 lies at 247.5 degrees, where |I| must fall and |Q| rise from word 43
     codes = ideal_codes()
-    i_sign, i_mag, q_sign, q_mag = codes[44]
-    codes[44] = (q_sign, q_mag, i_sign, i_mag)
+    i_straight, i_cross, q_straight, q_cross = codes[44]
+    codes[44] = (q_straight, q_cross, i_straight, i_cross)
     assert simulate_table(tmp_path, codes) == (3, 64)
     assert failed_checks(capsys.readouterr().out) == [["44", "monotonic_i:"], ["44", "monotonic_q:"], ["44", "order:"]]
+
+
+def test_zero_net_code_passes_one_step_from_the_axis(tmp_path, capsys):
+    codes = ideal_codes()
+    codes[1] = codes[1][:2] + (20, 20)
+    assert simulate_table(tmp_path, codes) == (0, 64)
+    assert failed_checks(capsys.readouterr().out) == []
+
+
+def test_zero_net_code_fails_two_steps_from_the_axis(tmp_path, capsys):
+    # Word 2 lies at 11.25 degrees, where Q must be positive and rise from word 1
+    codes = ideal_codes()
+    codes[2] = codes[2][:2] + (20, 20)
+    assert simulate_table(tmp_path, codes) == (2, 64)
+    assert failed_checks(capsys.readouterr().out) == [["2", "monotonic_q:"], ["2", "sign_q:"]]
+
+
+def test_table_of_the_one_pair_form_is_refused(tmp_path):
+    table = tmp_path / "table.mem"
+    table.write_text("".join(f"{word:04x}\n" for word in range(64)))
+    with pytest.raises(run.RunError, match="6-digit hex word"):
+        simulate_file(tmp_path, table)
+
+
+# Constant-impedance cases in tests/cases
+
+CASES = ROOT / "tests" / "cases"
+
+
+def constant_impedance_codes():
+    codes = []
+    for word in range(64):
+        angle = math.radians(5.625 * word)
+        code = ()
+        for value in (round(60 * math.cos(angle)), round(60 * math.sin(angle))):
+            straight = (64 + value) // 2
+            code += (straight, straight - value)
+        codes.append(code)
+    return codes
+
+
+def test_cases_hold_what_their_headers_say():
+    good = codetable.read(CASES / "decoder_constant_impedance.mem")
+    assert good == constant_impedance_codes()
+    overlapping = [code for code in good if code[0] & code[1] or code[2] & code[3]]
+    assert len(overlapping) == 48
+    wrong = codetable.read(CASES / "decoder_i_pairs_exchanged.mem")
+    changed = [word for word in range(64) if wrong[word] != good[word]]
+    assert changed == list(range(36, 44))
+    assert all(wrong[word] == (good[word][1], good[word][0]) + good[word][2:] for word in changed)
+
+
+def test_constant_impedance_case_passes(tmp_path, capsys):
+    assert simulate_file(tmp_path, CASES / "decoder_constant_impedance.mem") == (0, 64)
+    assert failed_checks(capsys.readouterr().out) == []
+
+
+def test_case_with_i_pairs_exchanged_fails_each_sign(tmp_path, capsys):
+    assert simulate_file(tmp_path, CASES / "decoder_i_pairs_exchanged.mem") == (8, 64)
+    assert failed_checks(capsys.readouterr().out) == sorted([str(word), "sign_i:"] for word in range(36, 44))
 
 
 def test_reset_by_clock_only_leaves_stopped_case_unknown(tmp_path, capsys):
