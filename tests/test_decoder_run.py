@@ -17,6 +17,10 @@ spec = importlib.util.spec_from_file_location("decoder_run", ROOT / "tb" / "run.
 run = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run)
 
+spec = importlib.util.spec_from_file_location("table_fault", ROOT / "tests" / "faults" / "table_fault.py")
+fault = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(fault)
+
 CHECK_LOG = """\
 FAIL rtl word 7 monotonic_i: |I| 60 -> 62 from word 6 while |cos| 1.0000 -> 0.9952
 result rtl failures 3 words_checked 64
@@ -196,6 +200,41 @@ def test_constant_impedance_case_passes(tmp_path, capsys):
 def test_case_with_i_pairs_exchanged_fails_each_sign(tmp_path, capsys):
     assert simulate_file(tmp_path, CASES / "decoder_i_pairs_exchanged.mem") == (8, 64)
     assert failed_checks(capsys.readouterr().out) == sorted([str(word), "sign_i:"] for word in range(36, 44))
+
+
+# Planted table fault
+
+def test_fault_patch_is_written_from_the_table():
+    table = ROOT / fault.TABLE
+    text = fault.patch_text(table.read_text(), codetable.read(table))
+    assert (ROOT / fault.PATCH).read_text() == text
+    assert text.startswith("Deliberate test bug:")
+
+
+def test_fault_exchanges_i_and_q_of_the_second_quadrant(tmp_path, capsys):
+    codes = ideal_codes()
+    planted = [fault.exchanged(code) if fault.FIRST <= word <= fault.LAST else code for word, code in enumerate(codes)]
+    assert simulate_table(tmp_path, planted) == (77, 64)
+    found = failed_checks(capsys.readouterr().out)
+    assert {int(word) for word, _ in found} == set(range(16, 32))
+    assert sum(check == "sign_q:" for _, check in found) == 16
+
+
+def test_fault_generator_refuses_a_table_it_did_not_write(tmp_path, capsys):
+    table = tmp_path / "table.mem"
+    codetable.write(table, ideal_codes(), ["test table"])
+    table.write_text(table.read_text().replace("  // 20  ", "  // 20 "))
+    out = tmp_path / "fault.patch"
+    assert fault.main(["--table", str(table), "--out", str(out)]) == 1
+    assert "is not the line" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_fault_generator_without_a_table_fails(tmp_path, capsys):
+    out = tmp_path / "fault.patch"
+    assert fault.main(["--table", str(tmp_path / "absent.mem"), "--out", str(out)]) == 1
+    assert "no such code table" in capsys.readouterr().err
+    assert not out.exists()
 
 
 def test_reset_by_clock_only_leaves_stopped_case_unknown(tmp_path, capsys):
