@@ -107,6 +107,7 @@ module decoder_tb;
                                                   net, phase_deg(word), path == "i" ? "cos" : "sin", trig));
     endtask
 
+    // Signs of both net codes
     task automatic check_signs(input int word);
         real angle;
         angle = phase_deg(word);
