@@ -478,8 +478,13 @@ foreach net [lsort [array names heads]] {
 # plate at its edge, which carries a vss label, because the tap strips are rated
 # for 0.4 mA. The RF heads keep their rows at +-HEADY whatever the size, and the
 # cells grow toward the plates.
-set rin [device rppd w 9.2 l 1.52 bar 0 guard 0 doports 0]
-set rout [device rppd w 6.1 l 2.11 bar 0 guard 0 doports 0]
+#
+# Each pin sees 140 ohm to vss with its wiring, and the in rppds are 0.03 um
+# longer because less wiring lies in series with them. At 5.4 um the generator
+# puts 16 contacts in a head, 4.8 mA against the 4.5 mA RMS that a termination
+# carries, where 5.3 um gets 15.
+set rin [device rppd w 5.4 l 2.59 bar 0 guard 0 doports 0]
+set rout [device rppd w 5.4 l 2.56 bar 0 guard 0 doports 0]
 foreach name {in_p in_n out_p out_n} {
     set xt $pin($name)
     if {[string match in* $name]} {

@@ -14,8 +14,8 @@ C {ipin.sym} -640 -900 0 0 {name=p6 lab=cross_n[5:0]}
 C {iopin.sym} -640 -860 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -640 -820 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/rppd.sym} -620 -520 0 0 {name=RT1
-w=9.2e-6
-l=1.52e-6
+w=5.4e-6
+l=2.59e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -26,8 +26,8 @@ C {lab_pin.sym} -620 -570 3 0 {name=l11 sig_type=std_logic lab=in_p}
 N -620 -490 -620 -470 {lab=vss}
 C {lab_pin.sym} -620 -470 1 0 {name=l13 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} -500 -520 0 0 {name=RT2
-w=9.2e-6
-l=1.52e-6
+w=5.4e-6
+l=2.59e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -38,8 +38,8 @@ C {lab_pin.sym} -500 -570 3 0 {name=l21 sig_type=std_logic lab=in_n}
 N -500 -490 -500 -470 {lab=vss}
 C {lab_pin.sym} -500 -470 1 0 {name=l23 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} -380 -520 0 0 {name=RT3
-w=6.1e-6
-l=2.11e-6
+w=5.4e-6
+l=2.56e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -50,8 +50,8 @@ C {lab_pin.sym} -380 -570 3 0 {name=l31 sig_type=std_logic lab=out_p}
 N -380 -490 -380 -470 {lab=vss}
 C {lab_pin.sym} -380 -470 1 0 {name=l33 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} -260 -520 0 0 {name=RT4
-w=6.1e-6
-l=2.11e-6
+w=5.4e-6
+l=2.56e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -61,8 +61,8 @@ N -260 -550 -260 -570 {lab=out_n}
 C {lab_pin.sym} -260 -570 3 0 {name=l41 sig_type=std_logic lab=out_n}
 N -260 -490 -260 -470 {lab=vss}
 C {lab_pin.sym} -260 -470 1 0 {name=l43 sig_type=std_logic lab=vss}
-T {in 50 ohm: S11 in cardinal states} -660 -640 0 0 0.2 0.2 {}
-T {out 100 ohm: S22 near diagonal, less loss} -660 -620 0 0 0.2 0.2 {}
+T {140 ohm a pin with its wiring: 50 ohm pi pad} -660 -640 0 0 0.2 0.2 {}
+T {w 5.4: 16 head contacts for 4.5 mA RMS} -660 -620 0 0 0.2 0.2 {}
 T {RF and gate wire loads come from the extracted layout} -660 -160 0 0 0.2 0.2 {}
 T {bit 5} 20 -1240 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 -1100 0 0 {name=MDS5P
