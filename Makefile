@@ -11,12 +11,12 @@ LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
-CELLS := qhyb vm wcomb
+CELLS := qhyb imatch vm omatch wcomb
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON := build/venv/bin/python
 
-.PHONY: all venv netlists decoder table layout extracted model model-sweep layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes refit currents im3-study flow clean
+.PHONY: all venv netlists decoder table layout extracted model model-sweep layout-plot test unit signoff characterise plots code-table crossings vm-ports vm-nodes refit currents im3-study p1db-scan flow clean
 
 all: venv netlists decoder table layout extracted model
 
@@ -104,22 +104,26 @@ plots: build/venv/.done
 	$(PYTHON) benches/characterise.py build/signoff/phovec/spec/sparam/tt doc/plots \
 		--tran build/signoff/phovec/spec/tran/tt --p1db build/signoff/phovec/spec/p1db/tt --plots-only
 
-# Code table chosen over the five corners from simulations of the core: sweeps of each path alone, a
-# minimax pick, then two rounds of verification, the second corrected by what superposition missed
+# Code table chosen over the five corners from simulations of the core: the pair of each net code
+# from the vm's port impedance, sweeps of each path alone, a minimax pick, then two rounds of
+# verification, the second corrected by what superposition missed
 TABLE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-# The codeverify bench reads build/codesearch/candidate.mem, so the folder is fixed
+# The codesweep and codeverify benches read build/codesearch/pairs.csv and candidate.mem, so the folder is fixed
 override SEARCH := build/codesearch
 code-table: all
 	rm -rf $(SEARCH) && mkdir -p $(SEARCH)
+	signoff sim signoff/phovec.toml vmpairs --corner $(TABLE_CORNERS) --out $(SEARCH)/pairs
+	$(PYTHON) rtl/code_table.py pairs $(SEARCH)/pairs $(SEARCH)/pairs.csv --corners $(TABLE_CORNERS)
 	signoff sim signoff/phovec.toml codesweep --corner $(TABLE_CORNERS) --out $(SEARCH)/sweep
-	$(PYTHON) rtl/code_table.py choose $(SEARCH)/sweep $(SEARCH)/candidate_1.mem --corners $(TABLE_CORNERS)
+	$(PYTHON) rtl/code_table.py choose $(SEARCH)/sweep $(SEARCH)/candidate_1.mem --corners $(TABLE_CORNERS) \
+		--pairs $(SEARCH)/pairs.csv
 	cp $(SEARCH)/candidate_1.mem $(SEARCH)/candidate.mem
 	signoff sim signoff/phovec.toml codeverify --corner $(TABLE_CORNERS) --out $(SEARCH)/verify_1
 	$(PYTHON) rtl/code_table.py choose $(SEARCH)/sweep $(SEARCH)/candidate_2.mem --corners $(TABLE_CORNERS) \
-		--verify $(SEARCH)/verify_1 $(SEARCH)/candidate_1.mem
+		--pairs $(SEARCH)/pairs.csv --verify $(SEARCH)/verify_1 $(SEARCH)/candidate_1.mem
 	cp $(SEARCH)/candidate_2.mem $(SEARCH)/candidate.mem
 	signoff sim signoff/phovec.toml codeverify --corner $(TABLE_CORNERS) --out $(SEARCH)/verify_2
-	$(PYTHON) rtl/code_table.py select --corners $(TABLE_CORNERS) \
+	$(PYTHON) rtl/code_table.py select --corners $(TABLE_CORNERS) --sweep $(SEARCH)/sweep \
 		--trial $(SEARCH)/candidate_1.mem $(SEARCH)/verify_1 --trial $(SEARCH)/candidate_2.mem $(SEARCH)/verify_2 \
 		rtl/code_table.mem rtl/code_table_corners.txt
 
@@ -127,9 +131,11 @@ code-table: all
 vm-nodes: all
 	signoff sim signoff/vm.toml vmnode --corner tt --out build/vmnode
 
-# Hybrid and combiner lines refitted for the vm's node capacitance, typed into their schematics
-refit: vm-nodes
-	$(PYTHON) benches/refit.py build/vmnode/spec/vmnode/tt/run.log
+# Hybrid, combiner and matching sections fitted over the band to the vm's full-scale ports in the
+# core, printed for typing into their schematics; run it again until the values settle
+refit: all
+	signoff sim signoff/phovec.toml vmpairs --corner tt --out build/refit
+	$(PYTHON) benches/refit.py build/refit/spec/vmpairs/tt/pairs.csv
 
 # Impedances that the I vm sees in the core, typed into benches/vmcodes.sp
 vm-ports: all
@@ -152,6 +158,12 @@ model-sweep: all
 	signoff sim -j 1 signoff/phovec.toml modelsweep --corner $(MODEL_CORNERS) --out build/model_sweep
 	$(PYTHON) benches/model.py record build/model_sweep doc/model_sweep.txt doc/plots/model_sweep.png \
 		--corners $(MODEL_CORNERS) --command "make model-sweep on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
+
+# Compression of every state at +10 dBm from either port at ss_hot, which chooses the p1db bench's
+# states (about 12 minutes on four cores)
+p1db-scan: all
+	rm -rf build/p1dbscan
+	signoff sim signoff/phovec.toml p1dbscan --corner ss_hot --out build/p1dbscan
 
 # IM3 against overdrive, one mechanism at a time, at three corners (about 40 minutes)
 im3-study: all

@@ -20,10 +20,10 @@ GROUND_NETS = ("0", "gnd")
 
 # Replica terminations of the deck, by instance, and the rppd parameters each stands for
 REPLICAS = {
-    "xreplica_in_post": {"w": 9.2e-6, "l": 1.52e-6, "postsim": 1.0},
-    "xreplica_out_post": {"w": 6.1e-6, "l": 2.11e-6, "postsim": 1.0},
-    "xreplica_in_schematic": {"w": 9.2e-6, "l": 1.52e-6, "postsim": 0.0},
-    "xreplica_out_schematic": {"w": 6.1e-6, "l": 2.11e-6, "postsim": 0.0},
+    "xreplica_in_post": {"w": 5.4e-6, "l": 2.59e-6, "postsim": 1.0},
+    "xreplica_out_post": {"w": 5.4e-6, "l": 2.56e-6, "postsim": 1.0},
+    "xreplica_in_schematic": {"w": 5.4e-6, "l": 2.59e-6, "postsim": 0.0},
+    "xreplica_out_schematic": {"w": 5.4e-6, "l": 2.56e-6, "postsim": 0.0},
 }
 RPPD_DEFAULTS = {"b": 0.0, "m": 1.0, "postsim": 0.0}
 RPPD_TERMINALS = ("1", "2", "b")

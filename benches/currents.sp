@@ -18,9 +18,11 @@ rsource_b_n drive_b_n rf_b_n 50
 
 vsup vdd 0 {vdd}
 
-* Copy the core's four blocks as spice/phovec_core.spice wires them, with a 0 V source in series
-* with each vm pin, so that i(vpin_...) is the current into that pin of the vm
-xhybrid rf_a_p rf_a_n i_in_p i_in_n q_in_p q_in_n 0 qhyb
+* Copy the core's blocks as spice/phovec_core.spice wires them, with a 0 V source in series with
+* each vm pin, so that i(vpin_...) is the current into that pin of the vm
+xhybrid rf_a_p rf_a_n i_hyb_p i_hyb_n q_hyb_p q_hyb_n 0 qhyb
+ximatch_i i_hyb_p i_hyb_n i_in_p i_in_n 0 imatch
+ximatch_q q_hyb_p q_hyb_n q_in_p q_in_n 0 imatch
 vpin_i_in_p i_in_p vm_i_in_p dc 0
 vpin_i_in_n i_in_n vm_i_in_n dc 0
 vpin_i_out_p i_out_p vm_i_out_p dc 0
@@ -37,7 +39,9 @@ xvm_q vm_q_in_p vm_q_in_n vm_q_out_p vm_q_out_n
 + q_straight_n_5 q_straight_n_4 q_straight_n_3 q_straight_n_2 q_straight_n_1 q_straight_n_0
 + q_cross_n_5 q_cross_n_4 q_cross_n_3 q_cross_n_2 q_cross_n_1 q_cross_n_0
 + vdd 0 vm
-xcombiner i_out_p i_out_n q_out_p q_out_n rf_b_p rf_b_n 0 wcomb
+xomatch_i i_out_p i_out_n i_cmb_p i_cmb_n 0 omatch
+xomatch_q q_out_p q_out_n q_cmb_p q_cmb_n 0 omatch
+xcombiner i_cmb_p i_cmb_n q_cmb_p q_cmb_n rf_b_p rf_b_n 0 wcomb
 
 * Measure the terminations on replicas. The extraction renumbers the vm's devices and puts wiring
 * resistance between each termination and both its pin and vss, so neither a probe by name nor a
@@ -62,10 +66,10 @@ vdriveb_at2 driveb_2 ground dc 0
 vdriveb_atb driveb_b ground dc 0 ac 1
 xdriveb driveb_1 driveb_2 driveb_b rppd w={w} l={l} postsim={postsim}
 .ends termination_replica
-xreplica_in_post 0 termination_replica w=9.2u l=1.52u postsim=1
-xreplica_out_post 0 termination_replica w=6.1u l=2.11u postsim=1
-xreplica_in_schematic 0 termination_replica w=9.2u l=1.52u postsim=0
-xreplica_out_schematic 0 termination_replica w=6.1u l=2.11u postsim=0
+xreplica_in_post 0 termination_replica w=5.4u l=2.59u postsim=1
+xreplica_out_post 0 termination_replica w=5.4u l=2.56u postsim=1
+xreplica_in_schematic 0 termination_replica w=5.4u l=2.59u postsim=0
+xreplica_out_schematic 0 termination_replica w=5.4u l=2.56u postsim=0
 
 * KLU, because each state's operating point took 2 s with the default sparse solver on the vm's RC
 * extraction and 0.4 s with KLU, for the same pin currents within 1e-12

@@ -14,10 +14,10 @@ rsource_p source_p in_p {50 * external}
 rsource_n source_n in_n {50 * external}
 rload_p out_p 0 {50 * external}
 rload_n out_n 0 {50 * external}
-xrtip in_p 0 0 rppd w={9.2e-6 / external} l=1.52e-6 m=1 b=0
-xrtin in_n 0 0 rppd w={9.2e-6 / external} l=1.52e-6 m=1 b=0
-xrtop out_p 0 0 rppd w={6.1e-6 / external} l=2.11e-6 m=1 b=0
-xrton out_n 0 0 rppd w={6.1e-6 / external} l=2.11e-6 m=1 b=0
+xrtip in_p 0 0 rppd w={5.4e-6 / external} l=2.59e-6 m=1 b=0
+xrtin in_n 0 0 rppd w={5.4e-6 / external} l=2.59e-6 m=1 b=0
+xrtop out_p 0 0 rppd w={5.4e-6 / external} l=2.56e-6 m=1 b=0
+xrton out_n 0 0 rppd w={5.4e-6 / external} l=2.56e-6 m=1 b=0
 xcwip in_p 0 cparasitic C=8f
 xcwin in_n 0 cparasitic C=8f
 xcwop out_p 0 cparasitic C=8f

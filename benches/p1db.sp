@@ -23,8 +23,8 @@ rsource_a_n carrier_a_n rf_a_n 50
 rsource_b_p carrier_b_p rf_b_p 50
 rsource_b_n carrier_b_n rf_b_n 50
 
-* KLU, because Sparse 1.3 spends most of each Newton iteration factoring the RC view of the vm
-.option klu
+* Sparse 1.3, not KLU: on the core with its matching sections KLU stopped with a time step too
+* small in the first ramp, where Sparse runs it
 
 vsup vdd 0 {vdd}
 xdut rf_a_p rf_a_n rf_b_p rf_b_n

@@ -1,22 +1,17 @@
-"""Hybrid and combiner refitted for the vm's node capacitance"""
+"""Hybrid, combiner and matching sections fitted to the vm's ports"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize
+from scipy.optimize import least_squares
 
 Q = 15
 Z0 = 50.0
 F_LOSS = 28e9
 BAND = np.linspace(26e9, 32e9, 13)
 
-# Lines of the design before the vm was drawn anew, and the vm load that each absorbed
-HYBRID = {"inductance": 306e-12, "coupling": 0.762, "end": 9.6e-15, "line": 91.6e-15}
-HYBRID_LOAD = 38.2e-15
-COMBINER = {"inductance": 374e-12, "arm_end": 64e-15, "out_end": 126e-15}
 ISOLATION_HYBRID = 50.0
 ISOLATION_COMBINER = 105.0
 
@@ -68,138 +63,251 @@ def port_admittance(elements, ports, frequency):
     return matrix[:count, :count] - matrix[:count, count:] @ np.linalg.solve(inner, matrix[count:, :count])
 
 
-def s_parameters(admittance):
+def s_parameters(admittance, reference=Z0):
+    """S of a port admittance matrix, each port referred to its own real impedance."""
     identity = np.eye(admittance.shape[0])
-    return (identity - Z0 * admittance) @ np.linalg.inv(identity + Z0 * admittance)
+    root = np.diag(np.sqrt(np.broadcast_to(np.asarray(reference, dtype=float), (admittance.shape[0],))))
+    scaled = root @ admittance @ root
+    return (identity - scaled) @ np.linalg.inv(identity + scaled)
 
 
 def loss_resistance(inductance):
     return 2 * np.pi * F_LOSS * inductance / Q
 
 
-def hybrid(values, load, frequency):
-    """Half circuit of the coupled-line hybrid, ports in, i and q, with the vm load at i and q and
-    the isolated port terminated inside. A load under the earlier one is made up by a drawn end
-    capacitor at i and q."""
-    load = max(load, HYBRID_LOAD)
+# Hybrid and combiner with the matching sections, the vm as a port of its node level Zv beside its
+# node capacitance
+
+HYBRID_SECTION = {"inductance": 301.2e-12, "coupling": 0.772, "end": 3.0e-15, "line": 91.6e-15,
+                  "outer": 51.8e-15, "series": 249e-12, "inner": 0.5e-15}
+COMBINER_SECTION = {"inductance": 363.3e-12, "out_end": 128.5e-15, "outer": 75.7e-15, "series": 279e-12,
+                    "inner": 5.2e-15}
+# The series arm of a section keeps at least the inductance of the line that joins two blocks
+SERIES_MINIMUM = 60e-12
+# Coupling of the lumped hybrid's lines is held to what its design took, because tighter coupling in
+# the model buys a flat split that a drawn pair of lines would not give
+COUPLING_MAX = 0.8
+WEIGHT_QUADRATURE = 4.0
+# The drift enters as its tenth power in the sum of squares, so that the fit lowers its worst frequency,
+# which sets the RMS phase error across the band, rather than its mean
+DRIFT_POWER = 4
+DRIFT_SCALE = 0.05
+
+
+def section_elements(outer, vm, values, node, tag):
+    """A section from the outer node to the vm node: outer shunt, series L with its loss, vm-end shunt
+    with the vm's node capacitance."""
+    middle = f"s{tag}"
+    return [("C", outer, "0", values["outer"]), ("R", outer, middle, loss_resistance(values["series"])),
+            ("L", middle, vm, values["series"], f"section_{tag}"), ("C", vm, "0", values["inner"] + node)]
+
+
+def hybrid_matched(values, node, frequency, level=Z0):
+    """Half circuit of the hybrid with an input section at i and q, ports in, vm_i and vm_q."""
     inductance, coupling, end, line = (values[key] for key in ("inductance", "coupling", "end", "line"))
     resistance = loss_resistance(inductance)
     elements = [("R", "in", "la", resistance), ("L", "la", "i", inductance, "through"),
                 ("R", "q", "lb", resistance), ("L", "lb", "iso", inductance, "coupled"),
                 ("K", "through", "coupled", coupling), ("C", "in", "0", end), ("C", "iso", "0", end),
-                ("C", "in", "q", line), ("C", "i", "iso", line), ("R", "iso", "0", ISOLATION_HYBRID),
-                ("C", "i", "0", load), ("C", "q", "0", load)]
-    return s_parameters(port_admittance(elements, ["in", "i", "q"], frequency))
+                ("C", "in", "q", line), ("C", "i", "iso", line), ("R", "iso", "0", ISOLATION_HYBRID)]
+    elements += section_elements("i", "vi", values, node, "i") + section_elements("q", "vq", values, node, "q")
+    return s_parameters(port_admittance(elements, ["in", "vi", "vq"], frequency), [Z0, level, level])
 
 
-def combiner(values, load, frequency):
-    """Half circuit of the Wilkinson combiner, ports out, a and b. The arm ends hold the vm load and
-    the drawn end capacitor together, so only their sum counts here."""
-    inductance, arm_end, out_end = (values[key] for key in ("inductance", "arm_end", "out_end"))
-    if load > arm_end:
-        arm_end = load
+def combiner_matched(values, node, frequency, level=Z0):
+    """Half circuit of the Wilkinson combiner with an output section at each arm, ports out, vm_a and vm_b."""
+    inductance, out_end = values["inductance"], values["out_end"]
     resistance = loss_resistance(inductance)
     elements = [("R", "a", "ma", resistance), ("L", "ma", "out", inductance, "arm_a"),
                 ("R", "b", "mb", resistance), ("L", "mb", "out", inductance, "arm_b"),
-                ("C", "a", "0", arm_end), ("C", "b", "0", arm_end), ("C", "out", "0", out_end),
-                ("R", "a", "b", ISOLATION_COMBINER)]
-    return s_parameters(port_admittance(elements, ["out", "a", "b"], frequency))
+                ("C", "out", "0", out_end), ("R", "a", "b", ISOLATION_COMBINER)]
+    elements += section_elements("a", "va", values, node, "a") + section_elements("b", "vb", values, node, "b")
+    return s_parameters(port_admittance(elements, ["out", "va", "vb"], frequency), [Z0, level, level])
 
 
-def fit(kind, load):
-    """Lines that give the response of the earlier design, over the band, with this vm load."""
-    if kind == "hybrid":
-        if load <= HYBRID_LOAD:
-            return dict(HYBRID), 0.0
-        model, reference, keys = hybrid, HYBRID, ("inductance", "coupling", "end", "line")
-        target = [hybrid(HYBRID, HYBRID_LOAD, f) for f in BAND]
-    else:
-        if load <= COMBINER["arm_end"]:
-            return dict(COMBINER), 0.0
-        model, reference, keys = combiner, COMBINER, ("inductance", "out_end")
-        target = [combiner(COMBINER, COMBINER["arm_end"], f) for f in BAND]
+def hybrid_residuals(values, node, level=Z0):
+    """Match at every port, loss, an equal split in quadrature at 28 GHz, and the drift of the i to q
+    ratio over the band from its value at 28 GHz, which the code table cannot follow."""
+    responses = [hybrid_matched(values, node, f, level) for f in BAND]
+    ratio = np.array([s[2, 0] / s[1, 0] for s in responses])
+    centre = ratio[np.argmin(np.abs(BAND - F_LOSS))]
+    drift = np.log(ratio / centre)
+    split = np.log(centre / 1j)
+    terms = [s[index, index] for s in responses for index in range(3)]
+    terms += [np.sqrt(max(1 - abs(s[1, 0]) ** 2 - abs(s[2, 0]) ** 2, 0.0)) for s in responses]
+    terms += list(np.sqrt(WEIGHT_QUADRATURE) * drift * (np.abs(drift) / DRIFT_SCALE) ** DRIFT_POWER)
+    terms += [np.sqrt(WEIGHT_QUADRATURE * len(BAND)) * split]
+    return terms
+
+
+def combiner_residuals(values, node, level=Z0):
+    """Match at the output and at each arm, isolation between the arms, and loss, over the band."""
+    terms = []
+    for s in (combiner_matched(values, node, f, level) for f in BAND):
+        terms += [s[0, 0], s[1, 1], s[2, 1], np.sqrt(max(1 - 2 * abs(s[0, 1]) ** 2, 0.0))]
+    return terms
+
+
+def cost(kind, values, node, level=Z0):
+    terms = (hybrid_residuals if kind == "hybrid" else combiner_residuals)(values, node, level)
+    return float(sum(abs(term) ** 2 for term in terms))
+
+
+def fit_matched(kind, node, level=Z0, start=None):
+    """Lines and sections of the hybrid or combiner for the vm node capacitance and level, fitted
+    over the band from the values in the schematics and from a section of half their size, the
+    better of the two."""
+    reference = dict(start or (HYBRID_SECTION if kind == "hybrid" else COMBINER_SECTION))
+    for key, value in (HYBRID_SECTION if kind == "hybrid" else COMBINER_SECTION).items():
+        if reference.get(key, 0.0) <= 0.0:
+            reference[key] = value
+    residuals = hybrid_residuals if kind == "hybrid" else combiner_residuals
+    keys = list(reference)
     scale = np.array([reference[key] for key in keys])
+    lower = np.zeros(len(keys))
+    upper = np.full(len(keys), np.inf)
+    if "coupling" in keys:
+        upper[keys.index("coupling")] = COUPLING_MAX / reference["coupling"]
+    lower[keys.index("series")] = SERIES_MINIMUM / reference["series"]
 
     def values(x):
-        found = dict(reference)
-        found.update(zip(keys, x * scale))
-        if kind == "combiner":
-            found["arm_end"] = max(load, COMBINER["arm_end"])
-        return found
+        return dict(zip(keys, x * scale))
 
-    def cost(x):
-        trial = values(x)
-        if any(trial[key] < 0 for key in keys) or trial.get("coupling", 0.5) >= 0.95:
-            return 1e9
-        return sum(np.sum(np.abs(model(trial, load, f) - s) ** 2) for f, s in zip(BAND, target))
+    def vector(x):
+        terms = np.asarray(residuals(values(x), node, level), dtype=complex)
+        return np.concatenate([terms.real, terms.imag])
 
-    result = minimize(cost, np.ones(len(keys)), method="Nelder-Mead",
-                      options={"maxiter": 8000, "xatol": 1e-6, "fatol": 1e-14})
-    if not result.success:
-        raise RefitError(f"{kind}: the fit did not converge ({result.message})")
-    return values(result.x), result.fun
+    best = None
+    for first in (np.ones(len(keys)), np.where([key in ("outer", "series", "inner") for key in keys], 0.5, 1.0)):
+        first = np.clip(first, lower * 1.001, np.minimum(upper * 0.999, 1e6))
+        result = least_squares(vector, first, bounds=(lower, upper),
+                               x_scale=1.0, max_nfev=4000)
+        if best is None or result.cost < best.cost:
+            best = result
+    if not np.isfinite(best.cost):
+        raise RefitError(f"{kind}: the fit found no usable values ({best.message})")
+    return values(best.x), 2 * float(best.cost)
 
 
-def response(kind, values, load):
+def matched_response(kind, values, node, level=Z0):
     rows = []
     for frequency in (26e9, 28e9, 30e9, 32e9):
         if kind == "hybrid":
-            s = hybrid(values, load, frequency)
-            rows.append(f"  {frequency / 1e9:.0f} GHz: S11 {20 * np.log10(abs(s[0, 0])):6.1f} dB, i to q "
-                        f"{np.degrees(np.angle(s[2, 0] / s[1, 0])):6.2f} deg, {20 * np.log10(abs(s[1, 0] / s[2, 0])):5.2f} dB,"
+            s = hybrid_matched(values, node, frequency, level)
+            rows.append(f"  {frequency / 1e9:.0f} GHz: in match {20 * np.log10(abs(s[0, 0])):6.1f} dB, vm match "
+                        f"{20 * np.log10(abs(s[1, 1])):6.1f} dB, i to q {np.degrees(np.angle(s[2, 0] / s[1, 0])):6.2f} deg,"
+                        f" {20 * np.log10(abs(s[1, 0] / s[2, 0])):5.2f} dB,"
                         f" loss {-10 * np.log10(abs(s[1, 0]) ** 2 + abs(s[2, 0]) ** 2):.2f} dB")
         else:
-            s = combiner(values, load, frequency)
-            rows.append(f"  {frequency / 1e9:.0f} GHz: out match {20 * np.log10(abs(s[0, 0])):6.1f} dB, arm match "
+            s = combiner_matched(values, node, frequency, level)
+            rows.append(f"  {frequency / 1e9:.0f} GHz: out match {20 * np.log10(abs(s[0, 0])):6.1f} dB, vm match "
                         f"{20 * np.log10(abs(s[1, 1])):6.1f} dB, isolation {20 * np.log10(abs(s[2, 1])):6.1f} dB,"
                         f" loss {-10 * np.log10(2 * abs(s[0, 1]) ** 2):.2f} dB")
     return "\n".join(rows)
 
 
-def node_capacitance(run_log):
-    """Mean in and out node capacitance over codes 0 and +63 from a vmnode run log, in farads."""
-    path = Path(run_log)
+def vm_ports(pairs_csv):
+    """Parallel resistance and capacitance a side of the vm's input and output at full scale, from a
+    vmpairs run (the vm on the impedances around it in the core, at 28 GHz)."""
+    path = Path(pairs_csv)
     if not path.is_file():
         raise RefitError(f"{path}: missing")
-    found = dict(re.findall(r"^(in_ff_code[01]|out_ff_code[01]) = ([-+0-9.eE]+)\s*$", path.read_text(), re.M))
-    missing = {"in_ff_code0", "in_ff_code1", "out_ff_code0", "out_ff_code1"} - set(found)
-    if missing:
-        raise RefitError(f"{path}: no {', '.join(sorted(missing))}")
-    values = {key: float(value) for key, value in found.items()}
-    if not all(5 < value < 500 for value in values.values()):
-        raise RefitError(f"{path}: node capacitance out of range: {values}")
-    return ((values["in_ff_code0"] + values["in_ff_code1"]) / 2e15,
-            (values["out_ff_code0"] + values["out_ff_code1"]) / 2e15)
+    found = None
+    for line in path.read_text().splitlines()[1:]:
+        fields = line.split(",")
+        if fields[:2] == ["63", "0"]:
+            try:
+                found = [float(value) for value in fields[2:6]]
+            except ValueError:
+                raise RefitError(f"{path}: unreadable full-scale row '{line}'") from None
+    if found is None or len(found) != 4:
+        raise RefitError(f"{path}: no full-scale row (63, 0)")
+    ports = []
+    for impedance in (complex(found[0], found[1]), complex(found[2], found[3])):
+        admittance = 1 / impedance
+        resistance, capacitance = 1 / admittance.real, admittance.imag / (2 * np.pi * F_LOSS)
+        if not (5 < resistance < 500 and 0 < capacitance < 500e-15):
+            raise RefitError(f"{path}: full-scale port {impedance:.2f} ohm lies out of range")
+        ports.append((resistance, capacitance))
+    return ports
+
+
+def schematic_values(folder):
+    """The values of the hybrid, combiner and sections as their schematics now hold them, from the
+    netlists that xschem wrote into folder."""
+    found = {}
+    for cell in ("qhyb", "imatch", "wcomb", "omatch"):
+        path = Path(folder) / f"{cell}.spice"
+        if not path.is_file():
+            raise RefitError(f"{path}: missing; run make netlists")
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if len(fields) >= 4 and fields[0][0] in "LK":
+                found[(cell, fields[0])] = spice_number(fields[3] if fields[0][0] == "L" else fields[3])
+            elif len(fields) >= 5 and fields[0].startswith("XC") and fields[4].startswith("C="):
+                found[(cell, fields[0])] = spice_number(fields[4][2:])
+
+    def take(cell, name, default=None):
+        if (cell, name) in found:
+            return found[(cell, name)]
+        if default is None:
+            raise RefitError(f"{cell}: no {name} in its netlist")
+        return default
+
+    hybrid = {"inductance": take("qhyb", "Lp1"), "coupling": take("qhyb", "Kp1"), "end": take("qhyb", "XCp1"),
+              "line": take("qhyb", "XCp5"), "outer": take("imatch", "XCp1", 0.0), "series": take("imatch", "Lp1"),
+              "inner": take("imatch", "XCp2", 0.0)}
+    combiner = {"inductance": take("wcomb", "Lp1"), "out_end": take("wcomb", "XCp2") + take("wcomb", "XCp4"),
+                "outer": take("omatch", "XCp1", 0.0), "series": take("omatch", "Lp1"),
+                "inner": take("omatch", "XCp2", 0.0)}
+    return hybrid, combiner
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix, such as 293.3p or 13.1f."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    body = text.lower()
+    scale = 1.0
+    if body and body[-1] in scales:
+        body, scale = body[:-1], scales[body[-1]]
+    try:
+        return float(body) * scale
+    except ValueError:
+        raise RefitError(f"'{text}' is not a SPICE value") from None
+
+
+def show(kind, values):
+    names = {"inductance": "L", "coupling": "K", "end": "in and iso end", "line": "line to line",
+             "out_end": "out end", "outer": "section outer shunt", "series": "section series L",
+             "inner": "section vm-end shunt"}
+    parts = []
+    for key, value in values.items():
+        if key == "coupling":
+            parts.append(f"{names[key]} {value:.3f}")
+        elif key in ("inductance", "series"):
+            parts.append(f"{names[key]} {value * 1e12:.1f}p (loss R {loss_resistance(value):.2f})")
+        else:
+            parts.append(f"{names[key]} {value * 1e15:.1f}f")
+    return f"{kind}: " + ", ".join(parts)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Refit the hybrid and combiner lines for the vm's node capacitance")
-    parser.add_argument("vmnode_log", help="run.log of the vmnode bench (make vm-nodes)")
+    parser = argparse.ArgumentParser(description="Fit the hybrid, combiner and matching sections to the vm's ports")
+    parser.add_argument("pairs_csv", help="pairs.csv of a vmpairs run at tt (make refit)")
+    parser.add_argument("--netlists", default="build/xschem", help="folder of the xschem netlists")
     args = parser.parse_args(argv)
     try:
-        input_load, output_load = node_capacitance(args.vmnode_log)
-        print(f"refit: vm node capacitance {input_load * 1e15:.1f} fF in, {output_load * 1e15:.1f} fF out")
-
-        # Hybrid against its response with the earlier load
-        values, residual = fit("hybrid", input_load)
-        drawn = max(HYBRID_LOAD - input_load, 0.0)
-        print(f"hybrid: L {values['inductance'] * 1e12:.1f}p, loss R {loss_resistance(values['inductance']):.2f},"
-              f" K {values['coupling']:.3f}, in and iso end {values['end'] * 1e15:.1f}f,"
-              f" i and q end {drawn * 1e15:.1f}f drawn,"
-              f" line to line {values['line'] * 1e15:.1f}f (residual {residual:.3g})")
-        print(response("hybrid", values, input_load))
-        print("  earlier design with its load:")
-        print(response("hybrid", HYBRID, HYBRID_LOAD))
-
-        # Combiner against its response with the earlier arm ends
-        values, residual = fit("combiner", output_load)
-        drawn = values["arm_end"] - output_load
-        print(f"combiner: L {values['inductance'] * 1e12:.1f}p, loss R {loss_resistance(values['inductance']):.2f},"
-              f" arm end {values['arm_end'] * 1e15:.1f}f ({drawn * 1e15:.1f}f drawn),"
-              f" out end {values['out_end'] * 1e15:.1f}f (residual {residual:.3g})")
-        print(response("combiner", values, output_load))
-        print("  earlier design:")
-        print(response("combiner", COMBINER, COMBINER["arm_end"]))
+        now = dict(zip(("hybrid", "combiner"), schematic_values(args.netlists)))
+        (r_in, c_in), (r_out, c_out) = vm_ports(args.pairs_csv)
+        print(f"refit: vm input {r_in:.1f} ohm beside {c_in * 1e15:.1f} fF, output {r_out:.1f} ohm beside "
+              f"{c_out * 1e15:.1f} fF a side, at full scale")
+        for kind, level, node in (("hybrid", r_in, c_in), ("combiner", r_out, c_out)):
+            reference = now[kind]
+            values, residual = fit_matched(kind, node, level, start=reference)
+            print(show(kind, values) + f" (cost {residual:.4g})")
+            print(matched_response(kind, values, node, level))
+            print("  values in the schematics now:")
+            print(matched_response(kind, reference, node, level))
     except RefitError as error:
         sys.exit(f"refit: {error}")
 

@@ -1,7 +1,8 @@
 phovec impedances around the I vm at 28 GHz
-* The hybrid and combiner of the core with the I vm taken out. Ports 1 and 2 look into the
-* hybrid's i port, ports 3 and 4 into the combiner's a input. rf_a and rf_b see the 50 ohm
-* single-ended terminations of the sparam bench, and the Q vm sits in its own path.
+* The hybrid, the matching sections and the combiner of the core with the I vm taken out. Ports 1
+* and 2 look into the input section of the I path, ports 3 and 4 into its output section. rf_a and
+* rf_b see the 50 ohm single-ended terminations of the sparam bench, and the Q vm sits in its own
+* path at full scale, straight and then crossed, as the constant-impedance coding holds it.
 
 vpi_p i_in_p 0 dc 0 ac 1 portnum 1 z0 50
 vpi_n i_in_n 0 dc 0 ac 1 portnum 2 z0 50
@@ -13,8 +14,12 @@ rtb_p rf_b_p 0 50
 rtb_n rf_b_n 0 50
 
 vsup vdd 0 {vdd}
-xhybrid rf_a_p rf_a_n i_in_p i_in_n q_in_p q_in_n 0 qhyb
-xcombiner i_out_p i_out_n q_out_p q_out_n rf_b_p rf_b_n 0 wcomb
+xhybrid rf_a_p rf_a_n i_hyb_p i_hyb_n q_hyb_p q_hyb_n 0 qhyb
+ximatch_i i_hyb_p i_hyb_n i_in_p i_in_n 0 imatch
+ximatch_q q_hyb_p q_hyb_n q_in_p q_in_n 0 imatch
+xomatch_i i_out_p i_out_n i_cmb_p i_cmb_n 0 omatch
+xomatch_q q_out_p q_out_n q_cmb_p q_cmb_n 0 omatch
+xcombiner i_cmb_p i_cmb_n q_cmb_p q_cmb_n rf_b_p rf_b_n 0 wcomb
 
 * Q vm, code set from the control block
 vstraight vstraight 0 {vdd}
@@ -35,7 +40,7 @@ xvm_q q_in_p q_in_n q_out_p q_out_n qs5 qs4 qs3 qs2 qs1 qs0 qc5 qc4 qc3 qc2 qc1 
 
 .control
 let vsupply = @vsup[dc]
-foreach qcode 0 63 -63
+foreach qcode 63 -63
   if $qcode > 0
     alter vstraight dc = 0
   end

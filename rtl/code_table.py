@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import codetable  # noqa: E402
 import measure  # noqa: E402
+import model  # noqa: E402
+import vmpairs  # noqa: E402
 
 CENTRE_HZ = 28e9
 SIGNED = np.arange(-63, 64)
@@ -26,19 +28,16 @@ TABLE_NAME = "code_table.mem"
 RECORD_NAME = "code_table_corners.txt"
 SWEEP_NAME = "sweep.csv"
 VERIFY_NAME = "verify.csv"
+IMPEDANCE_NAME = "impedance.csv"
 
 
 class SearchError(ValueError):
     pass
 
 
-def code_of(i_value, q_value):
-    return (int(i_value < 0), abs(int(i_value)), int(q_value < 0), abs(int(q_value)))
-
-
-def signed_pair(code):
-    i_sign, i_mag, q_sign, q_mag = code
-    return codetable.signed(i_sign, i_mag), codetable.signed(q_sign, q_mag)
+def code_of(i_net, q_net, choice):
+    """Table code of two net codes, each on the pair that the choice gives it."""
+    return choice[int(i_net)] + choice[int(q_net)]
 
 
 # Simulation inside a command bench
@@ -97,15 +96,52 @@ def read_transfers(path, paths):
     return found
 
 
-def run_sweep():
-    """Each path alone through every signed code, the other path off."""
+def run_sweep(choice_path):
+    """Each path through every net code on its chosen pair, the other path at net code 0, and the
+    port impedance of each chosen pair on the vm alone between the impedances around it."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    i_sweep = simulate(folder, "sweep_i", [code_of(value, 0) for value in SIGNED])
-    q_sweep = simulate(folder, "sweep_q", [code_of(0, value) for value in SIGNED])
+    choice = vmpairs.read_choice(choice_path)
+    i_sweep = simulate(folder, "sweep_i", [code_of(value, 0, choice) for value in SIGNED])
+    q_sweep = simulate(folder, "sweep_q", [code_of(0, value, choice) for value in SIGNED])
     rows = [("i", code, value) for code, value in zip(SIGNED, i_sweep)]
     rows += [("q", code, value) for code, value in zip(SIGNED, q_sweep)]
     write_transfers(folder / SWEEP_NAME, rows)
+
+    # Port impedance of the chosen pairs, simulated one by one rather than superposed
+    states = [(f"net_{value}", None, 0.0) for value in SIGNED]
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    print(f"code_table: simulating the vm alone on {len(states)} chosen pairs", file=sys.stderr)
+    model.run_ngspice(folder, "pairs.sp", pair_deck(choice, os.environ["SIGNOFF_HEADER"],
+                                                    os.environ["SIGNOFF_NETLIST"], corner))
+    _, single = measure.read_sparameters(folder / "pairs.txt", len(SIGNED))
+    y_environment = vmpairs.environment(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner)
+    impedances = [vmpairs.port_impedances(model.admittance(each[0]), y_environment) for each in single]
+    write_transfers(folder / IMPEDANCE_NAME, [(f"{side}", code, pair[index]) for code, pair in zip(SIGNED, impedances)
+                                              for index, side in enumerate(("in", "out"))])
+    full_in, full_out = impedances[-1]
+    spread = max(max(vmpairs.distance(z_in, full_in), vmpairs.distance(z_out, full_out)) for z_in, z_out in impedances)
     print(f"sweep_full_scale_db = {measure.db(i_sweep[-1]):.4g}")
+    print(f"pair_reflection_max = {spread:.4g}")
+
+
+def pair_deck(choice, header, netlist, corner):
+    """The vm alone at 28 GHz on the pair of each net code, -63 to +63, as one S block a pair."""
+    runs = []
+    for value in SIGNED:
+        straight, cross = choice[int(value)]
+        lines = []
+        for kind, magnitude in (("straight", straight), ("cross", cross)):
+            for bit in range(codetable.BITS):
+                lines.append(f"alter ve_{kind}_n_{bit} dc = {'0' if (magnitude >> bit) & 1 else 'high'}")
+        lines.append(f"sp lin 1 {CENTRE_HZ:.6g} {CENTRE_HZ:.6g}")
+        lines.append("wrdata pairs.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 "
+                     "S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4")
+        runs.append("\n".join(lines))
+    sources = "\n".join(f"ve_{name} source_{name} 0 dc 0\nre_{name} source_{name} {name} 1k"
+                        for name in model.enable_names())
+    return model.BLOCK_DECK.format(corner=corner, header=header, netlist=netlist, sources=sources,
+                                   enables=" ".join(model.enable_names()), output="pairs.txt",
+                                   runs="\n".join(runs))
 
 
 def run_verify(table):
@@ -137,14 +173,14 @@ def candidate_grid(i_sweep, q_sweep):
     return (i_sweep[:, None] + q_sweep[None, :] - i_sweep[ZERO]).ravel()
 
 
-def pairs(indices):
+def pairs(indices, choice):
     count = len(SIGNED)
-    return [code_of(SIGNED[index // count], SIGNED[index % count]) for index in indices]
+    return [code_of(SIGNED[index // count], SIGNED[index % count], choice) for index in indices]
 
 
 def indices_of(codes):
     count = len(SIGNED)
-    return np.array([(i_value + 63) * count + (q_value + 63) for i_value, q_value in map(signed_pair, codes)])
+    return np.array([(i_value + 63) * count + (q_value + 63) for i_value, q_value in map(codetable.net, codes)])
 
 
 class Candidates:
@@ -376,12 +412,35 @@ def load_verify(run_folder, corners):
 def header(corners, note):
     return [f"Code table of phovec, generated by rtl/code_table.py (make code-table) from simulation of the core at "
             f"{', '.join(corners)}; do not edit.",
-            "Line k holds state k (k times 5.625 degrees): bit 13 I sign, 12:7 I magnitude, 6 Q sign, 5:0 Q magnitude.",
+            "Each net code sits on the straight and crossed pair whose port impedance lies closest to full scale's.",
             note]
 
 
-def choose(sweep_folder, corners, output, verify_folder=None, table=None):
+def choose_pairs(run_folder, corners, output):
+    """Write the pair of each net code, chosen over the corners from the vmpairs runs."""
+    impedances = [vmpairs.read_pairs(folder / vmpairs.PAIRS_NAME)
+                  for folder in corner_folders(run_folder, "vmpairs", corners).values()]
+    chosen = vmpairs.choose(impedances)
+    vmpairs.write_choice(output, chosen, corners)
+    worst = max(chosen.items(), key=lambda item: item[1][1])
+    print(f"code_table: wrote {output}, worst pair reflection {worst[1][1]:.4f} (net {worst[0]:+d} on {worst[1][0]})")
+
+
+def load_impedances(run_folder, corners):
+    """{corner: (input, output impedance by net code)} of the chosen pairs, from the codesweep runs."""
+    found = {}
+    for corner, folder in corner_folders(run_folder, "codesweep", corners).items():
+        sides = read_transfers(folder / IMPEDANCE_NAME, ("in", "out"))
+        for side in ("in", "out"):
+            if sorted(sides[side]) != list(SIGNED):
+                raise SearchError(f"{folder / IMPEDANCE_NAME}: lacks net codes on the {side} side")
+        found[corner] = (sides["in"], sides["out"])
+    return found
+
+
+def choose(sweep_folder, corners, output, choice_path, verify_folder=None, table=None):
     """Write a candidate table chosen over the corners, corrected by a verified table where one is given."""
+    choice = vmpairs.read_choice(choice_path)
     candidates = load_sweeps(sweep_folder, corners)
     corrections = None
     if verify_folder is not None:
@@ -392,15 +451,18 @@ def choose(sweep_folder, corners, output, verify_folder=None, table=None):
               file=sys.stderr)
     chosen, costs = search(candidates, corrections)
     note = "Predicted from the sweeps: " + ", ".join(f"{corner} {value:.3f}" for corner, value in zip(corners, costs))
-    codetable.write(output, pairs(chosen), header(corners, note + " (phase RMS / 4 deg + gain RMS / 1.5 dB)."))
+    codetable.write(output, pairs(chosen, choice), header(corners, note + " (phase RMS / 4 deg + gain RMS / 1.5 dB)."))
     print(f"code_table: wrote {output}, predicted worst cost {costs.max():.3f}")
 
 
-def record(verify_folder, corners, table, output):
-    """The five-corner record of a verified table, and its worst corner's cost."""
+def record(verify_folder, corners, table, output, sweep_folder):
+    """The five-corner record of a verified table, with the port impedance of each state's I and Q
+    pair, and its worst corner's cost."""
     measured = load_verify(verify_folder, corners)
+    impedances = load_impedances(sweep_folder, corners)
+    codes = codetable.read(table)
     lines = [f"# Record over the corners of {Path(table).name}, generated by rtl/code_table.py (make code-table) from the",
-             f"# codeverify runs in {verify_folder}; do not edit.",
+             f"# codeverify runs in {verify_folder} and the codesweep runs in {sweep_folder}; do not edit.",
              "# corner   phase_rms_deg  gain_rms_db  phase_max_deg  gain_max_db  il_mean_db"]
     worst = 0.0
     for corner, transfer in zip(corners, measured):
@@ -410,12 +472,26 @@ def record(verify_folder, corners, table, output):
         worst = max(worst, cost(transfer))
         lines.append(f"{corner:9s}  {measure.rms(phase):13.3f}  {measure.rms(gain):11.3f}  {np.abs(phase).max():13.3f}"
                      f"  {np.abs(gain).max():11.3f}  {np.mean(measure.db(transfer)):10.2f}")
+
+    # Port impedance of each state's pairs, a side, with the vm alone between the impedances around it
+    for corner in corners:
+        z_in, z_out = impedances[corner]
+        full_in, full_out = z_in[63], z_out[63]
+        lines += ["", f"# {corner}: port impedance a side, ohm; full scale {full_in:.2f} in, {full_out:.2f} out",
+                  "# state  I ns nc  I in             I out            Q ns nc  Q in             Q out"]
+        for state, code in enumerate(codes):
+            i_net, q_net = codetable.net(code)
+            lines.append(f"{state:7d}  {code[0]:4d} {code[1]:2d}  {z_in[i_net]:15.2f}  {z_out[i_net]:15.2f}  "
+                         f"{code[2]:4d} {code[3]:2d}  {z_in[q_net]:15.2f}  {z_out[q_net]:15.2f}")
+        spread = max(max(vmpairs.distance(z_in[net], full_in), vmpairs.distance(z_out[net], full_out))
+                     for code in codes for net in codetable.net(code))
+        lines.append(f"# {corner}: largest reflection of a state's pair against full scale {spread:.4f}")
     Path(output).write_text("\n".join(lines) + "\n")
     print(f"code_table: wrote {output}, worst cost {worst:.3f}")
     return worst
 
 
-def select(trials, corners, table_out, record_out):
+def select(trials, corners, table_out, record_out, sweep_folder):
     """Install the verified trial whose worst corner costs least, with its record."""
     scored = []
     for table, verify_folder in trials:
@@ -426,24 +502,31 @@ def select(trials, corners, table_out, record_out):
     codes = codetable.read(table)
     lines = Path(table).read_text().splitlines()
     Path(table_out).write_text("\n".join(lines) + "\n")
-    record(verify_folder, corners, table, record_out)
+    record(verify_folder, corners, table, record_out, sweep_folder)
     print(f"code_table: installed {table} ({len(codes)} states) into {table_out}, worst cost {worst:.3f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Search the code table over the corners")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("sweep", help="run inside the codesweep bench")
+    sweeping = commands.add_parser("sweep", help="run inside the codesweep bench")
+    sweeping.add_argument("choice", help="pair choice file of make code-table")
+    pairing = commands.add_parser("pairs", help="choose the pair of each net code from the vmpairs runs")
+    pairing.add_argument("run_folder")
+    pairing.add_argument("output")
+    pairing.add_argument("--corners", required=True)
     verifying = commands.add_parser("verify", help="run inside the codeverify bench")
     verifying.add_argument("table")
     choosing = commands.add_parser("choose", help="pick a candidate table from the sweeps")
     choosing.add_argument("sweep_folder")
     choosing.add_argument("output")
     choosing.add_argument("--corners", required=True)
+    choosing.add_argument("--pairs", required=True, help="pair choice file")
     choosing.add_argument("--verify", nargs=2, metavar=("FOLDER", "TABLE"))
     selecting = commands.add_parser("select", help="install the best verified candidate and its record")
     selecting.add_argument("--corners", required=True)
     selecting.add_argument("--trial", nargs=2, action="append", metavar=("TABLE", "VERIFY_FOLDER"), required=True)
+    selecting.add_argument("--sweep", required=True, help="codesweep run folder, for the port impedances")
     selecting.add_argument("table_out")
     selecting.add_argument("record_out")
     args = parser.parse_args(argv)
@@ -452,14 +535,17 @@ def main(argv=None):
             for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
                 if name not in os.environ:
                     sys.exit(f"code_table: {name} is not set; run this through its signoff bench")
-            run_sweep() if args.command == "sweep" else run_verify(args.table)
+            run_sweep(args.choice) if args.command == "sweep" else run_verify(args.table)
+        elif args.command == "pairs":
+            choose_pairs(args.run_folder, args.corners.split(","), args.output)
         elif args.command == "choose":
             corners = args.corners.split(",")
             verify_folder, table = args.verify if args.verify else (None, None)
-            choose(args.sweep_folder, corners, args.output, verify_folder, table)
+            choose(args.sweep_folder, corners, args.output, args.pairs, verify_folder, table)
         else:
-            select(args.trial, args.corners.split(","), args.table_out, args.record_out)
-    except (codetable.TableError, measure.MeasureError, SearchError, RuntimeError) as error:
+            select(args.trial, args.corners.split(","), args.table_out, args.record_out, args.sweep)
+    except (codetable.TableError, measure.MeasureError, SearchError, vmpairs.PairError, model.ModelError,
+            RuntimeError) as error:
         sys.exit(f"code_table: {error}")
 
 

@@ -164,3 +164,47 @@ def test_no_monotonic_path_is_reported():
         [np.array([index(30, 30)])] * 61
     costs = [np.zeros(1)] * 64
     assert code_table.ordered(options, costs, angles) is None
+
+
+def choice_of_pairs():
+    """Each net code on a pair with both sides on below full scale, so the two magnitudes differ from it."""
+    return {int(net): ((net + 10, 10) if 0 <= net <= 53 else (63, 63 - net) if net > 53 else (10, 10 - net) if net >= -53
+                       else (63 + net, 63)) for net in code_table.SIGNED}
+
+
+def test_net_codes_go_on_their_chosen_pairs():
+    print("a net code pair maps through the choice, and the table's codes map back to the same candidates")
+    choice = choice_of_pairs()
+    assert code_table.code_of(5, -7, choice) == (15, 10, 10, 17)
+    count = len(code_table.SIGNED)
+    indices = np.array([(5 + 63) * count + (-7 + 63), (63 + 63) * count + 63])
+    codes = code_table.pairs(indices, choice)
+    assert codes[1] == (63, 0, 10, 10)
+    assert list(code_table.indices_of(codes)) == list(indices)
+
+
+def test_record_prints_the_port_impedance_of_each_state(tmp_path):
+    print("the record gives each state's I and Q pair and their impedances, and the largest reflection")
+    choice = choice_of_pairs()
+    codes = [code_table.code_of(63 if state < 32 else -63, 0, choice) for state in range(64)]
+    table = tmp_path / "table.mem"
+    codetable.write(table, codes, ["test table"])
+    verify = tmp_path / "verify" / "spec" / "codeverify" / "tt"
+    verify.mkdir(parents=True)
+    transfers = 0.2 * np.exp(1j * np.deg2rad(np.arange(64) * codetable.STEP_DEG))
+    code_table.write_transfers(verify / code_table.VERIFY_NAME, [("state", state, value) for state, value in enumerate(transfers)])
+    sweep = tmp_path / "sweep" / "spec" / "codesweep" / "tt"
+    sweep.mkdir(parents=True)
+    rows = [(side, int(net), complex(50 + (10 if net == 0 else 0), -5)) for net in code_table.SIGNED for side in ("in", "out")]
+    code_table.write_transfers(sweep / code_table.IMPEDANCE_NAME, rows)
+    output = tmp_path / "record.txt"
+    code_table.record(tmp_path / "verify", ["tt"], table, output, tmp_path / "sweep")
+    text = output.read_text()
+    assert "full scale 50.00-5.00j in" in text
+    # Q at net 0 sits at 60 - j5 ohm against 50 - j5: a reflection of 10 / (110 - j10)
+    assert "largest reflection of a state's pair against full scale 0.0905" in text
+    rows = [line.split() for line in text.splitlines() if line.strip().startswith("40 ")]
+    assert rows and rows[0][1:3] == ["0", "63"] and rows[0][5:7] == ["10", "10"]
+    (sweep / code_table.IMPEDANCE_NAME).write_text("path,code,real,imag\nin,0,1,0\n")
+    with pytest.raises(code_table.SearchError, match="lacks net codes"):
+        code_table.record(tmp_path / "verify", ["tt"], table, output, tmp_path / "sweep")

@@ -18,10 +18,10 @@ import measure  # noqa: E402
 CELLS = """* The cells of bench currents
 .subckt vm in_p in_n out_p out_n straight_n[0]
 + vdd vss
-X1 vss__1 in_p__2 vss__3 rppd l=1.52u w=9.2u postsim=1
-X2 in_n vss vss rppd w=9.2e-6 l=1.52e-6 m=1 b=0 postsim=1
-X3 out_p__4 vss__5 vss rppd l=2.11u w=6.1u postsim=1
-X4 vss__6 out_n vss rppd l=2.11u w=6.1u postsim=1
+X1 vss__1 in_p__2 vss__3 rppd l=2.59u w=5.4u postsim=1
+X2 in_n vss vss rppd w=5.4e-6 l=2.59e-6 m=1 b=0 postsim=1
+X3 out_p__4 vss__5 vss rppd l=2.56u w=5.4u postsim=1
+X4 vss__6 out_n vss rppd l=2.56u w=5.4u postsim=1
 X5 in_p__2 out_p__4 straight_gate vss sg13_lv_nmos w=0.3u l=0.13u
 .ends vm
 .subckt wcomb a b vss
@@ -35,8 +35,8 @@ xvm_q vm_q_in_p vm_q_in_n vm_q_out_p vm_q_out_n
 """
 # Rows: current into terminal 1 and 2; columns: 1 V on terminal 1, 2 and bulk. Unequal rows, so that
 # the wrong terminal gives the wrong current.
-WIDE = np.array([[0.03, -0.01, -0.02], [-0.01, 0.02, -0.01]])
-NARROW = WIDE / 2
+INPUT_MATRIX = np.array([[0.03, -0.01, -0.02], [-0.01, 0.02, -0.01]])
+OUTPUT_MATRIX = INPUT_MATRIX / 2
 # Peak phasors at state scale 1: into each pin, and on the termination's nets
 PIN_AMPS = {"in_p": 0.025, "in_n": 0.025, "out_p": 0.004, "out_n": -0.004}
 NET_VOLTS = {"xvm_{path}.in_p__2": 0.5, "vm_{path}_in_n": 0.5, "xvm_{path}.out_p__4": 0.2j, "xvm_{path}.vss__6": 0.1,
@@ -57,7 +57,7 @@ def plot_vectors(port, scale, paths=("i", "q")):
         vectors[f"v(drive_{each}_p)"] = drive / 2 if each == port else 0.0
         vectors[f"v(drive_{each}_n)"] = -drive / 2 if each == port else 0.0
     for replica, parameters in currents.REPLICAS.items():
-        matrix = WIDE if parameters["w"] > 7e-6 else NARROW
+        matrix = INPUT_MATRIX if parameters["l"] > 2.575e-6 else OUTPUT_MATRIX
         for row, terminal in enumerate(("1", "2")):
             for column, drive_at in enumerate(currents.RPPD_TERMINALS):
                 vectors[f"i(v.{replica}.vdrive{drive_at}_at{terminal})"] = -matrix[row, column]
@@ -207,13 +207,13 @@ def test_wrong_port_driven(tmp_path):
 
 
 def test_termination_without_replica(tmp_path):
-    make_run(tmp_path, cells=CELLS.replace("l=2.11u w=6.1u postsim=1\nX4", "l=2.11u w=4u postsim=1\nX4"))
+    make_run(tmp_path, cells=CELLS.replace("l=2.56u w=5.4u postsim=1\nX4", "l=2.56u w=4u postsim=1\nX4"))
     with pytest.raises(measure.MeasureError, match="no replica"):
         currents.measure_folder(tmp_path)
 
 
 def test_pin_without_termination(tmp_path):
-    make_run(tmp_path, cells=CELLS.replace("X4 vss__6 out_n vss rppd l=2.11u w=6.1u postsim=1\n", ""))
+    make_run(tmp_path, cells=CELLS.replace("X4 vss__6 out_n vss rppd l=2.56u w=5.4u postsim=1\n", ""))
     with pytest.raises(measure.MeasureError, match="no rppd from out_n"):
         currents.measure_folder(tmp_path)
 

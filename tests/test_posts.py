@@ -16,7 +16,7 @@ import tran  # noqa: E402
 import wiring  # noqa: E402
 
 VDD = 1.2
-CODES = [(state // 32, state % 64, (state // 16) % 2, 63 - state) for state in range(64)]
+CODES = [(state, 63 - state, (state * 5) % 64, state // 2) for state in range(64)]
 
 
 def write_columns(path, time, columns):
