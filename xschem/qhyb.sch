@@ -12,10 +12,10 @@ C {iopin.sym} -400 60 0 0 {name=p_i_n lab=i_n}
 C {iopin.sym} -400 100 0 0 {name=p_q_p lab=q_p}
 C {iopin.sym} -400 140 0 0 {name=p_q_n lab=q_n}
 C {iopin.sym} -400 180 0 0 {name=p_vss lab=vss}
-T {No end capacitor is drawn at i and q. The vm input node supplies it:
-50.8 to 52.8 fF a side at tt from code 0 to +63, differential drive, far port
-shorted, extracted vm with its wiring resistance (make vm-nodes). The lines
-were refitted for 51.8 fF to the response of the 38.2 fF design (make refit).} -420 340 0 0 0.2 0.2 {}
+T {No end capacitor is drawn at i and q. The input section (imatch) and the vm
+node follow them. The lines, end capacitors and section were fitted together
+over 26 to 32 GHz to the vm's full-scale port, 50.8 ohm beside 51.9 fF a side at
+tt (make refit), for the least drift of the i to q ratio across the band.} -420 340 0 0 0.2 0.2 {}
 T {p half} 0 -110 0 0 0.3 0.3 {}
 C {res.sym} 0 0 0 0 {name=Rp1 value=3.95 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l12 lab=in_p}

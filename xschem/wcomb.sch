@@ -12,10 +12,10 @@ C {iopin.sym} -400 60 0 0 {name=p_b_n lab=b_n}
 C {iopin.sym} -400 100 0 0 {name=p_out_p lab=out_p}
 C {iopin.sym} -400 140 0 0 {name=p_out_n lab=out_n}
 C {iopin.sym} -400 180 0 0 {name=p_vss lab=vss}
-T {No end capacitor is drawn at a and b. The vm output node supplies it:
-74.8 to 76.6 fF a side at tt from code 0 to +63, differential drive, far port
-shorted, extracted vm with its wiring resistance (make vm-nodes). The arms and
-out end were refitted for 75.7 fF to the response of the 64 fF design (make refit).} -420 340 0 0 0.2 0.2 {}
+T {No end capacitor is drawn at a and b. The output section (omatch) and the vm
+node follow them. The arms and out end were fitted together with the section
+over 26 to 32 GHz to the vm's full-scale port, 49.9 ohm beside 76.2 fF a side at
+tt (make refit), for match at every port, isolation and loss.} -420 340 0 0 0.2 0.2 {}
 T {p half} 0 -110 0 0 0.3 0.3 {}
 C {res.sym} 0 0 0 0 {name=Rp1 value=3.78 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l12 lab=a_p}
