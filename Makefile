@@ -164,6 +164,8 @@ model-sweep: all
 p1db-scan: all
 	rm -rf build/p1dbscan
 	signoff sim signoff/phovec.toml p1dbscan --corner ss_hot --out build/p1dbscan
+	$(PYTHON) benches/p1dbscan.py record build/p1dbscan/spec/p1dbscan/ss_hot/scan.csv doc/p1db_scan.txt \
+		"make p1db-scan on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
 
 # IM3 against overdrive, one mechanism at a time, at three corners (about 40 minutes)
 im3-study: all

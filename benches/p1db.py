@@ -1,6 +1,8 @@
 """Input P1dB from the power ramp, and the Ron-modulation estimate beside it"""
 
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,9 +10,24 @@ import numpy as np
 
 import measure
 
-STATES = (0, 16, 8)
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "p1db.sp"
+
+# The state of each port that compresses most at +10 dBm at ss_hot, from make p1db-scan (doc/p1db_scan.txt)
+STATES = {"a": (52,), "b": (52,)}
 # file prefix of each input port
 PORTS = {"a": "p1db", "b": "p1db_reverse"}
+OUTPUTS = {"a": ("rf_b_p", "rf_b_n"), "b": ("rf_a_p", "rf_a_n")}
+
+# Two tones of 0 dBm each in full-scale I, for the Ron-modulation estimate, after the port A ramps
+TWO_TONE = """alter vramp_on dc = 0
+alter vtone_on dc = 1
+foreach enable $table_enables
+  let level = table_{$enable}[0] * vsupply
+  alter ve_{$enable} dc = level
+end
+tran 0.5p 2.5n 0 1p
+wrdata twotone.txt v(drive) v(rf_b_p) v(rf_b_n)"""
 CARRIER_HZ = 28e9
 TONES_HZ = (27.5e9, 28.5e9)
 PRODUCTS_HZ = (26.5e9, 29.5e9)
@@ -72,25 +89,73 @@ def compression(folder, prefix, state):
     return point
 
 
+def port_deck(port, header, netlist):
+    """The bench deck of one input port."""
+    out_p, out_n = OUTPUTS[port]
+    return DECK.read_text().format(port=port.upper(), header=header, netlist=netlist, root=ROOT,
+                                   port_a=int(port == "a"), port_b=int(port == "b"), prefix=PORTS[port],
+                                   states=" ".join(str(state) for state in STATES[port]), out_p=out_p, out_n=out_n,
+                                   twotone=TWO_TONE if port == "a" else "")
+
+
+def simulate(folder, header, netlist):
+    """Both ports at once, each in its own folder; the folders of the runs that failed."""
+    runs = []
+    for port in PORTS:
+        run_folder = Path(folder) / f"port_{port}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        (run_folder / "run.sp").write_text(port_deck(port, header, netlist))
+        log = open(run_folder / "run.log", "w")
+        print(f"p1db: ramping states {', '.join(map(str, STATES[port]))} from port {port} in {run_folder}",
+              file=sys.stderr)
+        runs.append((run_folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log,
+                                                       stderr=subprocess.STDOUT)))
+    failed = []
+    for run_folder, log, process in runs:
+        process.wait()
+        log.close()
+        text = (run_folder / "run.log").read_text(errors="replace")
+        if process.returncode or re.search(r"\berror\b|too small|aborted", text, re.IGNORECASE):
+            failed.append(str(run_folder / "run.log"))
+    return failed
+
+
+def measure_folder(folder):
+    """Every ramp's compression point and the two-tone IM3 of a run folder."""
+    points = {}
+    for port, prefix in PORTS.items():
+        for state in STATES[port]:
+            points[port, state] = compression(Path(folder) / f"port_{port}", prefix, state)
+            print(f"p1db: state {state} from port {port}, input P1dB {points[port, state]:.2f} dBm", file=sys.stderr)
+    time, _, output = read_run(Path(folder) / "port_a" / "twotone.txt")
+    return points, im3_dbc(time, output)
+
+
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    print(f"p1db: reading {folder}", file=sys.stderr)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if name not in os.environ:
+            sys.exit(f"p1db: {name} is not set; run this through its signoff bench")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        points = {}
-        for port, prefix in PORTS.items():
-            for state in STATES:
-                points[port, state] = compression(folder, prefix, state)
-                print(f"p1db: state {state} from port {port}, input P1dB {points[port, state]:.2f} dBm", file=sys.stderr)
-        time, _, output = read_run(folder / "twotone.txt")
-        im3 = im3_dbc(time, output)
-    except measure.MeasureError as error:
+        failed = simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        if failed:
+            sys.exit("p1db: ngspice failed; see " + ", ".join(failed))
+        print(f"p1db: reading {folder}", file=sys.stderr)
+        points, im3 = measure_folder(folder)
+    except (measure.MeasureError, OSError) as error:
         sys.exit(f"p1db: {error}")
+    report(points, im3)
+
+
+def report(points, im3):
+    """The figures of the bench: the worst input P1dB and where it lies, each port's worst, and the
+    Ron-model estimate from the two-tone IM3."""
     port, state = worst_state(points)
     print(f"p1db: worst is state {state} from port {port}", file=sys.stderr)
     print(f"ip1db_dbm = {points[port, state]:.4g}")
     print(f"worst_state = {state}")
     for each in PORTS:
-        print(f"ip1db_port_{each}_dbm = {min(points[each, state] for state in STATES):.4g}")
+        print(f"ip1db_port_{each}_dbm = {min(points[each, state] for state in STATES[each]):.4g}")
     print(f"im3_dbc = {im3:.4g}")
     print(f"ip1db_ron_model_dbm = {measure.ron_model_ip1db(TONE_DBM, im3):.4g}")
 

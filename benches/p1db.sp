@@ -1,8 +1,11 @@
-phovec input compression at 28 GHz
-.include ../spice/phovec_core.spice
-.include enables.spice
-.include ../build/table/enables.spice
+phovec input compression at 28 GHz from port {port}
+.include {header}
+.include {netlist}
+.include {root}/spice/phovec_core.spice
+.include {root}/benches/enables.spice
+.include {root}/build/table/enables.spice
 
+* One port a run: benches/p1db.py runs the port A deck and the port B deck side by side.
 * Available power rises from -10 to +20 dBm over 4.29 ns (0.25 dB a carrier period), an exponential ramp,
 * so the network's delay only shifts the gain by a constant.
 .param ramp_start_volts=0.2828 ramp_decades=1.5 ramp_seconds=4.2857n tone_volts=0.8944
@@ -11,9 +14,9 @@ vtone_on tone_on 0 dc 0
 bdrive drive 0 v = v(ramp_on) * ramp_start_volts * pwr(10, ramp_decades * time / ramp_seconds) * sin(2 * pi * 28e9 * time)
 + + v(tone_on) * tone_volts * (sin(2 * pi * 27.5e9 * time) + sin(2 * pi * 28.5e9 * time))
 
-* A source at each port, so that either can be the input. The idle one is a 50 ohm load.
-vport_a port_a 0 dc 1
-vport_b port_b 0 dc 0
+* A source at each port; the idle one is a 50 ohm load
+vport_a port_a 0 dc {port_a}
+vport_b port_b 0 dc {port_b}
 bcarrier_a_p carrier_a_p 0 v = 0.5 * v(port_a) * v(drive)
 bcarrier_a_n carrier_a_n 0 v = -0.5 * v(port_a) * v(drive)
 bcarrier_b_p carrier_b_p 0 v = 0.5 * v(port_b) * v(drive)
@@ -26,48 +29,25 @@ rsource_b_n carrier_b_n rf_b_n 50
 * Sparse 1.3, not KLU: on the core with its matching sections KLU stopped with a time step too
 * small in the first ramp, where Sparse runs it
 
-vsup vdd 0 {vdd}
+vsup vdd 0 {{vdd}}
 xdut rf_a_p rf_a_n rf_b_p rf_b_n
 + i_straight_n_5 i_straight_n_4 i_straight_n_3 i_straight_n_2 i_straight_n_1 i_straight_n_0 i_cross_n_5 i_cross_n_4 i_cross_n_3 i_cross_n_2 i_cross_n_1 i_cross_n_0 q_straight_n_5 q_straight_n_4 q_straight_n_3 q_straight_n_2 q_straight_n_1 q_straight_n_0 q_cross_n_5 q_cross_n_4 q_cross_n_3 q_cross_n_2 q_cross_n_1 q_cross_n_0
 + vdd 0 phovec_core
 
 .control
-shell rm -f p1db_*.txt twotone.txt
+shell rm -f {prefix}_*.txt twotone.txt
 let vsupply = @vsup[dc]
 save drive rf_a_p rf_a_n rf_b_p rf_b_n
 
-* full-scale I, full-scale Q and a diagonal state, from port A
-foreach state 0 16 8
+* the state that compresses most from this port
+foreach state {states}
   foreach enable $table_enables
-    let level = table_{$enable}[$state] * vsupply
-    alter ve_{$enable} dc = level
+    let level = table_{{$enable}}[$state] * vsupply
+    alter ve_{{$enable}} dc = level
   end
   tran 0.5p 4.5n 0 1p
-  wrdata p1db_{$state}.txt v(drive) v(rf_b_p) v(rf_b_n)
+  wrdata {prefix}_{{$state}}.txt v(drive) v({out_p}) v({out_n})
 end
-
-* the same states from port B, because transmit may enter either port
-alter vport_a dc = 0
-alter vport_b dc = 1
-foreach state 0 16 8
-  foreach enable $table_enables
-    let level = table_{$enable}[$state] * vsupply
-    alter ve_{$enable} dc = level
-  end
-  tran 0.5p 4.5n 0 1p
-  wrdata p1db_reverse_{$state}.txt v(drive) v(rf_a_p) v(rf_a_n)
-end
-alter vport_a dc = 1
-alter vport_b dc = 0
-
-* two tones of 0 dBm each, full-scale I, for the Ron-modulation estimate
-alter vramp_on dc = 0
-alter vtone_on dc = 1
-foreach enable $table_enables
-  let level = table_{$enable}[0] * vsupply
-  alter ve_{$enable} dc = level
-end
-tran 0.5p 2.5n 0 1p
-wrdata twotone.txt v(drive) v(rf_b_p) v(rf_b_n)
+{twotone}
 .endc
 .end

@@ -1,23 +1,23 @@
 vm signed codes at 28 GHz
 * The vm sits between the impedances that it sees in the core at 28 GHz, one network a side.
-* make vm-ports (benches/vmports.sp at tt) gave them with the Q vm at code 0, on the extracted vm
-* with its wiring resistance and the hybrid and combiner refitted for its node capacitance: hybrid
-* i port 41.56 + j6.24 ohm, combiner a input 38.81 + j19.85 ohm, a side, the same in differential
-* and common mode within 0.2 ohm. Q code +63 moves them by under 0.6 ohm.
+* make vm-ports (benches/vmports.sp at tt) gave them with the Q vm at full scale, on the extracted
+* vm with its 140 ohm terminations and the hybrid, combiner and matching sections fitted to it:
+* 44.02 + j21.27 ohm at the input and 36.32 + j28.35 ohm at the output, a side, the same in
+* differential and common mode within 0.3 ohm. Q at -63 moves them by under 0.02 ohm.
 
 * source, 1 V differential
 vsource_p source_p 0 dc 0 ac 0.5
 vsource_n source_n 0 dc 0 ac 0.5 180
-rsource_p source_p ls_p 41.56
-lsource_p ls_p in_p 35.45p
-rsource_n source_n ls_n 41.56
-lsource_n ls_n in_n 35.45p
+rsource_p source_p ls_p 44.02
+lsource_p ls_p in_p 120.9p
+rsource_n source_n ls_n 44.02
+lsource_n ls_n in_n 120.9p
 
 * load
-rload_p out_p ll_p 38.81
-lload_p ll_p 0 112.8p
-rload_n out_n ll_n 38.81
-lload_n ll_n 0 112.8p
+rload_p out_p ll_p 36.32
+lload_p ll_p 0 161.2p
+rload_n out_n ll_n 36.32
+lload_n ll_n 0 161.2p
 
 * enables through 1 kohm, active low
 vsup vdd 0 {vdd}

@@ -65,3 +65,39 @@ def test_deck_drives_the_named_port():
 def test_missing_run_fails(tmp_path):
     with pytest.raises(p1dbscan.measure.MeasureError, match="missing"):
         p1dbscan.judge(tmp_path)
+
+
+def test_p1db_decks_drive_one_port_each():
+    print("the port A deck drives port A, reads port B and holds the two tones; the port B deck the reverse")
+    import p1db
+    deck_a = p1db.port_deck("a", "header.spice", "cells.spice")
+    deck_b = p1db.port_deck("b", "header.spice", "cells.spice")
+    assert "vport_a port_a 0 dc 1" in deck_a and "vport_b port_b 0 dc 0" in deck_a
+    assert "vport_a port_a 0 dc 0" in deck_b and "vport_b port_b 0 dc 1" in deck_b
+    assert "wrdata p1db_{$state}.txt v(drive) v(rf_b_p) v(rf_b_n)" in deck_a
+    assert "wrdata p1db_reverse_{$state}.txt v(drive) v(rf_a_p) v(rf_a_n)" in deck_b
+    assert "twotone.txt" in deck_a.split(".control")[1] and "wrdata twotone" not in deck_b
+    assert "foreach state " + " ".join(map(str, p1db.STATES["b"])) in deck_b
+
+
+def test_p1db_missing_ramp_fails(tmp_path):
+    import p1db
+    with pytest.raises(p1db.measure.MeasureError, match="missing"):
+        p1db.measure_folder(tmp_path)
+
+
+def test_scan_record(tmp_path):
+    print("a scan file reads back into its record; a short or garbled one is refused")
+    found = {(port, state): 0.5 + 0.01 * state + (0.2 if port == "b" else 0.0) for port in "ab" for state in range(64)}
+    p1dbscan.write(tmp_path / "scan.csv", found)
+    assert p1dbscan.read(tmp_path / "scan.csv") == pytest.approx(found, abs=1e-4)
+    p1dbscan.record(tmp_path / "scan.csv", tmp_path / "record.txt", "a test")
+    text = (tmp_path / "record.txt").read_text()
+    assert "# port A compresses most in states 63, 62, 61" in text and "     10             0.600             0.800" in text
+    lines = (tmp_path / "scan.csv").read_text().splitlines()
+    (tmp_path / "short.csv").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(p1dbscan.ScanError, match="127 states"):
+        p1dbscan.read(tmp_path / "short.csv")
+    (tmp_path / "garbled.csv").write_text("\n".join(lines[:3] + ["a,4,x"]) + "\n")
+    with pytest.raises(p1dbscan.ScanError, match="unreadable"):
+        p1dbscan.read(tmp_path / "garbled.csv")

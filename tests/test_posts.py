@@ -262,20 +262,23 @@ def test_p1db_worst_port_in_either_order():
 
 
 def write_p1db_folder(folder, ports, state_points):
+    """Ramp files of each port in its own run folder, and the two tones in port A's."""
     for port in ports:
+        (folder / f"port_{port}").mkdir(exist_ok=True)
         for state, point in state_points.items():
             time, drive, output = compressing_run(point)
-            write_columns(folder / f"{p1db.PORTS[port]}_{state}.txt", time, [drive, output, -output])
+            write_columns(folder / f"port_{port}" / f"{p1db.PORTS[port]}_{state}.txt", time, [drive, output, -output])
+    (folder / "port_a").mkdir(exist_ok=True)
     time = np.arange(0, 2.5e-9, 0.5e-12)
     tones = np.sin(2 * np.pi * 27.5e9 * time) + np.sin(2 * np.pi * 28.5e9 * time)
-    write_columns(folder / "twotone.txt", time, [tones, tones / 2, -tones / 2])
+    write_columns(folder / "port_a" / "twotone.txt", time, [tones, tones / 2, -tones / 2])
 
 
 def test_p1db_figures_from_both_ports(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(p1db, "STATES", {"a": (0, 16, 8), "b": (0, 16, 8)})
     write_p1db_folder(tmp_path, "a", {0: 12.0, 16: 12.0, 8: 12.0})
     write_p1db_folder(tmp_path, "b", {0: 12.0, 16: 7.0, 8: 12.0})
-    monkeypatch.setattr(sys, "argv", ["p1db.py", str(tmp_path)])
-    p1db.main()
+    p1db.report(*p1db.measure_folder(tmp_path))
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["ip1db_dbm"]) == pytest.approx(7.0, abs=0.3)
     assert figures["worst_state"] == "16"
@@ -284,9 +287,15 @@ def test_p1db_figures_from_both_ports(tmp_path, monkeypatch, capsys):
 
 
 def test_p1db_without_the_port_b_runs_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(p1db, "STATES", {"a": (0, 16, 8), "b": (0, 16, 8)})
     write_p1db_folder(tmp_path, "a", {0: 12.0, 16: 12.0, 8: 12.0})
-    monkeypatch.setattr(sys, "argv", ["p1db.py", str(tmp_path)])
-    with pytest.raises(SystemExit, match="p1db_reverse_0"):
+    with pytest.raises(p1db.measure.MeasureError, match="p1db_reverse_0"):
+        p1db.measure_folder(tmp_path)
+
+
+def test_p1db_outside_its_bench_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_HEADER"):
         p1db.main()
 
 
