@@ -31,7 +31,7 @@ set VDDY -23.1
 
 # Buses a side of the row, as y ranges
 set INLO 0.9
-set INHI 2.2
+set INHI 2.4
 set OUTLO 2.6
 set OUTHI 4.4
 
@@ -40,6 +40,7 @@ set OUTHI 4.4
 set STRAP 4.3
 set STRAPW 1.8
 set NOTCH 1.4
+set SHOULDER 1.2
 set ARMY 5.0
 set ARMW 1.8
 set LAND 6.9
@@ -302,6 +303,14 @@ foreach s {1 -1} {
         rot $s m3 $end [expr {$dir*$INLO}] [lindex $notch 0] [expr {$dir*$INHI}]
         rot $s m3 [lindex $notch 0] [expr {$dir*$NOTCH}] [lindex $notch 1] [expr {$dir*($INHI+$NOTCH-$INLO)}]
         rot $s m3 [lindex $notch 1] [expr {$dir*$INLO}] 0 [expr {$dir*$INHI}]
+
+        # Widen the bus to the notch's top for a shoulder's length on either side of
+        # the notch, because a bare jog leaves only the 1.0 um overlap of the two runs
+        # to carry the current.
+        lassign $notch left right
+        foreach {x1 x2} [list [expr {$left-$SHOULDER}] $left $right [expr {$right+$SHOULDER}]] {
+            rot $s m3 $x1 [expr {$dir*$INLO}] $x2 [expr {$dir*($INHI+$NOTCH-$INLO)}]
+        }
     }
 
     # outer buses on Metal2, joined by the strap in the centre gap
