@@ -11,7 +11,7 @@ C {iopin.sym} -400 20 0 0 {name=p_vm_p lab=vm_p}
 C {iopin.sym} -400 60 0 0 {name=p_vm_n lab=vm_n}
 C {iopin.sym} -400 100 0 0 {name=p_vss lab=vss}
 T {L section from the hybrid port to the vm at its node level of about 50 ohm.
-Its shunt arm is the vm node (51.9 fF beside 50.8 ohm a side at full scale, tt).
+Its shunt arm is the vm node (53.4 fF beside 50.8 ohm a side at full scale, tt).
 The series arm keeps the 60 pH of the line that joins the two blocks, the least
 that the fit with the hybrid (make refit) allows over 26 to 32 GHz.} -420 340 0 0 0.2 0.2 {}
 T {p half} 0 -110 0 0 0.3 0.3 {}

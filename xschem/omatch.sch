@@ -11,7 +11,7 @@ C {iopin.sym} -400 20 0 0 {name=p_cmb_p lab=cmb_p}
 C {iopin.sym} -400 60 0 0 {name=p_cmb_n lab=cmb_n}
 C {iopin.sym} -400 100 0 0 {name=p_vss lab=vss}
 T {L section from the vm at its node level of about 50 ohm to the combiner arm.
-Its shunt arm is the vm node (76.2 fF beside 49.9 ohm a side at full scale, tt).
+Its shunt arm is the vm node (77.2 fF beside 49.9 ohm a side at full scale, tt).
 The series arm keeps the 60 pH of the line that joins the two blocks, the least
 that the fit with the combiner (make refit) allows over 26 to 32 GHz.} -420 340 0 0 0.2 0.2 {}
 T {p half} 0 -110 0 0 0.3 0.3 {}
