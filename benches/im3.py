@@ -9,8 +9,9 @@ import numpy as np
 import measure
 from p1db import im3_dbc, read_run
 
-AMPLITUDE_RUNS = {-12: "im3_amplitude_12.txt", -8: "im3_amplitude_8.txt", -4: "im3_amplitude_4.txt"}
-OVERDRIVE_RUNS = {0.8: "im3_overdrive_80.txt", 0.9: "im3_overdrive_90.txt", 1.0: "im3_amplitude_8.txt"}
+AMPLITUDE_RUNS = {-15: "im3_amplitude_15.txt", -11: "im3_amplitude_11.txt", -7: "im3_amplitude_7.txt"}
+OVERDRIVE_RUNS = {0.8: "im3_overdrive_80.txt", 0.9: "im3_overdrive_90.txt", 1.0: "im3_amplitude_11.txt"}
+OVERDRIVE_TONE_DBM = -11
 # IM3 = (1/4) (n A0 / Vov)^2 Ron Cp w0, with Ron = 1 / (beta Vov): 2 dB a dB of amplitude, -3 dB a dB of overdrive.
 MODEL_AMPLITUDE_SLOPE = 2.0
 MODEL_OVERDRIVE_SLOPE = -3.0
@@ -82,7 +83,7 @@ def main():
     for level, value in amplitude_im3.items():
         print(f"im3: {level} dBm a tone, full drive: IM3 {value:.2f} dBc", file=sys.stderr)
     for share, value in overdrive_im3.items():
-        print(f"im3: -8 dBm a tone, gate at {share:.1f} vdd (overdrive {share * vdd - vth:.3f} V): IM3 {value:.2f} dBc", file=sys.stderr)
+        print(f"im3: {OVERDRIVE_TONE_DBM} dBm a tone, gate at {share:.1f} vdd (overdrive {share * vdd - vth:.3f} V): IM3 {value:.2f} dBc", file=sys.stderr)
     print(f"im3: overdrive from the extrapolated threshold {vth:.4f} V; against the constant-current one "
           f"({constant_current:.4f} V) the overdrive slope ratio would read {overdrive_constant_current:.4f}", file=sys.stderr)
     print(f"amplitude_slope_ratio = {amplitude:.4g}")

@@ -1,10 +1,12 @@
 vm two-tone intermodulation against amplitude and overdrive
 * One vm at code +63 between 50 ohm single-ended ports, tones at 27.5 and 28.5 GHz.
-* Runs: tones of -12, -8 and -4 dBm available at full gate drive, then -8 dBm at 0.8 and 0.9 of it.
-* The tones stay below the level where off switches start to conduct, which the model leaves out.
+* Runs: tones of -15, -11 and -7 dBm available at full gate drive, then -11 dBm at 0.8 and 0.9 of it.
+* The tones stay below the level where off switches start to conduct, which the model leaves out. They
+* sit 3 dB under the earlier -12 to -4 dBm, because the 140 ohm terminations of the pad load the nodes
+* to 37 ohm between the 50 ohm ports where the 50 ohm ones loaded them to 25 ohm.
 
 vgate vg 0 {vdd}
-vamp amp 0 dc 0.3561
+vamp amp 0 dc 0.2521
 bdrive drive 0 v = v(amp) * (sin(2 * pi * 27.5e9 * time) + sin(2 * pi * 28.5e9 * time))
 bsource_p source_p 0 v = 0.5 * v(drive)
 bsource_n source_n 0 v = -0.5 * v(drive)
@@ -51,17 +53,17 @@ wrdata im3_threshold_10mv.txt -i(vdron)
 
 save drive out_p out_n
 
-alter vamp dc = 0.2247
+alter vamp dc = 0.1591
 tran 0.5p 2.5n 0 1p
-wrdata im3_amplitude_12.txt v(drive) v(out_p) v(out_n)
-alter vamp dc = 0.3561
+wrdata im3_amplitude_15.txt v(drive) v(out_p) v(out_n)
+alter vamp dc = 0.2521
 tran 0.5p 2.5n 0 1p
-wrdata im3_amplitude_8.txt v(drive) v(out_p) v(out_n)
-alter vamp dc = 0.5643
+wrdata im3_amplitude_11.txt v(drive) v(out_p) v(out_n)
+alter vamp dc = 0.3995
 tran 0.5p 2.5n 0 1p
-wrdata im3_amplitude_4.txt v(drive) v(out_p) v(out_n)
+wrdata im3_amplitude_7.txt v(drive) v(out_p) v(out_n)
 
-alter vamp dc = 0.3561
+alter vamp dc = 0.2521
 let gate = 0.9 * vsupply
 alter vgate dc = gate
 alter voff dc = gate
