@@ -403,6 +403,192 @@ its wiring's resistance and the refitted hybrid and combiner, ``make code-table`
 installed a table that verifies at 0.48 to 1.61 degrees and 0.08 to 0.19 dB RMS, a worst cost of 0.514, with
 mean gains of -15.8 to -17.9 dB.
 
+Multi-state inter-stage matching
+--------------------------------
+
+**Port impedance that followed the code.** The decoder enabled each magnitude bit in its straight or its crossed
+pair, never both, so a vm's port impedance followed the magnitude of its code: 27.9 - j8.4 ohm a side at code 63
+and 41.8 - j20.6 ohm at code 0 on the I vm's inputs, between the impedances around it in the core (``signoff
+sim`` of vmpairs at tt on the sources after commit 0794714, with the terminations of 50 and 100 ohm). In a
+cardinal state one vm sat at code 0, and the hybrid saw different loads on i and q. The table now codes each
+vm's straight and crossed magnitudes apart (24 bits a state). A bit with both pairs on carries equal and opposite
+currents to the outputs, so it loads the ports and transmits nothing. ``benches/vmpairs.py`` simulates the vm
+alone with every switch off and with each pair on alone, superposes them into all 4096 pairs, and terminates
+each with the impedances that the core presents around the I vm. ``make code-table`` then takes, for each net
+code, the pair whose input and output impedance lie closest to full scale's at its worst corner, and sweeps the
+core through those pairs. On the same vm the best pair of every net code lay within a reflection of 0.027 of
+full scale at tt, where net 0 on one pair reflected 0.26.
+
+**Pad trials.** The vm and its terminations form a pi pad (shunt termination, series on-resistance, shunt
+termination). Before anything was redrawn, the terminations were changed in the view of the drawn vm and in
+its schematic alike, the code table was chosen at tt and ss_hot, and sparam ran at both and p1db at ss_hot in
+copies of the project that were not kept. The first trials sized their sections at 28 GHz alone, with the hybrid
+and combiner left as they were; the second (B2, C2) fitted the hybrid, combiner and sections together over the
+band as ``make refit`` now does. C and C2 doubled every switch's fingers in the view and the schematic, which
+keeps the drawn wiring, so its share of the on-resistance doubles. P1dB is the least of states 0, 16 and 8 from
+each port, the bench's states before the compression scan; where the bench's 20 minutes ran out first, the
+states that finished are named. The ramps of B2 were finished by ngspice on the same deck outside signoff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Zv, terminations
+     - Mean gain tt, ss_hot
+     - S11, S22 worst
+     - Phase RMS, band
+     - P1dB from A, from B
+   * - A
+     - 50 ohm, 147 ohm, sections at 28 GHz
+     - -14.2, -15.2 dB
+     - -16.5, -9.3 dB
+     - 0.37, 2.17 deg
+     - +10.4, +11.2 dBm (state 0 only)
+   * - B
+     - 100 ohm, 538 ohm, sections at 28 GHz
+     - -11.6, -12.3 dB
+     - -12.8, -6.7 dB
+     - 0.55, 3.10 deg
+     - +8.8, +9.9 dBm (state 0 only)
+   * - B2
+     - 100 ohm, 538 ohm, fitted over the band
+     - -10.7, -11.6 dB
+     - -22.7, -11.4 dB
+     - 0.48, 2.39 deg
+     - +9.5, +8.9 dBm
+   * - C
+     - 25 ohm, 73 ohm, twice the width, sections at 28 GHz
+     - -17.0, -17.9 dB
+     - -14.5, -2.6 dB
+     - 0.45, 2.10 deg
+     - no figure, time step too small
+   * - C2
+     - 25 ohm, 73 ohm, twice the width, fitted over the band
+     - -14.5, -15.7 dB
+     - -19.4, -16.5 dB
+     - 0.54, 1.54 deg
+     - +13.7, +14.4 dBm (state 0 only)
+
+The gain grows with the node level and the P1dB falls with it, as the resistive estimates of the plan said, and
+twice the switch width buys about 4 dB of compression at the same loss. Zv = 50 ohm with today's switch row holds
+every binding row and reaches the gain, match and band aims. Twice the width reaches the P1dB aim with 0.2 dB less
+gain than the aim, but it doubles the output node capacitance (106 fF a side against 76 fF), which only sections
+with 150 to 180 fF of shunt capacitor absorb, and it doubles the current in the RF wiring, which would need the
+switch row, its buses and its straps drawn again. The terminations were redrawn for Zv = 50 ohm, at 140 ohm
+from each pin to vss, wiring included, a little under the 147 ohm of the pad formula because the wiring adds
+to the switches' on-resistance.
+
+**Terminations of the pad.** The four terminations were drawn again as 140 ohm from each pin to vss, rppd
+w 5.4 um with l 2.59 um at the inputs and 2.56 um at the outputs, beside their pins as before. Magic's generator
+puts 16 contacts in each head at w 5.4 um (14 at w 5.0 um), so each head is rated 4.8 mA and the body 6.48 mA.
+``signoff sim signoff/vm.toml terminations --corner tt`` reads 140.04 ohm at in_p and in_n and 139.91 ohm at
+out_p and out_n, of which 4.3 and 5.6 ohm are wiring.
+
+**Input buses over their rating as a pad.** With the pad, more of each input pin's current goes into its switch
+array and less into its termination. ``make currents`` on the 140 ohm terminations read 5.41 mA RMS in an input
+array at ff_hot from port A, 2.7 mA in each half of its 1.3 um Metal3 bus, which the kit rates at 2.6 mA. Both
+input buses are now 1.5 um wide (3.0 mA a half), with a shoulder at the notch round the output strap's via
+stack, where the two runs of the bus had overlapped by only 0.8 um. ``make currents`` on the sources of commit
+fc99a8a gave, worst over both vms, both pins of a pair and both ports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - RMS current, mA
+     - tt
+     - ss_hot
+     - ff_hot
+     - Carried by, and its rating
+   * - vm input pin
+     - 7.40
+     - 7.06
+     - 7.70
+     - TopMetal1 trunk 1.64 um, 24.6 mA
+   * - Input switch array
+     - 5.34
+     - 5.14
+     - 5.45
+     - Metal3 bus 1.5 um, 3.0 mA a half; feed of 30 Via3, 30 Via4 and 12 TopVia1 cuts, 12 mA
+   * - Input termination
+     - 2.48
+     - 2.51
+     - 2.68
+     - rppd w 5.4 um, 6.48 mA; 16 head contacts, 4.8 mA
+   * - vm output pin
+     - 8.11
+     - 7.87
+     - 8.17
+     - TopMetal1 trunk 1.64 um, 24.6 mA
+   * - Output switch array
+     - 6.30
+     - 6.26
+     - 6.22
+     - Metal2 buses, strap and Metal5 arms 1.8 um, 3.6 mA a half; strap stacks of 18 cuts a level, 7.2 mA
+   * - Output termination
+     - 2.45
+     - 2.51
+     - 2.61
+     - rppd w 5.4 um, 6.48 mA; 16 head contacts, 4.8 mA
+
+**Node capacitance of the pad.** ``make vm-nodes`` reads 52.96 fF at the inputs and 77.14 fF at the outputs at
+code 0, and 50.75 and 75.13 fF at code +63, at tt, on the vm with its wider input buses; the smaller rppds took
+about 1 fF off each node and the wider buses put about 1.2 fF back on the inputs. ``layout/wirecap.py`` gives
+28.5 and 29.7 fF of wiring on in_p and in_n and 44.9 and 43.3 fF on out_p and out_n. ``layout/resistance.py``
+gives a largest wiring share of 3.54% of a bit's on-resistance and 0.034 ohm between the pins of a pair.
+
+**Sections sized at one frequency cost the band.** In trial A the sections took the hybrid and combiner as they
+were and matched the vm at 28 GHz alone, with 52 and 76 fF at their outer ends and 249 and 279 pH in series. S22
+fell to -9.3 dB at 32 GHz, because each section added about 50 degrees of lowpass line in front of the combiner's
+quarter-wave arm. ``make refit`` now fits the hybrid with its input section, and the combiner with its output
+section, over 26 to 32 GHz in a nodal model that holds the vm as a port of its full-scale resistance beside its
+node capacitance, measured by vmpairs in the core. At Zv = 50 ohm the fit leaves no drawn shunt capacitor in
+either section and takes each series arm down to the 60 pH that it keeps for the line joining two blocks, so the
+hybrid and the combiner absorb the vm node again and the sections shape the band. The combiner's output match
+then reaches -18.6 dB or better over the band in the fit.
+
+**Combiner arm too short for a 2:1 step-down.** In trial C the sections stepped 50 ohm down to 25 ohm, and an L
+section from 50 ohm to 25 ohm needs about 114 fF at its 50 ohm end. The combiner's lumped quarter-wave arm holds
+only about 76 fF at each end, and its refit for 114 fF lost the match: S22 read -2.6 dB. The band fit of C2
+gave the sections 148 to 183 fF at their outer ends and shortened the arms, and S22 read -16.5 dB. The transient
+of trial C stopped with a time step too small under KLU.
+
+**Refit model with two nodes of one name.** The first band fit of the combiner reported 0.01 dB of loss with a
+4.5 ohm loss resistor in each arm. The section's middle node was named m plus its port (ma, mb), the names of
+the combiner arm's own middle nodes, so the nodal model joined them. The section's nodes are now s plus the
+port, and a test checks a section's shunt and loss elements.
+
+**Twice the combiner's out end in the trials.** The script that typed the fitted values into the trial copies
+gave each of the combiner's two out-end capacitors the fitted total, and the first run of trials A2 and B2 read
+S22 of -3.3 and -3.6 dB. Each capacitor takes half of the out end, as ``wcomb`` draws it, and the trials were run
+again.
+
+**Band error of the hybrid.** The first band fit minimised the sum of squares of the i to q ratio's drift from
+28 GHz, and the matched core read 1.88 to 2.76 deg of RMS phase error across the band, 2.76 deg at ss_cold
+(``signoff sim`` of sparam at the five corners on the table chosen for it). The drift grew faster toward 32 GHz
+than toward 26 GHz. The fit now takes the tenth power of the drift, which lowers its worst frequency: the
+coupling fell from 0.800 to 0.710, the hybrid's loss rose by 0.24 dB, and the band error fell to 1.21 to 1.60 deg
+(``signoff sim`` of sparam at the five corners on the sources of commit 55ccbb8).
+
+**IM3 against amplitude at ss_cold with the pad.** With the 140 ohm terminations the im3 bench read an
+amplitude slope of 0.8996 of the model's at ss_cold, under its 0.9 limit, and 0.90 to 0.98 elsewhere
+(``signoff sim`` of im3 at the five corners). Between the bench's 50 ohm ports the lighter terminations load
+each node to 37 ohm where the 50 ohm ones loaded it to 25 ohm, so the same tones swing the nodes 3.4 dB harder,
+and at -4 dBm the IM3 slope had flattened to 1.73 dB a dB. The tones now sit 3 dB lower, at -15, -11 and -7
+dBm, and the same run reads 0.94 to 0.98 against amplitude and 0.41 to 0.76 against overdrive.
+
+**KLU on the matched core.** The p1db ramp stopped with a time step too small at 0.17 ns in its first state
+under KLU, on the core with the sections and the 140 and 147 ohm terminations. Sparse 1.3 runs it, 0.5 ns of
+ramp in 18 s on an idle core, and trapezoidal integration under KLU ran it in 8.8 minutes. p1db now runs without
+KLU, with its two ports side by side, one ngspice each.
+
+**Compression of the matched core.** ``make p1db-scan`` drives every state at +10 dBm from each port at ss_hot
+for sixteen carrier periods and compares the gain over the last four with the small-signal gain. On the sources
+of commit 55ccbb8 (``doc/p1db_scan.txt``) the states compress by 0.85 to 1.13 dB from port A and up to 1.33 dB
+from port B. The worst are states 51 to 53 from both ports, where the Q vm sits near full scale on its crossed
+pairs and the I vm at a net code of 12 to 21 with both pairs of several bits on. The p1db bench ramps the worst
+state of each port, because a ramp at ss_hot took 6 minutes with the machine loaded and two a port ran past
+the bench's 20 minutes.
+
 Model
 -----
 
