@@ -128,8 +128,8 @@ def compression_plot(folder, p1db_folder):
 
     figure, axis = plt.subplots(figsize=(5, 4))
     for (port, prefix), style in zip(p1db.PORTS.items(), ("-", "--")):
-        for state, colour in zip(p1db.STATES, ("C0", "C1", "C2")):
-            time, drive, output = p1db.read_run(p1db_folder / f"{prefix}_{state}.txt")
+        for state, colour in zip(p1db.STATES[port], ("C0", "C1", "C2")):
+            time, drive, output = p1db.read_run(p1db_folder / f"port_{port}" / f"{prefix}_{state}.txt")
             pin, pout = p1db.sweep(time, drive, output)
             gain = pout - pin
             axis.plot(pin, gain - gain[:10].mean(), style, color=colour, linewidth=0.8,

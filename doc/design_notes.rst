@@ -583,9 +583,9 @@ KLU, with its two ports side by side, one ngspice each.
 
 **Compression of the matched core.** ``make p1db-scan`` drives every state at +10 dBm from each port at ss_hot
 for sixteen carrier periods and compares the gain over the last four with the small-signal gain. On the sources
-of commit 55ccbb8 (``doc/p1db_scan.txt``) the states compress by 0.85 to 1.13 dB from port A and up to 1.33 dB
-from port B. The worst are states 51 to 53 from both ports, where the Q vm sits near full scale on its crossed
-pairs and the I vm at a net code of 12 to 21 with both pairs of several bits on. The p1db bench ramps the worst
+of commit af27b50 (``doc/p1db_scan.txt``) the states compress by 0.85 to 1.13 dB from port A and by 0.99 to 1.33 dB
+from port B. The worst are states 52, 51 and 55 from both ports, where the Q vm carries a net code of -43 to -59 on its
+crossed pairs and the I vm a pair with some bits on in both its straight and its crossed half. The p1db bench ramps the worst
 state of each port, because a ramp at ss_hot took 6 minutes with the machine loaded and two a port ran past
 the bench's 20 minutes.
 
@@ -627,9 +627,10 @@ Crossings
 ---------
 
 ``make crossings`` ran sparam and vmcodes at the four AC crossings and tran at the decoder's, each as its own
-``signoff sim`` (build/crossings/summary.md), on the sources of commits 09fe097 and 28ef904 and, on the redrawn
-vm with its wiring's resistance, the refitted hybrid and combiner and the table chosen again, on those of commit
-f7a3a3b. Every binding row held each time, so no block needed mending and no row was added. The last run gave:
+``signoff sim`` (build/crossings/summary.md), on the sources of commits 09fe097, 28ef904 and f7a3a3b and, on the
+matched core with its 140 ohm terminations, wider input buses, fitted hybrid, combiner and sections and the
+constant-impedance table, on those of commit af27b50. Every binding row held each time, so no block needed
+mending and no row was added. The last run gave:
 
 .. list-table::
    :header-rows: 1
@@ -639,37 +640,43 @@ f7a3a3b. Every binding row held each time, so no block needed mending and no row
      - Gain RMS
      - Mean gain
      - S11, S22 worst
+     - Band phase RMS
      - vm order errors
    * - ss MOS, -40 C, 1.32 V, bcs passives
-     - 1.02 deg
-     - 0.16 dB
-     - -16.1 dB
-     - -15.5, -13.3 dB
+     - 0.39 deg
+     - 0.13 dB
+     - -13.6 dB
+     - -21.9, -17.3 dB
+     - 1.30 deg
      - 0
    * - ff MOS, 85 C, 1.08 V, wcs passives
-     - 1.09 deg
-     - 0.10 dB
-     - -16.9 dB
-     - -14.6, -11.3 dB
+     - 0.50 deg
+     - 0.11 dB
+     - -14.3 dB
+     - -19.5, -14.6 dB
+     - 1.55 deg
      - 0
    * - tt MOS, 27 C, 1.2 V, wcs passives
-     - 1.03 deg
-     - 0.12 dB
-     - -16.1 dB
-     - -14.3, -11.8 dB
+     - 0.70 deg
+     - 0.13 dB
+     - -13.6 dB
+     - -19.6, -15.8 dB
+     - 1.76 deg
      - 0
    * - tt MOS, 27 C, 1.2 V, bcs passives
-     - 0.67 deg
-     - 0.13 dB
-     - -16.9 dB
-     - -15.9, -13.0 dB
+     - 0.39 deg
+     - 0.12 dB
+     - -14.1 dB
+     - -22.1, -16.9 dB
+     - 1.21 deg
      - 0
 
-The decoder's crossing (ss MOS, -40 C, 1.08 V, bcs passives) gave a worst tran phase error of 1.85 degrees with
-every enable at its table level, and gate_settle_ns of 2.21 ns. The stretch row on the RMS phase error across
-the band was missed at two crossings, 2.78 degrees (tt with wcs passives) and 2.66 degrees (ff at 1.08 V with wcs
-passives), against 2.6. It gates nothing. The table is chosen at the five corners, where process and passives
-move together, so a crossing that splits them sees up to twice the tt phase error.
+The decoder's crossing (ss MOS, -40 C, 1.08 V, bcs passives) gave a worst tran phase error of 0.37 degrees with
+every enable at its table level, and gate_settle_ns of 2.07 ns. The stretch row on the RMS phase error across the
+band, which the earlier run missed at two crossings (2.78 and 2.66 degrees), is met at all four, because the
+hybrid and its section are now fitted for the least drift of the i to q ratio across the band. The table is chosen
+at the five corners, where process and passives move together, so a crossing that splits them sees up to 1.6
+times the tt phase error.
 
 Benches
 -------
