@@ -99,23 +99,19 @@ def port_deck(port, header, netlist):
 
 
 def simulate(folder, header, netlist):
-    """Both ports at once, each in its own folder; the folders of the runs that failed."""
-    runs = []
+    """Each port in its own folder, one after the other, because signoff already fills every core with
+    the runs of the other benches; the logs of the runs that failed."""
+    failed = []
     for port in PORTS:
         run_folder = Path(folder) / f"port_{port}"
         run_folder.mkdir(parents=True, exist_ok=True)
         (run_folder / "run.sp").write_text(port_deck(port, header, netlist))
-        log = open(run_folder / "run.log", "w")
         print(f"p1db: ramping states {', '.join(map(str, STATES[port]))} from port {port} in {run_folder}",
               file=sys.stderr)
-        runs.append((run_folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log,
-                                                       stderr=subprocess.STDOUT)))
-    failed = []
-    for run_folder, log, process in runs:
-        process.wait()
-        log.close()
+        with open(run_folder / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT)
         text = (run_folder / "run.log").read_text(errors="replace")
-        if process.returncode or re.search(r"\berror\b|too small|aborted", text, re.IGNORECASE):
+        if done.returncode or re.search(r"\berror\b|too small|aborted", text, re.IGNORECASE):
             failed.append(str(run_folder / "run.log"))
     return failed
 

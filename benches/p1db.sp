@@ -5,10 +5,10 @@ phovec input compression at 28 GHz from port {port}
 .include {root}/benches/enables.spice
 .include {root}/build/table/enables.spice
 
-* One port a run: benches/p1db.py runs the port A deck and the port B deck side by side.
-* Available power rises from -10 to +20 dBm over 4.29 ns (0.25 dB a carrier period), an exponential ramp,
+* One port a run: benches/p1db.py runs the port A deck and then the port B deck.
+* Available power rises from -10 to +18 dBm over 2.86 ns (0.35 dB a carrier period), an exponential ramp,
 * so the network's delay only shifts the gain by a constant.
-.param ramp_start_volts=0.2828 ramp_decades=1.5 ramp_seconds=4.2857n tone_volts=0.8944
+.param ramp_start_volts=0.2828 ramp_decades=1.4 ramp_seconds=2.8571n tone_volts=0.8944
 vramp_on ramp_on 0 dc 1
 vtone_on tone_on 0 dc 0
 bdrive drive 0 v = v(ramp_on) * ramp_start_volts * pwr(10, ramp_decades * time / ramp_seconds) * sin(2 * pi * 28e9 * time)
@@ -45,7 +45,7 @@ foreach state {states}
     let level = table_{{$enable}}[$state] * vsupply
     alter ve_{{$enable}} dc = level
   end
-  tran 0.5p 4.5n 0 1p
+  tran 0.5p 3.05n 0 1p
   wrdata {prefix}_{{$state}}.txt v(drive) v({out_p}) v({out_n})
 end
 {twotone}

@@ -20,9 +20,9 @@ FIRST_SAMPLE_NS = 2.6
 WORD_NS = 1.25
 LOGIC_SHARE = 0.1
 
-# phase_5 is held in each run, so the two halves of the words simulate side by side
-HALF = codetable.STATES // 2
-HALVES = (("low", 0), ("high", HALF))
+# phase_5 and phase_4 are held in each run, so the four quarters of the words simulate side by side
+QUARTER = codetable.STATES // 4
+QUARTERS = tuple((f"words_{first}", first) for first in range(0, codetable.STATES, QUARTER))
 
 
 def read_drivers(path):
@@ -49,25 +49,25 @@ def misses(time, drivers, codes, vdd, first=0, count=codetable.STATES):
     return found
 
 
-def half_deck(first, header, netlist):
-    """The bench deck for words first to first + HALF - 1."""
-    if first not in (start for _, start in HALVES):
-        raise ValueError(f"no half of the words starts at {first}")
-    top_volts = "{vdd}" if first >= HALF else "0"
-    return DECK.read_text().format(first=first, last=first + HALF - 1, header=header, netlist=netlist,
-                                   root=ROOT, top_volts=top_volts)
+def quarter_deck(first, header, netlist):
+    """The bench deck for words first to first + QUARTER - 1."""
+    if first not in (start for _, start in QUARTERS):
+        raise ValueError(f"no quarter of the words starts at {first}")
+    high = {bit: "{vdd}" if (first >> bit) & 1 else "0" for bit in (5, 4)}
+    return DECK.read_text().format(first=first, last=first + QUARTER - 1, header=header, netlist=netlist,
+                                   root=ROOT, phase_5_volts=high[5], phase_4_volts=high[4])
 
 
 def simulate(folder, header, netlist):
-    """Run both halves at once, each in its own folder; the folders of the runs that failed."""
+    """Run the four quarters at once, each in its own folder; the folders of the runs that failed."""
     runs = []
-    for name, first in HALVES:
+    for name, first in QUARTERS:
         run_folder = Path(folder) / name
         run_folder.mkdir(parents=True, exist_ok=True)
         (run_folder / "wiring.txt").unlink(missing_ok=True)
-        (run_folder / "run.sp").write_text(half_deck(first, header, netlist))
+        (run_folder / "run.sp").write_text(quarter_deck(first, header, netlist))
         log = open(run_folder / "run.log", "w")
-        print(f"wiring: simulating words {first} to {first + HALF - 1} in {run_folder}", file=sys.stderr)
+        print(f"wiring: simulating words {first} to {first + QUARTER - 1} in {run_folder}", file=sys.stderr)
         runs.append((run_folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_folder,
                                                         stdout=log, stderr=subprocess.STDOUT)))
     failed = []
@@ -81,12 +81,12 @@ def simulate(folder, header, netlist):
 
 
 def judge(folder, codes, vdd):
-    """Misses over both halves and the number of words read."""
+    """Misses over the four quarters and the number of words read."""
     found, words = [], 0
-    for name, first in HALVES:
+    for name, first in QUARTERS:
         time, drivers = read_drivers(Path(folder) / name / "wiring.txt")
-        found += misses(time, drivers, codes, vdd, first, HALF)
-        words += HALF
+        found += misses(time, drivers, codes, vdd, first, QUARTER)
+        words += QUARTER
     return found, words
 
 

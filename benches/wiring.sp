@@ -3,7 +3,7 @@ phovec decoder to core wiring, words {first} to {last}
 .include {netlist}
 .include {root}/spice/phovec.spice
 
-* One half of the words a run, with phase_5 held: the two halves run side by side. Word first + k is
+* One quarter of the words a run, with phase_5 and phase_4 held: the four quarters run side by side. Word first + k is
 * clocked at 1.6 + 1.25 k ns and set 0.1 ns after the edge that loads the word before it, which
 * leaves the decoder's logic 1.15 ns of setup (0.88 ns needed at the typical Liberty corner).
 * The lower phase bits count up as square waves.
@@ -17,9 +17,9 @@ rload sload load 200
 vclk sclk 0 pulse(0 {{vdd}} 1.6n 20p 20p 0.4n 1.25n)
 rclk sclk clk 200
 
-vphase_5 sphase_5 0 dc {top_volts}
+vphase_5 sphase_5 0 dc {phase_5_volts}
 rphase_5 sphase_5 phase_5 200
-vphase_4 sphase_4 0 pulse(0 {{vdd}} 20.45n 20p 20p 19.98n 40n)
+vphase_4 sphase_4 0 dc {phase_4_volts}
 rphase_4 sphase_4 phase_4 200
 vphase_3 sphase_3 0 pulse(0 {{vdd}} 10.45n 20p 20p 9.98n 20n)
 rphase_3 sphase_3 phase_3 200
@@ -43,7 +43,7 @@ xdut rf_a_p rf_a_n rf_b_p rf_b_n clk rst_n load phase_5 phase_4 phase_3 phase_2 
 
 .control
 save xdut.xcore.xvm_i.straight_on_5 xdut.xcore.xvm_i.straight_on_4 xdut.xcore.xvm_i.straight_on_3 xdut.xcore.xvm_i.straight_on_2 xdut.xcore.xvm_i.straight_on_1 xdut.xcore.xvm_i.straight_on_0 xdut.xcore.xvm_i.cross_on_5 xdut.xcore.xvm_i.cross_on_4 xdut.xcore.xvm_i.cross_on_3 xdut.xcore.xvm_i.cross_on_2 xdut.xcore.xvm_i.cross_on_1 xdut.xcore.xvm_i.cross_on_0 xdut.xcore.xvm_q.straight_on_5 xdut.xcore.xvm_q.straight_on_4 xdut.xcore.xvm_q.straight_on_3 xdut.xcore.xvm_q.straight_on_2 xdut.xcore.xvm_q.straight_on_1 xdut.xcore.xvm_q.straight_on_0 xdut.xcore.xvm_q.cross_on_5 xdut.xcore.xvm_q.cross_on_4 xdut.xcore.xvm_q.cross_on_3 xdut.xcore.xvm_q.cross_on_2 xdut.xcore.xvm_q.cross_on_1 xdut.xcore.xvm_q.cross_on_0
-tran 20p 41.5n 0 100p
+tran 20p 21.5n 0 100p
 wrdata wiring.txt v(xdut.xcore.xvm_i.straight_on_5) v(xdut.xcore.xvm_i.straight_on_4) v(xdut.xcore.xvm_i.straight_on_3) v(xdut.xcore.xvm_i.straight_on_2) v(xdut.xcore.xvm_i.straight_on_1) v(xdut.xcore.xvm_i.straight_on_0) v(xdut.xcore.xvm_i.cross_on_5) v(xdut.xcore.xvm_i.cross_on_4) v(xdut.xcore.xvm_i.cross_on_3) v(xdut.xcore.xvm_i.cross_on_2) v(xdut.xcore.xvm_i.cross_on_1) v(xdut.xcore.xvm_i.cross_on_0) v(xdut.xcore.xvm_q.straight_on_5) v(xdut.xcore.xvm_q.straight_on_4) v(xdut.xcore.xvm_q.straight_on_3) v(xdut.xcore.xvm_q.straight_on_2) v(xdut.xcore.xvm_q.straight_on_1) v(xdut.xcore.xvm_q.straight_on_0) v(xdut.xcore.xvm_q.cross_on_5) v(xdut.xcore.xvm_q.cross_on_4) v(xdut.xcore.xvm_q.cross_on_3) v(xdut.xcore.xvm_q.cross_on_2) v(xdut.xcore.xvm_q.cross_on_1) v(xdut.xcore.xvm_q.cross_on_0)
 .endc
 .end

@@ -443,13 +443,13 @@ states that finished are named. The ramps of B2 were finished by ngspice on the 
      - -14.2, -15.2 dB
      - -16.5, -9.3 dB
      - 0.37, 2.17 deg
-     - +10.4, +11.2 dBm (state 0 only)
+     - +10.4, +11.2 dBm (from B, state 0 only)
    * - B
      - 100 ohm, 538 ohm, sections at 28 GHz
      - -11.6, -12.3 dB
      - -12.8, -6.7 dB
      - 0.55, 3.10 deg
-     - +8.8, +9.9 dBm (state 0 only)
+     - +8.8, +9.9 dBm (from B, state 0 only)
    * - B2
      - 100 ohm, 538 ohm, fitted over the band
      - -10.7, -11.6 dB
@@ -467,7 +467,7 @@ states that finished are named. The ramps of B2 were finished by ngspice on the 
      - -14.5, -15.7 dB
      - -19.4, -16.5 dB
      - 0.54, 1.54 deg
-     - +13.7, +14.4 dBm (state 0 only)
+     - +13.7, +14.4 dBm (from B, state 0 only)
 
 The gain grows with the node level and the P1dB falls with it, as the resistive estimates of the plan said, and
 twice the switch width buys about 4 dB of compression at the same loss. Zv = 50 ohm with today's switch row holds
@@ -780,3 +780,15 @@ passed in 26 min 50 s: 1147 s for the rows, 220 s for the faults and about 145 s
 runs took up to 795 s, against 620 s for the same deck in the run of commit 401cfd2, so the rows took as long as
 before although the wiring bench ended 4 minutes sooner. A whole run varies by a few minutes with the machine's
 load: the ``.ci/run`` of commit a0da3e3 took 27 min 55 s, with 1123 s for the rows and 300 s for the faults.
+
+**CI over its time on the matched core.** The first ``.ci/run`` on the matched core (commit 02d980c, on a clean
+clone) passed in 32 min 45 s: 1398 s for the rows of signoff/phovec.toml, 334 s for its faults and about 150 s
+for signoff/vm.toml. signoff runs eight benches at a time in the order of the rows, and p1db ran its two ports
+side by side, so five p1db runs held ten ngspice for 12 minutes on eight cores, and the tran runs at ff_cold and
+ff_hot, which waited for their slots behind them, ended the rows 23 minutes in. The faults waited on the two
+wiring faults, 5.3 minutes each. p1db now runs its ports one after the other in one slot, and ramps from -10 to
++18 dBm at 0.35 dB a carrier period in place of -10 to +20 dBm at 0.25 dB, which took one corner from 11 to 8
+minutes on an idle machine and reads 0.03 to 0.08 dB more P1dB at ss_hot and ff_cold (``signoff sim`` of p1db on
+the sources of commit 02d980c with each ramp). A ramp with a 2 ps in place of a 1 ps largest step took as long.
+The wiring bench runs its words in four quarters side by side, with phase_5 and phase_4 held in each, in 2.8
+minutes at tt against 5.3.

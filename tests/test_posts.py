@@ -174,51 +174,56 @@ def test_wiring_short_run():
         wiring.misses(time[keep], drivers[keep], CODES, VDD)
 
 
-def half_waveforms(codes, first):
-    """Driver outputs of a run that loads words first to first + 31."""
-    time = np.arange(0, 41.5e-9, 20e-12)
+def quarter_waveforms(codes, first):
+    """Driver outputs of a run that loads words first to first + 15."""
+    time = np.arange(0, 21.5e-9, 20e-12)
     drivers = np.full((len(time), 24), VDD)
-    for index in range(32):
+    for index in range(16):
         inside = time >= (1.6 + 1.25 * index) * 1e-9 + 0.2e-9
         drivers[inside] = (1 - np.array(codetable.enable_vector(codes[first + index]))) * VDD
     return time, drivers
 
 
-def test_wiring_halves_read_their_own_words(tmp_path):
-    for name, first in wiring.HALVES:
+def test_wiring_quarters_read_their_own_words(tmp_path):
+    for name, first in wiring.QUARTERS:
         (tmp_path / name).mkdir()
-        time, drivers = half_waveforms(CODES, first)
+        time, drivers = quarter_waveforms(CODES, first)
         write_columns(tmp_path / name / "wiring.txt", time, drivers.T)
     found, words = wiring.judge(tmp_path, CODES, VDD)
     assert (found, words) == ([], 64)
 
 
 def test_wiring_halves_exchanged_are_caught(tmp_path):
-    for name, first in wiring.HALVES:
+    for name, first in wiring.QUARTERS:
         (tmp_path / name).mkdir()
-        time, drivers = half_waveforms(CODES, 32 - first)
+        time, drivers = quarter_waveforms(CODES, first ^ 32)
         write_columns(tmp_path / name / "wiring.txt", time, drivers.T)
     found, _ = wiring.judge(tmp_path, CODES, VDD)
     differing = {word for word in range(64) if CODES[word] != CODES[word ^ 32]}
     assert {word for word, *_ in found} == differing
 
 
-def test_wiring_missing_half(tmp_path):
-    (tmp_path / "low").mkdir()
-    time, drivers = half_waveforms(CODES, 0)
-    write_columns(tmp_path / "low" / "wiring.txt", time, drivers.T)
+def test_wiring_missing_quarter(tmp_path):
+    for name, first in wiring.QUARTERS[:3]:
+        (tmp_path / name).mkdir()
+        time, drivers = quarter_waveforms(CODES, first)
+        write_columns(tmp_path / name / "wiring.txt", time, drivers.T)
     with pytest.raises(measure.MeasureError):
         wiring.judge(tmp_path, CODES, VDD)
 
 
-def test_wiring_half_decks():
-    low = wiring.half_deck(0, "header.spice", "cells.spice")
-    high = wiring.half_deck(32, "header.spice", "cells.spice")
-    assert "words 0 to 31" in low and "words 32 to 63" in high
-    assert "vphase_5 sphase_5 0 dc 0\n" in low and "vphase_5 sphase_5 0 dc {vdd}\n" in high
-    assert ".include header.spice" in low and "{{" not in low
+def test_wiring_quarter_decks():
+    print("each quarter holds phase_5 and phase_4 at its own words' values")
+    decks = {first: wiring.quarter_deck(first, "header.spice", "cells.spice") for _, first in wiring.QUARTERS}
+    assert "words 0 to 15" in decks[0] and "words 48 to 63" in decks[48]
+    for first, deck in decks.items():
+        for bit in (5, 4):
+            level = "{vdd}" if (first >> bit) & 1 else "0"
+            assert f"vphase_{bit} sphase_{bit} 0 dc {level}\n" in deck
+    assert "vphase_4 sphase_4 0 dc {vdd}\n" in decks[16] and "vphase_5 sphase_5 0 dc 0\n" in decks[16]
+    assert ".include header.spice" in decks[0] and "{{" not in decks[0]
     with pytest.raises(ValueError):
-        wiring.half_deck(16, "header.spice", "cells.spice")
+        wiring.quarter_deck(8, "header.spice", "cells.spice")
 
 
 def test_wiring_round_trip_file(tmp_path):
