@@ -791,4 +791,9 @@ wiring faults, 5.3 minutes each. p1db now runs its ports one after the other in 
 minutes on an idle machine and reads 0.03 to 0.08 dB more P1dB at ss_hot and ff_cold (``signoff sim`` of p1db on
 the sources of commit 02d980c with each ramp). A ramp with a 2 ps in place of a 1 ps largest step took as long.
 The wiring bench runs its words in four quarters side by side, with phase_5 and phase_4 held in each, in 2.8
-minutes at tt against 5.3.
+minutes at tt against 5.3. The next ``.ci/run`` (commit c8a0731) ended its rows in 1275 s, where the tran runs
+at ff_cold and ff_hot again ended them, and its flow bench, which started beside those runs, passed its 8
+minutes (250 s alone), so the run failed for want of the flow's figures. The flow now has 15 minutes, and the
+tran bench loads its words every 3.6 ns with each window 3.2 ns after its edge, because the gates of the
+constant-impedance table settle within 2.97 ns at ss_cold against 3.16 ns before; a tenth of the transient is
+saved.
