@@ -237,3 +237,9 @@ before the vm was drawn.
        within 0.04 ohm to every bit (``layout/resistance.py``). Mode conversion, the worst common-mode output
        against the differential one over the states and the band, -33.0 dB at ss_hot to -36.6 dB at ff_cold
        (sparam's mode_conversion_db in the CI run of commit 145479e).
+   * - R-24
+     - No input limit was stated; above +5 dBm at 1.32 V, an on switch's gate swings past the kit's 1.6 V
+       rating.
+     - medium
+     - Either port limited to +5 dBm in the documents.
+     - None; a rule of use.
