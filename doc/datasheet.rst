@@ -33,7 +33,8 @@ termination) that is matched at about 50 ohm a side at both ports, so the vm can
 decoder codes each vm's straight and crossed magnitudes apart. Their difference, the net code, sets the vector,
 and a bit with both pairs on carries equal and opposite currents to the outputs, so it only loads the ports.
 Every net code is taken on the pair whose port impedance lies closest to full scale's, within a reflection of
-0.013 at tt and 0.050 at ff_cold over the states of the table, so the hybrid and the combiner see the same load
+0.013 at tt and 0.050 at ff_cold over the states of the table (``rtl/code_table_corners.txt``, from ``make
+code-table`` on the extracted vm), so the hybrid and the combiner see the same load
 in every state. Short L sections (imatch, omatch) join each vm to the hybrid and the combiner. The hybrid, the
 combiner and their sections are lumped, with a Q of 15, were fitted together over 26 to 32 GHz to the vm's
 full-scale ports, and absorb the vm's node capacitance.
@@ -41,7 +42,7 @@ full-scale ports, and absorb the vm's node capacitance.
 A registered decoder maps the 6-bit phase word to the 24 active-low enables of the two modulators through a fixed
 code table. The table was chosen over the five corners from simulations of the core with the drawn vm, so that
 the worst corner's phase and gain errors are least. State 0 is the full-scale I state, and state k lies k times
-5.625 degrees round the constellation, with both net codes monotonic within each octant.
+5.625 degrees round the constellation, with both net codes monotonic within each quadrant.
 
 phovec has no feedback amplifier and no self-biased block, so no stability or start-up row applies. Its only
 DC current is the leakage of the drivers and the decoder.
@@ -276,7 +277,8 @@ Port match
 
 Each curve is the worst of the 64 states at each frequency, at tt. Because every state holds the vm's port
 impedance, the states lie within 5 dB of each other at 28 GHz (Sdd11 -27.9 to -23.3 dB, Sdd22 -25.3 to
--22.1 dB), and both matches are worst at 26 GHz, in states 39 and 37.
+-22.1 dB), and both matches are worst at 26 GHz, in states 39 and 37, as read from the sparam results of the
+same tt run on the extracted core.
 
 Compression
 -----------
@@ -343,7 +345,7 @@ I crossed, Q straight and Q crossed magnitudes. Each registered enable is the in
 testbench (``tb/``) loads all 64 words through ``clk`` and ``load`` on the RTL and on the synthesised cell netlist,
 and checks each against the table and against rules on the net codes (straight less crossed) that do not come from
 the table: the signs of the I and Q net codes follow the quadrant of the word's phase, the larger of the two follows
-the larger of ``|cos|`` and ``|sin|`` away from the diagonals, and both move monotonically within each octant.
+the larger of ``|cos|`` and ``|sin|`` away from the diagonals, and both move monotonically within each quadrant.
 The reset test holds ``rst_n`` low from time zero with the clock stopped or running and requires every output
 known and equal to word 0.
 

@@ -203,7 +203,7 @@ The Verilog-A vm (`model/vm.va`) is compiled by OpenVAF into `build/model/vm.osd
 parameters at each corner from simulations of the extracted vm, so the model follows the layout. The decoder
 testbench checks every word against the table and against rules on the net codes (straight less crossed) that do
 not come from the table: the signs of the I and Q net codes follow the quadrant of the word's phase, the larger of
-the two follows the larger of |cos| and |sin|, and both move monotonically within each octant. The code search
+the two follows the larger of |cos| and |sin|, and both move monotonically within each quadrant. The code search
 obeys the same rules, and takes each net code on the pair whose port impedance lies closest to full scale's, so
 that the hybrid and the combiner see the same load in every state.
 
